@@ -1,0 +1,10 @@
+pub mod cell;
+pub mod error;
+pub mod geom;
+pub mod prims;
+pub mod rules;
+pub mod testcells;
+pub mod views;
+
+pub use cell::Cell;
+pub use error::{Error, Result};

@@ -1,0 +1,89 @@
+use std::rc::Rc;
+
+use crate::cell::{Cell, Direction};
+use crate::error::{Error, Result};
+use crate::geom::{Nm, Rect, Transform};
+use crate::prims::guard_ring::{GuardRing, TapKind, MIN_RING_WIDTH};
+use crate::rules::*;
+
+/// Contents in an isolated p-well: a p+ body ring inside, an n-well ring with its n+ tap over the
+/// deep n-well edge outside. The tub's ports are the contents' ports and NW.
+#[derive(Clone, Debug)]
+pub struct DnwTub {
+    pub name: String,
+    pub contents: Rc<Cell>,
+    pub body_net: String,
+}
+
+pub const BODY_MARGIN: Nm = 500; // contents to the body ring, clears nsdm of the contents from psdm of the ring
+pub const RING_WIDTH: Nm = MIN_RING_WIDTH;
+pub const BODY_TO_NWELL: Nm = 400; // above diff/tap.11 (130) so that the body ring's psdm stays off the n-well
+pub const NWELL_OVER_NTAP: Nm = 310; // above diff/tap.10 (180)
+pub const NWELL_RING_WIDTH: Nm = 1500; // n-well hole to the n-well's outer edge
+pub const DNWELL_PAST_HOLE: Nm = NWELL_RING_WIDTH - NWELL_5A_OUTSIDE_DNWELL;
+
+/// Boxes of a tub drawn round a contents box
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct TubFrame {
+    pub body_ring: Rect, // box enclosed by the body ring
+    pub nwell_hole: Rect,
+    pub ntap_ring: Rect, // box enclosed by the n+ tap ring
+    pub dnwell: Rect,
+    pub outer: Rect, // n-well outer edge
+}
+
+impl TubFrame {
+    pub fn around(contents: Rect) -> TubFrame {
+        let body_ring = contents.grow(BODY_MARGIN);
+        let nwell_hole = body_ring.grow(RING_WIDTH + BODY_TO_NWELL);
+        TubFrame {
+            body_ring,
+            nwell_hole,
+            ntap_ring: nwell_hole.grow(NWELL_OVER_NTAP),
+            dnwell: nwell_hole.grow(DNWELL_PAST_HOLE),
+            outer: nwell_hole.grow(NWELL_RING_WIDTH),
+        }
+    }
+}
+
+impl DnwTub {
+    pub fn build(&self) -> Result<Cell> {
+        let contents_box = self
+            .contents
+            .bbox()
+            .ok_or_else(|| Error::View(format!("tub {}: contents {} are empty", self.name, self.contents.name)))?;
+        if !self.contents.port_names().contains(&self.body_net.as_str()) {
+            return Err(Error::View(format!(
+                "tub {}: body net {} is not a port of {}",
+                self.name, self.body_net, self.contents.name
+            )));
+        }
+        let frame = TubFrame::around(contents_box);
+        if frame.dnwell.width() < DNWELL_2_WIDTH || frame.dnwell.height() < DNWELL_2_WIDTH {
+            return Err(Error::rule("dnwell.2", "deep n-well under 3 um"));
+        }
+
+        let mut cell = Cell::new(self.name.clone());
+        for port in &self.contents.ports {
+            cell.port(&port.name, port.direction);
+        }
+        cell.port("NW", Direction::Inout);
+        let contents_ports: Vec<(String, String)> =
+            self.contents.ports.iter().map(|port| (port.name.clone(), port.name.clone())).collect();
+        let connections: Vec<(&str, &str)> = contents_ports.iter().map(|(a, b)| (a.as_str(), b.as_str())).collect();
+        cell.place("contents", self.contents.clone(), Transform::IDENTITY, &connections);
+
+        let body = GuardRing { kind: TapKind::PTap, enclosed: frame.body_ring, width: RING_WIDTH }.build()?;
+        cell.place("body_ring", Rc::new(body), Transform::IDENTITY, &[("RING", self.body_net.as_str())]);
+        let ntap = GuardRing { kind: TapKind::NTap, enclosed: frame.ntap_ring, width: RING_WIDTH }.build()?;
+        cell.place("nwell_ring", Rc::new(ntap), Transform::IDENTITY, &[("RING", "NW")]);
+
+        // WELLS
+        let nwell = GuardRing { kind: TapKind::NTap, enclosed: frame.nwell_hole, width: NWELL_RING_WIDTH };
+        for side in nwell.sides() {
+            cell.rect(Layer::Nwell, side, Some("NW"));
+        }
+        cell.rect(Layer::Dnwell, frame.dnwell, Some("NW"));
+        Ok(cell)
+    }
+}

@@ -1,0 +1,210 @@
+Design review
+=============
+
+The block is the quasi-passive downconversion mixer of the thesis receiver
+(Ultra-Low-Power Wireless Systems for Autonomous Sensor Networks, Section 4.3.3)
+in SKY130 at 0.4 V. Four nfet_01v8_lvt devices form a switched-transconductor
+quad with the RF on the gates, the LO on the sources and xhigh_po loads to VDD.
+The first plan had pFET current-source loads and a common-mode loop on VG. It was
+examined by reading and hand calculation against the requirements alone, and the
+plan in force is the fixed one, with resistor loads, a replica gate bias and no
+common-mode loop.
+
+First review
+------------
+
+Every row is open because no covering test or run exists yet. The project has
+only started its first layout primitives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 20 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 1
+     - With the common-mode loop on VG, a quad of half width gets its current
+       back through a VG rise of n kT/q ln 2 (22 mV at tt). The gain does not
+       move in weak inversion and falls by only 1.2 to 1.8 dB in moderate
+       inversion, so an 11 dB design stays above 8 dB at every corner and the
+       half_switch_width fault cannot fail conv_gain.
+     - high
+     - Resistor loads, VG from a replica of one quad unit fed by IBIAS, and no
+       loop that senses the quad current.
+     - Half-width patch on the schematic at five corners (order of work, step
+       3), then the half_switch_width fault entry.
+     - open
+   * - 2
+     - Device ro set the output resistance (15.9 kohm implied by the bandwidth
+       line). With g1 of 1.3 to 1.6 mS the gain is 23 to 26 dB, and the -35 and
+       -30 dBm IIP3 runs swing 150 to 420 mV on each IF node and clip.
+     - high
+     - A matched xhigh_po load pair sets the gain, budgeted as
+       G = (g1/I_avg) V_RL/2.
+     - gain and iip3 benches at five corners, with the peak swing of each IF
+       node printed.
+     - open
+   * - 3
+     - A 20/0.35 um pFET load carries 1.75 uA at VSG = 0.4 V at ss_cold, even
+       with its n-well forward-biased. 100 uA then needs 1,140 um at the full
+       rail and 17,000 um at VSG = 0.3 V once the mirror sink keeps 0.1 V. That
+       puts 0.4 to 6.3 pF on each IF node and the bandwidth at 1.5 to 7.6 MHz.
+     - high
+     - No pFET in the signal path. The sizing code holds 4 kT/q of VDS on every
+       current path at ss_cold.
+     - Sizing-code test at ss_cold, and bw from the gain bench at five corners.
+     - open
+   * - 4
+     - The offset budget had no quad threshold mismatch. The kit's matching
+       model (5.456 mV um / sqrt(WL)) gives sigma_VT = 4.45 mV for a 10/0.15 um
+       device, and the 3-sigma offset reaches 47 to 62 mV at 11 dB. Rout cancels
+       out of the offset at a given gain.
+     - high
+     - The quad is sized for matching (WL of at least 20 um2 per device), and
+       the offset is budgeted as
+       3 G sqrt((1.07 sigma_VT)^2 + (V_RL/2 sigma_R/R)^2).
+     - 40-sample schematic run at tt, within 20% of the sizing code's estimate.
+     - open
+   * - 5
+     - An lvt diode needs about 0.54 V for 2 uA at W = 10 um at ss_cold. The
+       ideal IBIAS source lifts its pin above the 0.4 V rail and no run fails.
+     - medium
+     - Every bench prints the IBIAS pin voltage, and a [[goal]] holds it between
+       0.1 V and VDD - 0.1 V at every corner.
+     - The IBIAS goal at five corners.
+     - open
+   * - 6
+     - A native common-mode sense pair with its gates at 0.20 V needs drains
+       above 0.39 V at tt and 0.51 V at ff_hot, which is above the rail. In
+       triode its gain of 1.4 to 3.4 uses up the common-mode window.
+     - high
+     - No common-mode loop in the first release. The replica and R_L set the IF
+       common mode open-loop, and a [[goal]] bounds it to 0.05 to 0.20 V.
+     - The IF common-mode goal, printed by the gain bench at five corners.
+     - open
+   * - 7
+     - With about 0.1 pF on VG, the common-mode loop crossed unity at 350 to
+       890 MHz against a common-mode pole near 20 MHz, with 1 to 3 degrees of
+       margin. Every transient started with the loop at its rail.
+     - high
+     - The loop is removed (row 6) and VG is decoupled by native MOS capacitors.
+       Every bench starts from a settled point and prints the drift of VG and of
+       the IF common mode.
+     - The drift figures of every bench.
+     - open
+   * - 8
+     - About 100 transient runs of 2 us at 6.5 ps steps, on an extracted netlist
+       with one device a finger (290 to 5,500 pFET fingers), take hours on two
+       cores against a 60-minute CI limit.
+     - high
+     - No wide pFETs. Gain, current and bandwidth come from one multi-tone run a
+       corner with a 1 us window from a settled state. The cost of an ngspice
+       step is measured at the first layout, and 45 of the 60 minutes are
+       budgeted.
+     - A timed ``.ci/run`` on two cores at the first layout and after each new
+       bench.
+     - open
+   * - 9
+     - With the block's own bias at tt, D = 0.4 at a 0.45 V LO needs VG of 0.40
+       to 0.42 V, at or above the rail. The duty-cycle study's acceptance set is
+       then empty or taken from a collapsed operating point.
+     - medium
+     - The study has its own bench convention (ideal VG that may exceed VDD,
+       fixed loads to VDD, D from the operating-point VTH) and fails with fewer
+       than three points at D of 0.4 or more.
+     - The short study in ``make test``.
+     - open
+
+The forward-biased source junctions are harmless. At ff_hot with a 0.45 V LO the
+quad's sources carry about 66 nA/um2 at the trough, a few uA for the whole quad.
+
+Second review
+-------------
+
+The second review filed three cases against the fixed plan. Cases 1 and 3 were
+probed on a bare quad at tt and 27 C. It has four nfet_01v8_lvt devices at the
+plan's size (W = 100 um as 16 fingers of 6.25 um, L = 0.15 um) with the body at
+VSS, the sources on an ideal differential 2.4 GHz LO about VSS, the gates at a
+fixed VG, and an ideal 2 kohm resistor to VDD and 200 fF to VSS on each IF node.
+Both decks use ngspice 45 on one thread and take the kit's combined library by
+its absolute path. They are written to run from the repository root, and each
+needs under 40 s of CPU.
+
+The first deck finds VG by bisection for a mean current of 110 uA a load at
+0.40 V a side and prints 0.1648 V, which the second deck takes as its VG.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 24 18 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 1
+     - The ideal LO stands for a VCO that swings 800 to 900 mV differential
+       (Ultra-Low-Power Wireless Systems for Autonomous Sensor Networks,
+       Section 4.3.3), which is 0.40 to 0.45 V a side. Every bench of the plan
+       runs at 0.40 V, and VG from a static replica does not follow the amplitude.
+       ``ngspice -b benches/probes/qpmixer_lo_amplitude.sp`` gives a supply
+       current of 220.1 uA, an IF common mode of 0.180 V and a load drop of
+       0.220 V at 0.40 V. At 0.45 V with the same VG it gives 454.4 uA (+106%),
+       -0.054 V and 0.454 V. The mean slope of ln(I) is 14.5 /V, inside the
+       13 to 15.5 /V that g1/(2 I_avg) predicts. The IF common mode leaves its
+       0.05 to 0.20 V window, and the supply current also passes the 400 uA
+       limit. The probe's nominal drop is below the plan's 0.28 V, so the
+       plan's own operating point has less room still.
+     - high
+     - Run the gain bench at 0.45 V a side as well, at every corner, and hold
+       the gain and supply limits and the IF common-mode goal there. Make the
+       gate bias track the LO amplitude.
+     - The gain bench at both LO amplitudes over the five corners, once the
+       block's schematic and benches exist.
+     - open, not built yet
+   * - 2
+     - The LO buffer of the second release is to be built from the same
+       primitives, and none of them is an inductor or transformer. A buffer on
+       the 0.4 V rail swings 0 to 0.4 V, which is +/-0.2 V after a coupling
+       capacitor, and the capacitor gives the 220 uA of quad current no DC
+       return. At ss_cold the quad's VTH is 0.604 to 0.661 V in the device
+       table of the plan, so a -0.2 V trough needs VG near 0.4 V. That is the
+       rail, and it leaves the bias mirror no headroom. The same table gives
+       the pFET 0.40 uA for 20 um at VSG = 0.4 V with the n-well at VDD, as the
+       case states, or 0.02 uA/um. Carrying only the 220 uA mean then takes
+       11,000 um of pFET, and 2,500 um with the n-well at 0.1 V (1.75 uA per
+       20 um), before the current peaks and the source capacitance at
+       2.4 GHz. The thesis couples its VCO to the mixer through a transformer
+       instead of a buffer (Section 4.3.4). The case holds, from arithmetic
+       alone.
+     - high
+     - Define the LO port now as an interface (swing, source impedance, load,
+       DC return) and plan a drawn inductor or transformer primitive for the LO
+       buffer. Run the mixer benches through the defined source impedance.
+     - The mixer gain bench driven through the LO port's source impedance, and
+       the LO buffer's own bench into the quad, at five corners.
+     - open, not built yet
+   * - 3
+     - A replica error moves all four quad devices together, so the offset
+       row cannot see it. At equal current density, a replica and mirror under
+       5 uA against 55 uA per quad device allow at most 1.8 um2 for a 20 um2
+       device, which gives sigma_VT = 4.1 mV and 12 mV at 3 sigma.
+       ``ngspice -b benches/probes/qpmixer_vg_shift.sp`` lowers VG by 12 mV at
+       0.40 V LO with a -50 dBm tone at 2 MHz IF over a 1 us window. The supply
+       current falls from 220.2 to 184.2 uA (-16.3%), the load drop from 0.220
+       to 0.184 V and the conversion gain from 9.59 to 8.48 dB. The load drop
+       alone would cost 1.55 dB, so g1/I_avg rises by about 0.4 dB and the
+       gain falls by 1.1 dB rather than the 1.5 dB of the case. A corner that
+       passes at 8.5 dB would still ship parts near 7.4 dB.
+     - high
+     - Add replica and mirror mismatch to the sizing budget. Add a [[goal]]
+       that holds the conversion gain at 8 dB over mismatch samples at the
+       corner with the lowest nominal gain.
+     - The gain bench over the 40 fixed-seed mismatch samples at the corner
+       with the lowest nominal gain.
+     - open, not built yet
