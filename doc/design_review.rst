@@ -130,9 +130,9 @@ probed on a bare quad at tt and 27 C. It has four nfet_01v8_lvt devices at the
 plan's size (W = 100 um as 16 fingers of 6.25 um, L = 0.15 um) with the body at
 VSS, the sources on an ideal differential 2.4 GHz LO about VSS, the gates at a
 fixed VG, and an ideal 2 kohm resistor to VDD and 200 fF to VSS on each IF node.
-Both decks use ngspice 45 on one thread and take the kit's combined library by
-its absolute path. They are written to run from the repository root, and each
-needs under 40 s of CPU.
+Both decks use ngspice 45 on one thread and take the kit's combined library
+through $PDK_ROOT, which ngspice expands in the .lib line. They are written to
+run from the repository root, and each needs under 40 s of CPU.
 
 The first deck finds VG by bisection for a mean current of 110 uA a load at
 0.40 V a side and prints 0.1648 V, which the second deck takes as its VG.

@@ -1,7 +1,6 @@
 Bare quad at tt 27 C, mean current and IF common mode against LO amplitude
 
-* The kit library is named by its absolute path because SPICE cannot expand $PDK_ROOT.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 
 .param vg=0.2 alo=0.40

@@ -1,7 +1,6 @@
 Bare quad at tt 27 C, mean current and conversion gain against a common VG shift
 
-* The kit library is named by its absolute path because SPICE cannot expand $PDK_ROOT.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 
 * VG from the 110 uA search in qpmixer_lo_amplitude.sp

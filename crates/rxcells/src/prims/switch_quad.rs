@@ -40,7 +40,7 @@ impl SwitchQuad {
 
     pub fn check(&self) -> Result<()> {
         self.flavour.check_size(self.finger_w, self.l, self.fingers)?;
-        if self.fingers % 4 != 0 {
+        if !self.fingers.is_multiple_of(4) {
             return Err(Error::rule(
                 "centroid.abba",
                 format!("{} fingers a device cannot form ABBA units of two fingers (needs a multiple of 4)", self.fingers),
