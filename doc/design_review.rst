@@ -13,8 +13,8 @@ common-mode loop.
 First review
 ------------
 
-Every row is open because no covering test or run exists yet. The project has
-only started its first layout primitives.
+Every row is open because its covering test or run does not exist yet, except
+for row 8, whose first measurement exists and shows the finding still holds.
 
 .. list-table::
    :header-rows: 1
@@ -107,7 +107,8 @@ only started its first layout primitives.
        budgeted.
      - A timed ``.ci/run`` on two cores at the first layout and after each new
        bench.
-     - open
+     - open: measured at the first layout in doc/ci_budget.md, where a 1 us
+       run on the extracted quad costs 126 s of CPU against the 20 s planned
    * - 9
      - With the block's own bias at tt, D = 0.4 at a 0.45 V LO needs VG of 0.40
        to 0.42 V, at or above the rail. The duty-cycle study's acceptance set is

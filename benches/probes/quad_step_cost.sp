@@ -1,20 +1,14 @@
 Extracted rx_quad_tub at tt 27 C, CPU cost of one transient step with a 2.4 GHz LO
 
-* Run from /work/main, after `signoff extract signoff/qpmixer.toml rx_quad_tub`:
+* Run from the repository root after `signoff extract signoff/qpmixer.toml rx_quad_tub`:
 *   OMP_NUM_THREADS=1 ngspice -b benches/probes/quad_step_cost.sp
-* ngspice 45 resolves a relative .include against the current directory first and
-* then against the directory of the deck, so the path below is relative to /work/main.
-* For the schematic, the same deck with the .include and the netlist echo pointing
-* at views/rx_quad_tub.spice (same subckt name and port order).
-*
-* ngspice holds its timers only in rusage, which prints but cannot be read into a
-* vector, so steps per second is accepted timepoints over transient analysis time,
-* both printed below. From a log of this deck:
+* For the schematic, point the .include and the netlist echo at views/rx_quad_tub.spice.
+* ngspice keeps its timers in rusage, which prints but cannot be read into a vector,
+* so steps per second is accepted timepoints over transient analysis time:
 *   awk -F' = ' '/^run =/{r=$2} /^Accepted timepoints/{n=$2}
 *     /^Transient analysis time/{printf "steps_per_s_%s = %.0f\n", r, n/$2}' LOG
 
-* The kit library is named by its absolute path because SPICE cannot expand $PDK_ROOT.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/extracted/rx_quad_tub.spice
 .temp 27
 
@@ -51,6 +45,7 @@ let t_start = 12n
 let t_stop = 1.012u
 let f_if = 2meg
 let arf = 2m
+let amp_4ps = 0
 
 echo "netlist = build/extracted/rx_quad_tub.spice"
 
@@ -78,8 +73,7 @@ echo "idd_ua_4ps = $&idd_ua_4ps"
 echo "if_cm_v_4ps = $&if_cm_v_4ps"
 echo "if_amp_mv_4ps = $&if_amp_mv_4ps"
 echo "conv_gain_db_4ps = $&conv_gain_db_4ps"
-setplot const
-let amp_4ps = amp
+let amp_4ps[0] = amp
 destroy all
 reset
 
