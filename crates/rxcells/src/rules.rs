@@ -35,27 +35,6 @@ pub enum Layer {
 }
 
 impl Layer {
-    pub const ALL: [Layer; 18] = [
-        Layer::Dnwell,
-        Layer::Nwell,
-        Layer::Diff,
-        Layer::Tap,
-        Layer::Poly,
-        Layer::Npc,
-        Layer::Nsdm,
-        Layer::Psdm,
-        Layer::Lvtn,
-        Layer::Hvi,
-        Layer::Licon,
-        Layer::Li,
-        Layer::Mcon,
-        Layer::Met1,
-        Layer::Via1,
-        Layer::Met2,
-        Layer::Via2,
-        Layer::Met3,
-    ];
-
     /// GDS layer and datatype of the drawing purpose
     pub fn gds(self) -> (i16, i16) {
         match self {
@@ -107,7 +86,6 @@ impl Layer {
 
 pub const DNWELL_2_WIDTH: Nm = 3000; // dnwell.2, Magic (dnwell.1 in sky130A_mr.drc)
 pub const NWELL_1_WIDTH: Nm = 840; // nwell.1
-pub const NWELL_2A_SPACE: Nm = 1270; // nwell.2a
 pub const NWELL_5A_OUTSIDE_DNWELL: Nm = 400; // nwell.5a, n-well overlap of deep n-well outside
 pub const NWELL_6_INSIDE_DNWELL: Nm = 1030; // nwell.6 and nwell.5a, deep n-well enclosure of the n-well hole
 
@@ -122,10 +100,7 @@ pub const DIFFTAP_11_PTAP_TO_NWELL: Nm = 130; // diff/tap.11
 // IMPLANTS
 
 pub const NSDM_2_WIDTH: Nm = 380; // nsdm.2 (psdm.2 is the same)
-pub const NSDM_1_SPACE: Nm = 380; // nsdm.1 (psdm.1 is the same)
 pub const NSD_5A_ENCLOSURE: Nm = 125; // nsd.5a, psd.5a; Magic's GDS style bloats NSDM and PSDM by 125
-pub const LVTN_1A_WIDTH: Nm = 380; // lvtn.1a
-pub const LVTN_2_SPACE: Nm = 380; // lvtn.2
 pub const LVTN_4B_GATE_ENCLOSURE: Nm = 180; // lvtn.4b; Magic's GDS style grows LVTN by 180 round an lvt FET
 pub const NPC_1_WIDTH: Nm = 270; // npc.1
 pub const NPC_LICON_ENCLOSURE: Nm = 100; // Magic's GDS style grows NPC by 100 round a poly contact
@@ -162,34 +137,23 @@ pub const LI_6_AREA_NM2: i64 = 56_100; // li.6, 0.0561 um2
 
 pub const MCON_1_SIZE: Nm = 170; // ct.1 (mcon.1 in Magic)
 pub const MCON_2_SPACE: Nm = 190; // ct.2 (mcon.2 in Magic)
-pub const MET1_1_WIDTH: Nm = 140; // m1.1
 pub const MET1_2_SPACE: Nm = 140; // m1.2
 pub const MET1_4_MCON_ENCLOSURE: Nm = 30; // m1.4
 pub const MET1_5_MCON_ENCLOSURE_ONE_DIR: Nm = 60; // m1.5
-pub const MET1_6_AREA_NM2: i64 = 83_000; // m1.6, 0.083 um2
 
 // VIA1 AND MET2
 
 pub const VIA_1A_SIZE: Nm = 150; // via.1a
-pub const VIA_2_SPACE: Nm = 170; // via.2
 pub const VIA_4A_MET1_ENCLOSURE: Nm = 55; // via.4a
-pub const VIA_5A_MET1_ENCLOSURE_ONE_DIR: Nm = 85; // via.5a
-pub const MET2_1_WIDTH: Nm = 140; // m2.1
 pub const MET2_2_SPACE: Nm = 140; // m2.2
-pub const MET2_4_VIA_ENCLOSURE: Nm = 55; // m2.4
 pub const MET2_5_VIA_ENCLOSURE_ONE_DIR: Nm = 85; // m2.5
-pub const MET2_6_AREA_NM2: i64 = 67_600; // m2.6, 0.0676 um2
 
 // VIA2 AND MET3
 
 pub const VIA2_1A_SIZE: Nm = 200; // via2.1a
-pub const VIA2_2_SPACE: Nm = 200; // via2.2
-pub const VIA2_4_MET2_ENCLOSURE: Nm = 40; // via2.4
 pub const VIA2_5_ENCLOSURE_ONE_DIR: Nm = 85; // via2.5, met2 and met3
 pub const MET3_1_WIDTH: Nm = 300; // m3.1
-pub const MET3_2_SPACE: Nm = 300; // m3.2
 pub const MET3_4_VIA2_ENCLOSURE: Nm = 65; // m3.4
-pub const MET3_6_AREA_NM2: i64 = 240_000; // m3.6, 0.240 um2
 
 // LATCH-UP
 

@@ -22,6 +22,16 @@ pub const NWELL_OVER_NTAP: Nm = 310; // above diff/tap.10 (180)
 pub const NWELL_RING_WIDTH: Nm = 1500; // n-well hole to the n-well's outer edge
 pub const DNWELL_PAST_HOLE: Nm = NWELL_RING_WIDTH - NWELL_5A_OUTSIDE_DNWELL;
 
+// RULE MARGINS OF THE TUB
+// The contents' box already holds their own implants.
+const _: () = assert!(BODY_MARGIN >= DIFFTAP_3_SPACE + NSD_5A_ENCLOSURE);
+const _: () = assert!(BODY_MARGIN + RING_WIDTH + BODY_TO_NWELL >= DIFFTAP_9_NDIFF_TO_NWELL);
+const _: () = assert!(BODY_TO_NWELL >= DIFFTAP_11_PTAP_TO_NWELL + NSD_5A_ENCLOSURE);
+const _: () = assert!(NWELL_OVER_NTAP >= DIFFTAP_10_NWELL_OVER_NTAP);
+const _: () = assert!(NWELL_RING_WIDTH - NWELL_OVER_NTAP - RING_WIDTH >= DIFFTAP_10_NWELL_OVER_NTAP);
+const _: () = assert!(DNWELL_PAST_HOLE >= NWELL_6_INSIDE_DNWELL);
+const _: () = assert!(NWELL_RING_WIDTH >= NWELL_1_WIDTH);
+
 /// Boxes of a tub drawn round a contents box
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct TubFrame {
@@ -57,6 +67,13 @@ impl DnwTub {
                 "tub {}: body net {} is not a port of {}",
                 self.name, self.body_net, self.contents.name
             )));
+        }
+        let reach = contents_box.width().min(contents_box.height()) / 2 + BODY_MARGIN;
+        if reach >= LU_2_NDIFF_TO_PTAP_MAX {
+            return Err(Error::rule(
+                "LU.2.1",
+                format!("tub {}: diffusion up to {reach} nm from the body ring, over {LU_2_NDIFF_TO_PTAP_MAX} nm", self.name),
+            ));
         }
         let frame = TubFrame::around(contents_box);
         if frame.dnwell.width() < DNWELL_2_WIDTH || frame.dnwell.height() < DNWELL_2_WIDTH {

@@ -19,6 +19,8 @@ pub struct GuardRing {
 
 /// Narrowest ring that holds a contact row with licon.7 on both sides
 pub const MIN_RING_WIDTH: Nm = LICON_1_SIZE + 2 * LICON_7_TAP_ENCLOSURE_ONE_DIR;
+const _: () = assert!(MIN_RING_WIDTH + 2 * NSD_5A_ENCLOSURE >= NSDM_2_WIDTH);
+const _: () = assert!(MIN_RING_WIDTH >= MCON_1_SIZE + 2 * MET1_4_MCON_ENCLOSURE);
 
 impl GuardRing {
     pub fn name(&self) -> String {

@@ -119,6 +119,25 @@ const HEAD_WIDTH: Nm = LICON_1_SIZE + 2 * LICON_8_POLY_ENCLOSURE;
 const LI_HEAD_EXTRA: Nm = 70; // li head taller than li.5 needs, to clear li.6 with margin
 const MET1_VIA_WIDTH: Nm = VIA_1A_SIZE + 2 * VIA_4A_MET1_ENCLOSURE;
 
+// RULE MARGINS OF THE ROW
+const _: () = assert!(SD_LENGTH >= LICON_1_SIZE + 2 * LICON_11_TO_GATE);
+const _: () = assert!(SD_LENGTH >= POLY_7_DIFF_OVERHANG);
+const _: () = assert!((SD_LENGTH - LICON_1_SIZE) / 2 >= LICON_5A_DIFF_ENCLOSURE);
+const _: () = assert!(LICON_1_SIZE + 2 * NPC_LICON_ENCLOSURE >= NPC_1_WIDTH);
+const _: () = assert!(SD_LENGTH + POLY_1A_WIDTH >= HEAD_WIDTH + POLY_2_SPACE);
+const _: () = assert!(SD_LENGTH + POLY_1A_WIDTH >= MET1_VIA_WIDTH + MET1_2_SPACE);
+const _: () = assert!(SD_LENGTH >= LI_1_WIDTH + LI_3_SPACE);
+const _: () = assert!(HEAD_GAP >= LICON_14_POLY_CONTACT_TO_DIFF);
+const _: () = assert!(HEAD_GAP - LICON_8A_POLY_ENCLOSURE_ONE_DIR >= POLY_4_TO_DIFF);
+const _: () = assert!(HEAD_GAP - NPC_LICON_ENCLOSURE + LICON_5C_DIFF_ENCLOSURE_ONE_DIR >= LICON_4_TO_NPC);
+// li of a head against the li of the strip beside it, which ends li.5 past its top contact
+const _: () = assert!(HEAD_GAP - 2 * LI_5_ENCLOSURE_ONE_DIR + LICON_5C_DIFF_ENCLOSURE_ONE_DIR >= LI_3_SPACE);
+// met1 of a head against the met1 of a strip, which ends met1.5 past its top mcon
+const _: () = assert!(
+    HEAD_GAP - 2 * MET1_5_MCON_ENCLOSURE_ONE_DIR - LI_5_ENCLOSURE_ONE_DIR + LICON_5C_DIFF_ENCLOSURE_ONE_DIR >= MET1_2_SPACE
+);
+const _: () = assert!(LI_1_WIDTH * (2 * LI_5_ENCLOSURE_ONE_DIR + LICON_1_SIZE + LI_HEAD_EXTRA) > LI_6_AREA_NM2);
+
 /// One gate of a row: its device index, or a dummy tied to the outer strip beside it
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct RowGate {
@@ -345,6 +364,9 @@ pub struct Mos {
 
 pub const BUS_WIDTH: Nm = 400;
 pub const BUS_SPACE: Nm = 300;
+const _: () = assert!(BUS_SPACE >= MET2_2_SPACE);
+const _: () = assert!(BUS_WIDTH >= VIA_1A_SIZE + 2 * MET2_5_VIA_ENCLOSURE_ONE_DIR);
+const _: () = assert!(BUS_WIDTH >= VIA2_1A_SIZE + 2 * VIA2_5_ENCLOSURE_ONE_DIR);
 
 impl Mos {
     pub fn name(&self) -> String {

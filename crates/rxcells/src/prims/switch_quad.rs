@@ -22,6 +22,7 @@ const ROW_OFFSET: Nm = 1550; // channel centre to a row's diffusion
 const STRAP_OFFSET: Nm = 600; // row end to the centre of a met3 gate strap
 const BUS_OVERHANG: Nm = 900; // buses run this far past the row ends
 const STRAP_WIDTH: Nm = 400;
+const _: () = assert!(STRAP_WIDTH >= MET3_1_WIDTH && STRAP_WIDTH >= VIA2_1A_SIZE + 2 * MET3_4_VIA2_ENCLOSURE);
 
 /// Device index of each two-finger unit along a row, ABBA repeated
 fn unit_pattern(units_per_device: u32, first: usize, second: usize) -> Vec<usize> {
