@@ -19,7 +19,9 @@ HOME=$(mktemp -d) CI=true taskset -c 0,1 bash -c 'time bash .ci/run'
 | signoff | 17 s | `signoff run signoff/qpmixer.toml` whole |
 | total | 122 s | 201 s of user CPU |
 
-Within the sign-off run, drc took 11 s (the KLayout deck and Magic's full rules), lvs and pex 2 s each, and the `no_guard_ring_quad_tub` fault 3 s.
+A second run of the same command, on the commit that tied the layout margins to the kit rules, took 100 s (views 82 s, test 4 s, signoff 14 s).
+
+Within the first sign-off run, drc took 11 s (the KLayout deck and Magic's full rules), lvs and pex 2 s each, and the `no_guard_ring_quad_tub` fault 3 s.
 
 ## Cost of an ngspice step
 
