@@ -22,7 +22,9 @@ fn quad_tub() -> Rc<rxcells::Cell> {
 
 #[test]
 fn same_description_same_gds_bytes() {
+    // two builds a second apart, so that a time stamp in the stream would show
     let first = gds::write(&quad_tub()).unwrap();
+    std::thread::sleep(std::time::Duration::from_millis(1100));
     let second = gds::write(&quad_tub()).unwrap();
     assert!(!first.is_empty());
     assert_eq!(first, second);

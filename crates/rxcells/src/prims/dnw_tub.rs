@@ -104,3 +104,38 @@ impl DnwTub {
         Ok(cell)
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn square(side: Nm) -> Rc<Cell> {
+        let mut contents = Cell::new(format!("block_{side}"));
+        contents.port("B", Direction::Inout);
+        contents.rect(Layer::Diff, Rect::new(0, 0, side, side), None);
+        Rc::new(contents)
+    }
+
+    fn tub(side: Nm, body: &str) -> Result<Cell> {
+        DnwTub { name: "tub".into(), contents: square(side), body_net: body.into() }.build()
+    }
+
+    #[test]
+    fn latch_up_reach_of_the_body_ring() {
+        let limit_side = 2 * (LU_2_NDIFF_TO_PTAP_MAX - BODY_MARGIN);
+        assert_eq!(tub(limit_side, "B").unwrap_err().rule_name(), Some("LU.2.1"));
+        assert!(tub(limit_side - 2 * GRID, "B").is_ok());
+    }
+
+    #[test]
+    fn body_net_must_be_a_port() {
+        assert!(matches!(tub(5000, "VSS"), Err(Error::View(_))));
+    }
+
+    #[test]
+    fn deep_nwell_overlaps_the_nwell_ring_as_nwell_5a_asks() {
+        let frame = TubFrame::around(Rect::new(0, 0, 5000, 5000));
+        assert_eq!(frame.outer.x0, frame.dnwell.x0 - NWELL_5A_OUTSIDE_DNWELL);
+        assert!(frame.nwell_hole.x0 - frame.dnwell.x0 >= NWELL_6_INSIDE_DNWELL);
+    }
+}

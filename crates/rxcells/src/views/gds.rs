@@ -61,7 +61,8 @@ fn structure(cell: &Cell, top: bool) -> Result<GdsStruct> {
 }
 
 /// One structure a cell, children first; pins and labels only in the top cell.
-/// Dates are left at zero so that a build is byte for byte repeatable.
+/// gds21 stamps the current time by default, so every date is set to 1970-01-01 to keep a
+/// build byte for byte repeatable.
 pub fn library(top: &Rc<Cell>) -> Result<GdsLibrary> {
     let mut library = GdsLibrary::new(top.name.clone());
     library.units = GdsUnits::new(1e-3, 1e-9);
@@ -69,6 +70,7 @@ pub fn library(top: &Rc<Cell>) -> Result<GdsLibrary> {
         let is_top = Rc::ptr_eq(&cell, top);
         library.structs.push(structure(&cell, is_top)?);
     }
+    library.set_all_dates(&[70, 1, 1, 0, 0, 0]);
     Ok(library)
 }
 
