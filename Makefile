@@ -14,6 +14,7 @@ signoff: views
 
 test:
 	$(CARGO) test --release --locked
+	tests/test_lef_openroad.sh
 
 clean:
 	rm -rf build

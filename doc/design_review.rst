@@ -209,3 +209,34 @@ The first deck finds VG by bisection for a mean current of 110 uA a load at
      - The gain bench over the 40 fixed-seed mismatch samples at the corner
        with the lowest nominal gain.
      - open, not built yet
+
+Repairs
+-------
+
+Defects found in the library's own output after it was signed off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 20 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 1
+     - The LEF view rx_quad_tub.lef does not load in OpenROAD. ``read_lef`` of
+       the kit's technology LEF and then the view stops with LEFPARS-1 on the
+       ``;`` after ``MACRO rx_quad_tub`` and discards the macro (ODB-0292).
+       lef21 3.0.0-pre.2 writes that semicolon, and its own reader refuses the
+       file for the same reason. signoff's lef check passes the file.
+     - high
+     - Our LEF writer writes the MACRO line again without the semicolon and
+       refuses output with no MACRO line or more than one.
+     - ``tests/test_lef_openroad.sh`` in ``make test`` loads every committed
+       LEF in OpenROAD and fails on any warning or error. Its planted case is
+       a copy with the semicolon put back. The view tests read every test
+       cell's LEF back through lef21's reader and compare its size, pins and
+       obstructions with the cell.
+     - closed

@@ -2,7 +2,7 @@ VERSION 5.8 ;
 UNITS 
     DATABASE MICRONS 1000 ; 
 END UNITS 
-MACRO rx_quad_tub ; 
+MACRO rx_quad_tub
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
     SIZE 26.640 BY 27.130 ;

@@ -6,14 +6,81 @@ use rxcells::prims::{Flavour, Mos, SwitchQuad};
 use rxcells::rules::Layer;
 use rxcells::testcells::{quad_unit, rx_quad_tub};
 use rxcells::views::{gds, lef, spice};
+use lef21::{LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefShape};
 
-/// Words of the LEF lines that start with a keyword. lef21 3.0.0-pre.2 cannot read back the
-/// MACRO line that it writes, so the tests read the few statements they need as text.
-fn lef_statements<'a>(text: &'a str, keyword: &str) -> Vec<Vec<&'a str>> {
-    text.lines()
-        .map(|line| line.split_whitespace().collect::<Vec<_>>())
-        .filter(|words| words.first() == Some(&keyword))
+/// The cell's LEF as lef21's own reader reads it back from a file.
+fn lef_read_back(cell: &Rc<rxcells::Cell>) -> LefMacro {
+    let text = lef::write(cell).unwrap();
+    let path = std::path::Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("{}.lef", cell.name));
+    std::fs::write(&path, &text).unwrap();
+    let mut library = LefLibrary::open(&path).unwrap_or_else(|error| panic!("lef21 cannot read {path:?}: {error:?}"));
+    assert_eq!(library.macros.len(), 1);
+    library.macros.pop().unwrap()
+}
+
+fn lef_nm(value: &LefDecimal) -> i64 {
+    use rust_decimal::prelude::ToPrimitive;
+    (value * LefDecimal::from(1000)).round().to_i64().unwrap()
+}
+
+/// Layer name and rectangles in nm, sorted, of LEF geometries
+fn lef_rects(layers: &[LefLayerGeometries]) -> Vec<(String, Vec<Rect>)> {
+    layers
+        .iter()
+        .map(|layer| {
+            let mut rects: Vec<Rect> = layer
+                .geometries
+                .iter()
+                .map(|geometry| match geometry {
+                    LefGeometry::Shape(LefShape::Rect(p0, p1)) => {
+                        Rect::new(lef_nm(&p0.x), lef_nm(&p0.y), lef_nm(&p1.x), lef_nm(&p1.y))
+                    }
+                    other => panic!("only rectangles are written, found {other:?}"),
+                })
+                .collect();
+            rects.sort();
+            (layer.layer_name.clone(), rects)
+        })
         .collect()
+}
+
+const ROUTING: [Layer; 4] = [Layer::Li, Layer::Met1, Layer::Met2, Layer::Met3];
+
+/// What the cell holds, in the same form: each port's pin metal by layer, and all other routing metal
+fn cell_pins_and_obstructions(cell: &rxcells::Cell) -> (Vec<(String, Vec<(String, Vec<Rect>)>)>, Vec<(String, Vec<Rect>)>) {
+    let pins = cell.flat_pins();
+    let by_layer = |rects: &dyn Fn(Layer) -> Vec<Rect>| -> Vec<(String, Vec<Rect>)> {
+        ROUTING
+            .iter()
+            .map(|&layer| {
+                let mut found = rects(layer);
+                found.sort();
+                found.dedup();
+                (layer.lef_name().unwrap().to_string(), found)
+            })
+            .filter(|(_, found)| !found.is_empty())
+            .collect()
+    };
+    let ports = cell
+        .port_names()
+        .into_iter()
+        .map(|port| {
+            let layers = by_layer(&|layer| {
+                pins.iter().filter(|pin| pin.net == port && pin.layer == layer).map(|pin| pin.rect).collect()
+            });
+            (port.to_string(), layers)
+        })
+        .collect();
+    let shapes = cell.flat_shapes();
+    let obstructions = by_layer(&|layer| {
+        shapes
+            .iter()
+            .filter(|shape| shape.layer == layer)
+            .map(|shape| shape.rect)
+            .filter(|rect| !pins.iter().any(|pin| pin.layer == layer && pin.rect == *rect))
+            .collect()
+    });
+    (ports, obstructions)
 }
 
 fn quad_tub() -> Rc<rxcells::Cell> {
@@ -79,19 +146,28 @@ fn gds_bbox(library: &GdsLibrary) -> Rect {
 }
 
 #[test]
-fn lef_size_is_the_gds_box() {
-    let cell = quad_tub();
-    let library = GdsLibrary::from_bytes(&gds::write(&cell).unwrap()).unwrap();
-    let bbox = gds_bbox(&library);
-    assert_eq!((bbox.x0, bbox.y0), (0, 0));
-    let text = lef::write(&cell).unwrap();
-    let size = lef_statements(&text, "SIZE");
-    assert_eq!(size.len(), 1);
-    let micrometres = |nm: i64| rxcells::geom::um(nm);
-    let as_nm = |word: &str| (word.parse::<f64>().unwrap() * 1000.0).round() as i64;
-    assert_eq!(as_nm(size[0][1]), bbox.width(), "{} against {}", size[0][1], micrometres(bbox.width()));
-    assert_eq!(size[0][2], "BY");
-    assert_eq!(as_nm(size[0][3]), bbox.height());
+fn every_lef_reads_back_as_its_cell() {
+    for cell in rxcells::testcells::all().unwrap() {
+        let library = GdsLibrary::from_bytes(&gds::write(&cell).unwrap()).unwrap();
+        let bbox = gds_bbox(&library);
+        assert_eq!((bbox.x0, bbox.y0), (0, 0), "{}", cell.name);
+        let lef_macro = lef_read_back(&cell);
+        assert_eq!(lef_macro.name, cell.name);
+        assert_eq!(lef_macro.class, Some(LefMacroClass::Block { tp: None }), "{}", cell.name);
+        let (width, height) = lef_macro.size.expect("a SIZE");
+        assert_eq!((lef_nm(&width), lef_nm(&height)), (bbox.width(), bbox.height()), "{}", cell.name);
+        let origin = lef_macro.origin.expect("an ORIGIN");
+        assert_eq!((lef_nm(&origin.x), lef_nm(&origin.y)), (0, 0));
+        let (ports, obstructions) = cell_pins_and_obstructions(&cell);
+        let names: Vec<&String> = lef_macro.pins.iter().map(|pin| &pin.name).collect();
+        let port_names: Vec<&String> = ports.iter().map(|(port, _)| port).collect();
+        assert_eq!(names, port_names, "{}", cell.name);
+        for (pin, (port, layers)) in lef_macro.pins.iter().zip(&ports) {
+            assert_eq!(pin.ports.len(), 1, "{} {port}", cell.name);
+            assert_eq!(&lef_rects(&pin.ports[0].layers), layers, "{} {port}", cell.name);
+        }
+        assert_eq!(lef_rects(&lef_macro.obs), obstructions, "{}", cell.name);
+    }
 }
 
 #[test]
@@ -124,14 +200,12 @@ fn every_port_is_labelled_on_metal_in_the_top_cell() {
 }
 
 #[test]
-fn lef_pins_and_obstructions() {
-    let text = lef::write(&quad_tub()).unwrap();
-    let names: Vec<&str> = lef_statements(&text, "PIN").iter().map(|words| words[1]).collect();
+fn quad_tub_lef_pins_and_obstructions() {
+    let lef_macro = lef_read_back(&quad_tub());
+    let names: Vec<&str> = lef_macro.pins.iter().map(|pin| pin.name.as_str()).collect();
     assert_eq!(names, ["RFP", "RFN", "LOP", "LON", "IFP", "IFN", "B", "NW", "SUB"]);
-    let obstruction = &text[text.find("OBS").expect("an OBS section")..];
-    let obstructed: Vec<&str> = lef_statements(obstruction, "LAYER").iter().map(|words| words[1]).collect();
+    let obstructed: Vec<String> = lef_rects(&lef_macro.obs).into_iter().map(|(layer, _)| layer).collect();
     assert_eq!(obstructed, ["li1", "met1", "met2"], "met3 holds only the two gate straps, which are pins");
-    assert_eq!(lef_statements(&text, "CLASS")[0][1], "BLOCK");
 }
 
 #[test]
@@ -156,4 +230,11 @@ fn longest_and_widest_binned_sizes() {
 #[test]
 fn garbled_view_input_is_refused() {
     assert!(GdsLibrary::from_bytes(b"not a gds stream").is_err());
+    let folder = std::path::Path::new(env!("CARGO_TARGET_TMPDIR"));
+    assert!(LefLibrary::open(folder.join("nokit_missing.lef")).is_err());
+    // the MACRO line as lef21 3.0.0-pre.2 writes it, before our writer mends it
+    let text = lef::write(&quad_tub()).unwrap().replace("MACRO rx_quad_tub\n", "MACRO rx_quad_tub ; \n");
+    let path = folder.join("semicolon.lef");
+    std::fs::write(&path, text).unwrap();
+    assert!(LefLibrary::open(&path).is_err());
 }

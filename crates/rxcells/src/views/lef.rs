@@ -92,5 +92,51 @@ pub fn library(cell: &Rc<Cell>) -> Result<LefLibrary> {
 }
 
 pub fn write(cell: &Rc<Cell>) -> Result<String> {
-    library(cell)?.to_string().map_err(|error| Error::View(format!("LEF: {error:?}")))
+    let text = library(cell)?.to_string().map_err(|error| Error::View(format!("LEF: {error:?}")))?;
+    mend_macro_line(&text, &cell.name)
+}
+
+/// lef21 3.0.0-pre.2 writes `MACRO name ;`, which the LEF grammar does not allow (OpenROAD
+/// and lef21's own reader both stop at the semicolon), so the line is written again bare.
+fn mend_macro_line(text: &str, name: &str) -> Result<String> {
+    let bare = format!("MACRO {name}");
+    let mut found = 0;
+    let lines: Vec<String> = text
+        .lines()
+        .map(|line| {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            if words.first() == Some(&"MACRO") {
+                found += 1;
+                if words == ["MACRO", name, ";"] || words == ["MACRO", name] {
+                    return bare.clone();
+                }
+            }
+            line.to_string()
+        })
+        .collect();
+    if found != 1 || !lines.contains(&bare) {
+        return Err(Error::View(format!("LEF: expected one MACRO {name} line from lef21, found {found}")));
+    }
+    Ok(lines.join("\n") + "\n")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::mend_macro_line;
+
+    #[test]
+    fn macro_line_loses_its_semicolon() {
+        let text = "VERSION 5.8 ; \nMACRO cell_a ; \n    CLASS BLOCK  ;\nEND cell_a \n";
+        let mended = mend_macro_line(text, "cell_a").unwrap();
+        assert_eq!(mended, "VERSION 5.8 ; \nMACRO cell_a\n    CLASS BLOCK  ;\nEND cell_a \n");
+        // a writer that already writes the bare line is left as it is
+        assert_eq!(mend_macro_line(&mended, "cell_a").unwrap(), mended);
+    }
+
+    #[test]
+    fn missing_or_foreign_macro_line_is_refused() {
+        assert!(mend_macro_line("VERSION 5.8 ; \n", "cell_a").is_err());
+        assert!(mend_macro_line("MACRO cell_b ; \n", "cell_a").is_err());
+        assert!(mend_macro_line("MACRO cell_a ; \nMACRO cell_a ; \n", "cell_a").is_err());
+    }
 }
