@@ -21,6 +21,8 @@ HOME=$(mktemp -d) CI=true taskset -c 0,1 bash -c 'time bash .ci/run'
 
 A second run of the same command, on the commit that tied the layout margins to the kit rules, took 100 s (views 82 s, test 4 s, signoff 14 s).
 
+On the commit that mended the LEF MACRO line (the LEF repair), the same command took 113 s (views 91 s, test 10 s, signoff 13 s). The test part now includes `tests/test_lef_openroad.sh`, seven OpenROAD runs of about half a second each.
+
 Within the first sign-off run, drc took 11 s (the KLayout deck and Magic's full rules), lvs and pex 2 s each, and the `no_guard_ring_quad_tub` fault 3 s.
 
 ## Cost of an ngspice step
