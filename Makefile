@@ -12,9 +12,12 @@ views:
 signoff: views
 	signoff run signoff/qpmixer.toml
 
-test:
+test: views
 	$(CARGO) test --release --locked
 	tests/test_lef_openroad.sh
+	python3 tests/test_pair_values.py
+	signoff extract signoff/qpmixer.toml rx_pair_res rx_pair_cap
+	python3 tests/pair_values.py
 
 clean:
 	rm -rf build

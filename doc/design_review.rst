@@ -210,6 +210,63 @@ The first deck finds VG by bisection for a mean current of 110 uA a load at
        with the lowest nominal gain.
      - open, not built yet
 
+Findings from the primitives
+----------------------------
+
+Cases found while the mirror and pair primitives were drawn and checked. Each
+one is a gap that neither DRC deck nor the simulator reports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 20 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 1
+     - The kit's xhigh_po body is a resistor given by an expression, and
+       ngspice 45 does not apply the body's tc1 of -2.47e-3 /K to it.
+       ``benches/probes/xhigh_po_temperature.sp`` on the extracted
+       rx_pair_res gives 1998.87 ohm at -20 C and 1995.93 ohm at 85 C
+       against 1999.14 ohm at 27 C, where the card's coefficients give
+       2232 ohm (+11.7%) and 1720 ohm (-13.8%). With the current set by the
+       replica, the load drop, the gain and the IF common mode at ss_cold
+       and ff_hot are then off by the same share, about -1.3 dB of gain at
+       ff_hot.
+     - high
+     - The sizing code applies the body coefficients to R_L at each corner's
+       temperature by hand, and the budget must hold with the scaled value.
+     - The sizing report at the five corners, and the gain bench once it
+       exists.
+     - open
+   * - 2
+     - Neither deck checks the HVI to n-well spacing (hvi.5, 0.7 um) on GDS
+       input. A 0.645 um gap passed both in a probe layout. The block puts the
+       native capacitor pair beside the quad's tub, whose n-well ring is wide.
+     - medium
+     - The rule is held by construction (``HVI_5_TO_NWELL``) where the block
+       places a native device.
+     - A unit test of the block layout's placement.
+     - open
+   * - 3
+     - Neither deck checks the native device's length. A 0.285 um native gate
+       passed both in a probe layout, and ngspice then finds no model.
+     - medium
+     - The model bins are enforced when a transistor is built (``bin.lmin``).
+     - ``native_length_bin`` with 0.495 and 0.5 um.
+     - closed
+   * - 4
+     - Magic extracts an xhigh_po head as contacted whether or not its cuts
+       are drawn, and the KLayout deck has no rule for them, so a head
+       without cuts passes every check.
+     - medium
+     - The resistor draws its cuts by the kit's slot rule.
+     - ``head_cuts_as_the_slot_rule_places_them`` counts them at every width.
+     - closed
+
 Repairs
 -------
 

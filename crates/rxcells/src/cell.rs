@@ -50,6 +50,16 @@ pub struct Device {
     pub ps: Nm,
 }
 
+/// A kit poly resistor, terminals in SPICE order (plus, minus, body); the model names its width
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Resistor {
+    pub name: String,
+    pub model: String,
+    pub terminals: [String; 3],
+    pub w: Nm,
+    pub l: Nm, // body between the head contacts
+}
+
 #[derive(Clone, Debug)]
 pub struct Instance {
     pub name: String,
@@ -65,6 +75,7 @@ pub struct Cell {
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
     pub devices: Vec<Device>,
+    pub resistors: Vec<Resistor>,
     pub instances: Vec<Instance>,
 }
 
@@ -90,10 +101,7 @@ impl Cell {
     }
 
     pub fn place(&mut self, name: &str, cell: Rc<Cell>, place: Transform, connections: &[(&str, &str)]) {
-        let connections = connections
-            .iter()
-            .map(|(port, net)| (port.to_string(), net.to_string()))
-            .collect();
+        let connections = connections.iter().map(|(port, net)| (port.to_string(), net.to_string())).collect();
         self.instances.push(Instance { name: name.to_string(), cell, place, connections });
     }
 
@@ -140,6 +148,21 @@ impl Cell {
                     *terminal = instance.parent_net(terminal);
                 }
                 out.push(device);
+            }
+        }
+        out
+    }
+
+    /// Resistors of the hierarchy with flattened names and nets
+    pub fn flat_resistors(&self) -> Vec<Resistor> {
+        let mut out = self.resistors.clone();
+        for instance in &self.instances {
+            for mut resistor in instance.cell.flat_resistors() {
+                resistor.name = format!("{}_{}", instance.name, resistor.name);
+                for terminal in resistor.terminals.iter_mut() {
+                    *terminal = instance.parent_net(terminal);
+                }
+                out.push(resistor);
             }
         }
         out

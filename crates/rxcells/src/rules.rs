@@ -19,11 +19,15 @@ pub enum Layer {
     Diff,
     Tap,
     Poly,
+    PolyRes,
+    Urpm,
     Npc,
     Nsdm,
     Psdm,
     Lvtn,
     Hvi,
+    Hvntm,
+    Lvid,
     Licon,
     Li,
     Mcon,
@@ -43,11 +47,15 @@ impl Layer {
             Layer::Diff => (65, 20),
             Layer::Tap => (65, 44),
             Layer::Poly => (66, 20),
+            Layer::PolyRes => (66, 13),
+            Layer::Urpm => (79, 20),
             Layer::Npc => (95, 20),
             Layer::Nsdm => (93, 44),
             Layer::Psdm => (94, 20),
             Layer::Lvtn => (125, 44),
             Layer::Hvi => (75, 20),
+            Layer::Hvntm => (125, 20),
+            Layer::Lvid => (81, 60),
             Layer::Licon => (66, 44),
             Layer::Li => (67, 20),
             Layer::Mcon => (67, 44),
@@ -93,6 +101,7 @@ pub const NWELL_6_INSIDE_DNWELL: Nm = 1030; // nwell.6 and nwell.5a, deep n-well
 
 pub const DIFFTAP_1_WIDTH: Nm = 150; // difftap.1
 pub const DIFFTAP_3_SPACE: Nm = 270; // difftap.3
+pub const DIFFTAP_8_NWELL_OVER_PDIFF: Nm = 180; // diff/tap.8
 pub const DIFFTAP_9_NDIFF_TO_NWELL: Nm = 340; // diff/tap.9
 pub const DIFFTAP_10_NWELL_OVER_NTAP: Nm = 180; // diff/tap.10
 pub const DIFFTAP_11_PTAP_TO_NWELL: Nm = 130; // diff/tap.11
@@ -101,7 +110,16 @@ pub const DIFFTAP_11_PTAP_TO_NWELL: Nm = 130; // diff/tap.11
 
 pub const NSDM_2_WIDTH: Nm = 380; // nsdm.2 (psdm.2 is the same)
 pub const NSD_5A_ENCLOSURE: Nm = 125; // nsd.5a, psd.5a; Magic's GDS style bloats NSDM and PSDM by 125
+pub const NSDM_1_SPACE: Nm = 380; // nsdm.1 (psdm.1 is the same)
+pub const LVTN_2_SPACE: Nm = 380; // lvtn.2
 pub const LVTN_4B_GATE_ENCLOSURE: Nm = 180; // lvtn.4b; Magic's GDS style grows LVTN by 180 round an lvt FET
+                                            // THICK OXIDE AND NATIVE DEVICE (cifoutput grows of the Magic tech file round an nnfet)
+pub const HVI_DIFF_ENCLOSURE: Nm = 185; // HVI round medium-voltage diffusion
+pub const HVI_2A_SPACE: Nm = 700; // hvi.2a
+pub const HVI_5_TO_NWELL: Nm = 700; // hvi.5, which neither deck checks on GDS input
+pub const HVNTM_DIFF_ENCLOSURE: Nm = 185; // HVNTM round medium-voltage n-diffusion
+pub const HVNTM_2_SPACE: Nm = 700; // hvntm.2
+pub const LVID_DIFF_ENCLOSURE: Nm = 100; // LVID round a native device
 pub const NPC_1_WIDTH: Nm = 270; // npc.1
 pub const NPC_LICON_ENCLOSURE: Nm = 100; // Magic's GDS style grows NPC by 100 round a poly contact
 

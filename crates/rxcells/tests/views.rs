@@ -1,12 +1,12 @@
 use std::rc::Rc;
 
 use gds21::{GdsElement, GdsLibrary};
+use lef21::{LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefShape};
 use rxcells::geom::Rect;
 use rxcells::prims::{Flavour, Mos, SwitchQuad};
 use rxcells::rules::Layer;
 use rxcells::testcells::{quad_unit, rx_quad_tub};
 use rxcells::views::{gds, lef, spice};
-use lef21::{LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefShape};
 
 /// The cell's LEF as lef21's own reader reads it back from a file.
 fn lef_read_back(cell: &Rc<rxcells::Cell>) -> LefMacro {
@@ -47,7 +47,9 @@ fn lef_rects(layers: &[LefLayerGeometries]) -> Vec<(String, Vec<Rect>)> {
 const ROUTING: [Layer; 4] = [Layer::Li, Layer::Met1, Layer::Met2, Layer::Met3];
 
 /// What the cell holds, in the same form: each port's pin metal by layer, and all other routing metal
-fn cell_pins_and_obstructions(cell: &rxcells::Cell) -> (Vec<(String, Vec<(String, Vec<Rect>)>)>, Vec<(String, Vec<Rect>)>) {
+fn cell_pins_and_obstructions(
+    cell: &rxcells::Cell,
+) -> (Vec<(String, Vec<(String, Vec<Rect>)>)>, Vec<(String, Vec<Rect>)>) {
     let pins = cell.flat_pins();
     let by_layer = |rects: &dyn Fn(Layer) -> Vec<Rect>| -> Vec<(String, Vec<Rect>)> {
         ROUTING
@@ -102,15 +104,14 @@ fn spice_has_the_quad_devices() {
     let text = spice::write(&quad_tub());
     let lines: Vec<&str> = text.lines().filter(|line| line.starts_with("XM")).collect();
     assert_eq!(lines.len(), 8, "four quad devices and four dummies:\n{text}");
-    let expected = [
-        ("XM1", "IFP RFP LOP B"),
-        ("XM2", "IFN RFN LOP B"),
-        ("XM3", "IFN RFP LON B"),
-        ("XM4", "IFP RFN LON B"),
-    ];
+    let expected =
+        [("XM1", "IFP RFP LOP B"), ("XM2", "IFN RFN LOP B"), ("XM3", "IFN RFP LON B"), ("XM4", "IFP RFN LON B")];
     for (name, nets) in expected {
         let line = lines.iter().find(|line| line.starts_with(&format!("{name} "))).unwrap();
-        assert!(line.contains(&format!("{name} {nets} sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.15 nf=1 m=16 ")), "{line}");
+        assert!(
+            line.contains(&format!("{name} {nets} sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.15 nf=1 m=16 ")),
+            "{line}"
+        );
     }
     for dummy in ["XMD1 LOP LOP LOP B", "XMD2 LOP LOP LOP B", "XMD3 LON LON LON B", "XMD4 LON LON LON B"] {
         assert!(lines.iter().any(|line| line.starts_with(dummy)), "{dummy} missing");
@@ -128,7 +129,12 @@ fn gds_bbox(library: &GdsLibrary) -> Rect {
                 GdsElement::GdsBoundary(boundary) => {
                     let xs = boundary.xy.iter().map(|p| p.x as i64);
                     let ys = boundary.xy.iter().map(|p| p.y as i64);
-                    Rect::new(xs.clone().min().unwrap(), ys.clone().min().unwrap(), xs.max().unwrap(), ys.max().unwrap())
+                    Rect::new(
+                        xs.clone().min().unwrap(),
+                        ys.clone().min().unwrap(),
+                        xs.max().unwrap(),
+                        ys.max().unwrap(),
+                    )
                 }
                 GdsElement::GdsStructRef(reference) => {
                     let child: &Rect = boxes.get(&reference.name).expect("children come first");
@@ -210,7 +216,8 @@ fn quad_tub_lef_pins_and_obstructions() {
 
 #[test]
 fn refused_parameters_name_their_rule() {
-    let quad = |finger_w, l, fingers| SwitchQuad { flavour: Flavour::NfetLvt, finger_w, l, fingers, dummies: true }.build();
+    let quad =
+        |finger_w, l, fingers| SwitchQuad { flavour: Flavour::NfetLvt, finger_w, l, fingers, dummies: true }.build();
     assert_eq!(quad(415, 150, 4).unwrap_err().rule_name(), Some("bin.wmin"));
     assert!(quad(420, 150, 4).is_ok());
     assert_eq!(quad(1000, 145, 4).unwrap_err().rule_name(), Some("poly.1a"));

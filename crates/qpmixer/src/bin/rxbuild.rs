@@ -3,6 +3,7 @@ use std::process::ExitCode;
 
 fn usage() -> ExitCode {
     eprintln!("usage: rxbuild views [OUT]    write GDS, SPICE and LEF of every cell (OUT defaults to build)");
+    eprintln!("       rxbuild hand           print the hand values of the test cells' resistance and capacitance");
     ExitCode::from(2)
 }
 
@@ -24,6 +25,12 @@ fn main() -> ExitCode {
                     return ExitCode::FAILURE;
                 }
                 println!("rxbuild: {} written to {}", cell.name, out.display());
+            }
+            ExitCode::SUCCESS
+        }
+        Some("hand") if args.len() == 1 => {
+            for (name, value) in rxcells::testcells::hand_values() {
+                println!("{name} = {value:.6e}");
             }
             ExitCode::SUCCESS
         }

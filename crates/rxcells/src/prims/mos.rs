@@ -1,8 +1,10 @@
+use std::rc::Rc;
 use std::str::FromStr;
 
 use crate::cell::{Cell, Device, Direction, Shape};
 use crate::error::{Error, Result};
 use crate::geom::{Nm, Rect};
+use crate::prims::pair::PairUnit;
 use crate::rules::*;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
@@ -74,10 +76,16 @@ impl Flavour {
         }
         let bins = self.bins();
         if l < bins.lmin {
-            return Err(Error::rule("bin.lmin", format!("{model} has no model under l = {} nm (l = {l} nm)", bins.lmin)));
+            return Err(Error::rule(
+                "bin.lmin",
+                format!("{model} has no model under l = {} nm (l = {l} nm)", bins.lmin),
+            ));
         }
         if l > bins.lmax {
-            return Err(Error::rule("bin.lmax", format!("{model} has no model over l = {} nm (l = {l} nm)", bins.lmax)));
+            return Err(Error::rule(
+                "bin.lmax",
+                format!("{model} has no model over l = {} nm (l = {l} nm)", bins.lmax),
+            ));
         }
         if finger_w < bins.wmin {
             return Err(Error::rule(
@@ -134,7 +142,8 @@ const _: () = assert!(HEAD_GAP - NPC_LICON_ENCLOSURE + LICON_5C_DIFF_ENCLOSURE_O
 const _: () = assert!(HEAD_GAP - 2 * LI_5_ENCLOSURE_ONE_DIR + LICON_5C_DIFF_ENCLOSURE_ONE_DIR >= LI_3_SPACE);
 // met1 of a head against the met1 of a strip, which ends met1.5 past its top mcon
 const _: () = assert!(
-    HEAD_GAP - 2 * MET1_5_MCON_ENCLOSURE_ONE_DIR - LI_5_ENCLOSURE_ONE_DIR + LICON_5C_DIFF_ENCLOSURE_ONE_DIR >= MET1_2_SPACE
+    HEAD_GAP - 2 * MET1_5_MCON_ENCLOSURE_ONE_DIR - LI_5_ENCLOSURE_ONE_DIR + LICON_5C_DIFF_ENCLOSURE_ONE_DIR
+        >= MET1_2_SPACE
 );
 const _: () = assert!(LI_1_WIDTH * (2 * LI_5_ENCLOSURE_ONE_DIR + LICON_1_SIZE + LI_HEAD_EXTRA) > LI_6_AREA_NM2);
 
@@ -162,9 +171,9 @@ pub struct RowLayout {
     pub strip_centre: Vec<Nm>,
     pub gate_centre: Vec<Nm>,
     pub diff: Rect,
-    pub sd_met1: Vec<Rect>,   // met1 over each strip's contacts
+    pub sd_met1: Vec<Rect>,           // met1 over each strip's contacts
     pub head_met1: Vec<Option<Rect>>, // met1 over each gate head, none for a dummy
-    pub head_top: Nm,         // highest poly or li of the heads
+    pub head_top: Nm,                 // highest poly or li of the heads
 }
 
 impl Row {
@@ -246,7 +255,8 @@ impl Row {
         push(Layer::Diff, diff, None);
 
         // SOURCE AND DRAIN CONTACTS
-        let licon_count = ((w - 2 * LICON_5C_DIFF_ENCLOSURE_ONE_DIR - LICON_1_SIZE) / (LICON_1_SIZE + LICON_2_SPACE)) + 1;
+        let licon_count =
+            ((w - 2 * LICON_5C_DIFF_ENCLOSURE_ONE_DIR - LICON_1_SIZE) / (LICON_1_SIZE + LICON_2_SPACE)) + 1;
         let licon_span = licon_count * LICON_1_SIZE + (licon_count - 1) * LICON_2_SPACE;
         let licon_y0 = ((w - licon_span) / 2).div_euclid(GRID) * GRID;
         let li_y0 = licon_y0 - LI_5_ENCLOSURE_ONE_DIR;
@@ -301,7 +311,12 @@ impl Row {
             push(Layer::Poly, Rect::new(x0, -POLY_8_ENDCAP, x1, poly_top), Some(net));
             push(
                 Layer::Poly,
-                Rect::new(x0 - head_extension, licon_head_y0 - LICON_8A_POLY_ENCLOSURE_ONE_DIR, x1 + head_extension, poly_top),
+                Rect::new(
+                    x0 - head_extension,
+                    licon_head_y0 - LICON_8A_POLY_ENCLOSURE_ONE_DIR,
+                    x1 + head_extension,
+                    poly_top,
+                ),
                 Some(net),
             );
             let contact_x0 = ((centre2 / 2 - LICON_1_SIZE / 2).div_euclid(GRID)) * GRID;
@@ -317,7 +332,11 @@ impl Row {
                 let strip = if index == 0 { 0 } else { last_strip };
                 let strip_x0 = strip_centre[strip] - LI_1_WIDTH / 2;
                 push(Layer::Li, Rect::new(strip_x0, li_y0, strip_x0 + LI_1_WIDTH, li_head_y1), Some(net));
-                push(Layer::Li, Rect::new(strip_x0.min(contact_x0), li_head_y0, strip_x0.max(contact_x0) + LI_1_WIDTH, li_head_y1), Some(net));
+                push(
+                    Layer::Li,
+                    Rect::new(strip_x0.min(contact_x0), li_head_y0, strip_x0.max(contact_x0) + LI_1_WIDTH, li_head_y1),
+                    Some(net),
+                );
                 head_met1.push(None);
                 continue;
             }
@@ -337,15 +356,7 @@ impl Row {
             push(Layer::Npc, npc, None);
         }
 
-        RowLayout {
-            shapes,
-            strip_centre,
-            gate_centre,
-            diff,
-            sd_met1,
-            head_met1,
-            head_top: poly_top.max(li_head_y1),
-        }
+        RowLayout { shapes, strip_centre, gate_centre, diff, sd_met1, head_met1, head_top: poly_top.max(li_head_y1) }
     }
 }
 
@@ -376,12 +387,6 @@ impl Mos {
 
     pub fn build(&self) -> Result<Cell> {
         self.flavour.check_size(self.finger_w, self.l, self.nf)?;
-        if self.flavour != Flavour::NfetLvt {
-            return Err(Error::rule(
-                "flavour.drawn",
-                format!("{} has its model bins but no drawn layers in this library", self.flavour.model()),
-            ));
-        }
         let nets = ["D", "G", "S", "B"];
         let mut device = Device {
             name: "M0".into(),
@@ -403,7 +408,9 @@ impl Mos {
         let placed = row.layout(&["G".to_string()]);
 
         let mut cell = Cell::new(self.name());
-        for (name, direction) in [("D", Direction::Inout), ("G", Direction::Input), ("S", Direction::Inout), ("B", Direction::Inout)] {
+        for (name, direction) in
+            [("D", Direction::Inout), ("G", Direction::Input), ("S", Direction::Inout), ("B", Direction::Inout)]
+        {
             cell.port(name, direction);
         }
         cell.shapes.extend(placed.shapes.iter().cloned());
@@ -432,11 +439,92 @@ impl Mos {
     }
 }
 
+impl PairUnit for Mos {
+    fn name(&self) -> String {
+        Mos::name(self)
+    }
+
+    fn terminals(&self) -> Vec<&'static str> {
+        vec!["D", "G", "S"]
+    }
+
+    fn build(&self) -> Result<Cell> {
+        Mos::build(self)
+    }
+
+    fn spacing(&self) -> Nm {
+        if self.flavour == Flavour::NfetNative {
+            HVI_2A_SPACE.max(HVNTM_2_SPACE) + 20
+        } else {
+            LVTN_2_SPACE.max(NSDM_1_SPACE) + 20
+        }
+    }
+}
+
+/// A gate capacitor of native nFET fingers, drain, source and body tied to the body net B, so its
+/// terminals are the plate P and B. The native device stays inverted down to a small gate bias.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct MosCap {
+    pub finger_w: Nm,
+    pub l: Nm,
+    pub nf: u32,
+}
+
+// GATE CAPACITANCE OF nfet_03v3_nvt
+// toxe, dlc and cgso of the ntvnative cards in libs.tech/combined/continuous/models_fet.spice
+const NATIVE_TOXE_M: f64 = 11.6e-9;
+const NATIVE_DLC_M: f64 = 4.9452e-8;
+const NATIVE_CGSO_F_PER_M: f64 = 2.5176e-10;
+const EPSILON_OX: f64 = 3.9 * 8.854e-12;
+
+impl MosCap {
+    pub fn mos(&self) -> Mos {
+        Mos { flavour: Flavour::NfetNative, finger_w: self.finger_w, l: self.l, nf: self.nf }
+    }
+
+    /// Gate capacitance in strong inversion: Cox over the effective length plus both overlaps
+    pub fn hand_farads(&self) -> f64 {
+        let width = (self.finger_w * self.nf as Nm) as f64 * 1e-9;
+        let length = self.l as f64 * 1e-9;
+        let cox = EPSILON_OX / NATIVE_TOXE_M;
+        width * (cox * (length - 2.0 * NATIVE_DLC_M) + 2.0 * NATIVE_CGSO_F_PER_M)
+    }
+}
+
+impl PairUnit for MosCap {
+    fn name(&self) -> String {
+        format!("rx_moscap_w{}_l{}_nf{}", self.finger_w, self.l, self.nf)
+    }
+
+    fn terminals(&self) -> Vec<&'static str> {
+        vec!["P"]
+    }
+
+    fn build(&self) -> Result<Cell> {
+        let mos = Rc::new(self.mos().build()?);
+        let mut cell = Cell::new(PairUnit::name(self));
+        cell.port("P", Direction::Inout);
+        cell.port("B", Direction::Inout);
+        cell.place("gate", mos, crate::geom::Transform::IDENTITY, &[("D", "B"), ("G", "P"), ("S", "B"), ("B", "B")]);
+        Ok(cell)
+    }
+
+    fn spacing(&self) -> Nm {
+        PairUnit::spacing(&self.mos())
+    }
+}
+
 /// Implant and threshold layers over a row's diffusion
 pub fn draw_implants(cell: &mut Cell, flavour: Flavour, diff: Rect) {
     cell.rect(flavour.implant(), diff.grow(NSD_5A_ENCLOSURE), None);
-    if matches!(flavour, Flavour::NfetLvt | Flavour::PfetLvt) {
-        cell.rect(Layer::Lvtn, diff.grow(LVTN_4B_GATE_ENCLOSURE), None);
+    cell.rect(Layer::Lvtn, diff.grow(LVTN_4B_GATE_ENCLOSURE), None);
+    if flavour.is_p() {
+        cell.rect(Layer::Nwell, diff.grow(DIFFTAP_8_NWELL_OVER_PDIFF), Some("B"));
+    }
+    if flavour == Flavour::NfetNative {
+        cell.rect(Layer::Lvid, diff.grow(LVID_DIFF_ENCLOSURE), None);
+        cell.rect(Layer::Hvntm, diff.grow(HVNTM_DIFF_ENCLOSURE), None);
+        cell.rect(Layer::Hvi, diff.grow(HVI_DIFF_ENCLOSURE), None);
     }
 }
 
@@ -499,6 +587,32 @@ mod tests {
         assert!(matches!("nokit_fet".parse::<Flavour>(), Err(Error::UnknownFlavour(_))));
         assert_eq!("sky130_fd_pr__nfet_01v8_lvt".parse::<Flavour>().unwrap(), Flavour::NfetLvt);
         assert_eq!("pfet_01v8_lvt".parse::<Flavour>().unwrap(), Flavour::PfetLvt);
+    }
+
+    #[test]
+    fn pfet_sits_in_its_own_nwell() {
+        let cell = Mos { flavour: Flavour::PfetLvt, finger_w: 1000, l: 350, nf: 2 }.build().unwrap();
+        let diff = cell.bbox_of(&[Layer::Diff]).unwrap();
+        let wells: Vec<&Shape> = cell.shapes.iter().filter(|s| s.layer == Layer::Nwell).collect();
+        assert_eq!(wells.len(), 1);
+        assert_eq!(wells[0].net.as_deref(), Some("B"));
+        assert!(wells[0].rect.contains(&diff.grow(DIFFTAP_8_NWELL_OVER_PDIFF)));
+        assert_eq!(cell.devices[0].model, "sky130_fd_pr__pfet_01v8_lvt");
+    }
+
+    #[test]
+    fn native_carries_thick_oxide_and_its_marker() {
+        let cell = Mos { flavour: Flavour::NfetNative, finger_w: 1000, l: 500, nf: 2 }.build().unwrap();
+        let diff = cell.bbox_of(&[Layer::Diff]).unwrap();
+        for (layer, enclosure) in [
+            (Layer::Hvi, HVI_DIFF_ENCLOSURE),
+            (Layer::Lvid, LVID_DIFF_ENCLOSURE),
+            (Layer::Lvtn, LVTN_4B_GATE_ENCLOSURE),
+        ] {
+            let shape = cell.bbox_of(&[layer]).unwrap_or_else(|| panic!("no {layer:?}"));
+            assert!(shape.contains(&diff.grow(enclosure)), "{layer:?}");
+        }
+        assert!(cell.bbox_of(&[Layer::Nwell]).is_none());
     }
 
     #[test]

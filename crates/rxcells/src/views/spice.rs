@@ -5,7 +5,9 @@ use crate::cell::{Cell, Device};
 use crate::geom::{um, um2};
 
 fn has_devices(cell: &Cell) -> bool {
-    !cell.devices.is_empty() || cell.instances.iter().any(|instance| has_devices(&instance.cell))
+    !cell.devices.is_empty()
+        || !cell.resistors.is_empty()
+        || cell.instances.iter().any(|instance| has_devices(&instance.cell))
 }
 
 /// One line a device: its fingers as m parallel units of the finger width, each with its share
@@ -41,6 +43,10 @@ pub fn write(top: &Rc<Cell>) -> String {
         writeln!(out, ".subckt {} {}", cell.name, cell.port_names().join(" ")).unwrap();
         for device in &cell.devices {
             writeln!(out, "{}", device_line(device)).unwrap();
+        }
+        for resistor in &cell.resistors {
+            let [plus, minus, body] = &resistor.terminals;
+            writeln!(out, "X{} {plus} {minus} {body} {} l={}", resistor.name, resistor.model, um(resistor.l)).unwrap();
         }
         for instance in &cell.instances {
             if !has_devices(&instance.cell) {

@@ -1,10 +1,11 @@
 # lowvolt-rxcells
 
-SKY130 layout primitives in Rust for 2.4 GHz receivers that run from a 0.3 to 0.4 V harvester rail, and the quasi-passive mixer drawn from them. Each primitive (switch quad, guard ring, deep n-well tub, and the current mirror and common-centroid pair to follow) is one description that writes its SPICE subcircuit, its GDS cell and its LEF macro. The views are written with gds21 3.0.0-pre.2 and lef21 3.0.0-pre.2 from crates.io, pinned in Cargo.lock. lef21 3.0.0-pre.2 writes a semicolon after the MACRO name, which the LEF grammar does not allow, so our LEF writer writes that line again without it; the tests read every LEF back through lef21's own reader, and `make test` loads every committed LEF in OpenROAD after the kit's technology LEF.
+SKY130 layout primitives in Rust for 2.4 GHz receivers that run from a 0.3 to 0.4 V harvester rail, and the quasi-passive mixer drawn from them. Each primitive (switch quad, guard ring, deep n-well tub, current mirror, and common-centroid pair of transistors, xhigh_po resistors or native MOS capacitors) is one description that writes its SPICE subcircuit, its GDS cell and its LEF macro. doc/primitives.md describes them and their test cells. The views are written with gds21 3.0.0-pre.2 and lef21 3.0.0-pre.2 from crates.io, pinned in Cargo.lock. lef21 3.0.0-pre.2 writes a semicolon after the MACRO name, which the LEF grammar does not allow, so our LEF writer writes that line again without it; the tests read every LEF back through lef21's own reader, and `make test` loads every committed LEF in OpenROAD after the kit's technology LEF.
 
 The project needs the sign-off command `signoff` on the PATH, with the sky130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout and ngspice 45, and its tests need OpenROAD. Only a last line of `SIGNOFF PASS` is signed off. Open items are listed in `signoff/pending`.
 
 ```
 make        # every view into build/, then signoff run signoff/qpmixer.toml
-make test   # the library's tests, and the committed LEF views loaded in OpenROAD
+make test   # the library's tests, the committed LEF views loaded in OpenROAD, and the
+            # extracted resistor and capacitor pairs against their hand values
 ```
