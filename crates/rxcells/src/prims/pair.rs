@@ -64,10 +64,7 @@ impl<U: PairUnit> CentroidPair<U> {
                 format!("{}: side A has {} units and side B {}", self.name, self.units_a, self.units_b),
             ));
         }
-        let per_pattern = match self.arrangement {
-            Arrangement::Abba => 2,
-            Arrangement::CrossTwo => 2,
-        };
+        let per_pattern = 2; // A B B A, or A B over B A
         if self.units_a == 0 || !self.units_a.is_multiple_of(per_pattern) {
             return Err(Error::rule(
                 "centroid.units",
@@ -111,13 +108,13 @@ impl<U: PairUnit> CentroidPair<U> {
         let unit = Rc::new(self.unit.build()?);
         let unit_box = unit.bbox().ok_or_else(|| Error::View(format!("unit {} is empty", unit.name)))?;
         let terminals = self.unit.terminals();
+        let buses: Vec<Pin> = unit.flat_pins().into_iter().filter(|pin| pin.layer == Layer::Met2).collect();
         let mut nets = self.net_names();
-        if self.dummies {
+        if self.dummies || buses.iter().any(|bus| bus.net == "B") {
             nets.push("B".to_string());
         }
 
         // STUB PLACES IN A UNIT
-        let buses: Vec<Pin> = unit.flat_pins().into_iter().filter(|pin| pin.layer == Layer::Met2).collect();
         for terminal in &terminals {
             if !buses.iter().any(|bus| bus.net == *terminal) {
                 return Err(Error::View(format!("unit {} has no met2 bus for {terminal}", unit.name)));
@@ -222,6 +219,7 @@ impl<U: PairUnit> CentroidPair<U> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::prims::mos::MosCap;
     use crate::prims::{Flavour, Mos};
 
     fn pair(arrangement: Arrangement, units_a: u32, units_b: u32) -> CentroidPair<Mos> {
@@ -241,6 +239,36 @@ mod tests {
         assert_eq!(pair(Arrangement::Abba, 4, 2).check().unwrap_err().rule_name(), Some("centroid.sides"));
         assert!(pair(Arrangement::Abba, 4, 4).check().is_ok());
         assert_eq!(pair(Arrangement::CrossTwo, 3, 3).check().unwrap_err().rule_name(), Some("centroid.units"));
+    }
+
+    #[test]
+    fn unit_too_narrow_for_its_stubs() {
+        // a native unit of 4 fingers at L = 0.5 um leaves 3150 nm for six stubs on a 640 nm pitch
+        let native = |nf| CentroidPair {
+            name: "pair".into(),
+            unit: Mos { flavour: Flavour::NfetNative, finger_w: 5000, l: 500, nf },
+            arrangement: Arrangement::CrossTwo,
+            units_a: 2,
+            units_b: 2,
+            dummies: true,
+        };
+        assert_eq!(native(4).build().unwrap_err().rule_name(), Some("pair.stubs"));
+        assert!(native(5).build().is_ok());
+    }
+
+    #[test]
+    fn capacitor_bottom_reaches_a_body_track_without_dummies() {
+        let pair = CentroidPair {
+            name: "pair".into(),
+            unit: MosCap { finger_w: 2000, l: 900, nf: 4 },
+            arrangement: Arrangement::Abba,
+            units_a: 2,
+            units_b: 2,
+            dummies: false,
+        };
+        let cell = pair.build().unwrap();
+        assert!(cell.pins.iter().any(|pin| pin.net == "B" && pin.layer == Layer::Met2));
+        assert_eq!(cell.instances.len(), 4);
     }
 
     #[test]

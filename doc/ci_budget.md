@@ -23,6 +23,8 @@ A second run of the same command, on the commit that tied the layout margins to 
 
 On the commit that mended the LEF MACRO line (the LEF repair), the same command took 113 s (views 91 s, test 10 s, signoff 13 s). The test part now includes `tests/test_lef_openroad.sh`, seven OpenROAD runs of about half a second each.
 
+With the mirror and pair test cells (six cells in all), the same command took 162 s (views 97 s, test 39 s, signoff 26 s). The test part now extracts the resistor and capacitor pairs and runs two ngspice decks of about 11 s each, most of it the kit's library load.
+
 Within the first sign-off run, drc took 11 s (the KLayout deck and Magic's full rules), lvs and pex 2 s each, and the `no_guard_ring_quad_tub` fault 3 s.
 
 ## Cost of an ngspice step
