@@ -40,7 +40,7 @@ MACRO rx_mirror_n
     END S 
     PIN B 
         DIRECTION INOUT ; 
-        USE SIGNAL ; 
+        USE GROUND ; 
         PORT 
             LAYER met1 ;
                 RECT 2.835 2.835 42.505 3.245 ; 

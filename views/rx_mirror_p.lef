@@ -32,7 +32,7 @@ MACRO rx_mirror_p
     END S 
     PIN B 
         DIRECTION INOUT ; 
-        USE SIGNAL ; 
+        USE POWER ; 
         PORT 
             LAYER met1 ;
                 RECT 1.245 1.245 13.615 1.655 ; 

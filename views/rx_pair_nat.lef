@@ -68,7 +68,7 @@ MACRO rx_pair_nat
     END SB 
     PIN B 
         DIRECTION INOUT ; 
-        USE SIGNAL ; 
+        USE GROUND ; 
         PORT 
             LAYER met1 ;
                 RECT 0.125 0.125 28.585 0.535 ; 

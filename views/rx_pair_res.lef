@@ -48,7 +48,7 @@ MACRO rx_pair_res
     END NB 
     PIN B 
         DIRECTION INOUT ; 
-        USE SIGNAL ; 
+        USE GROUND ; 
         PORT 
             LAYER met1 ;
                 RECT 0.125 0.125 27.145 0.535 ; 

@@ -153,21 +153,6 @@ impl Cell {
         out
     }
 
-    /// Resistors of the hierarchy with flattened names and nets
-    pub fn flat_resistors(&self) -> Vec<Resistor> {
-        let mut out = self.resistors.clone();
-        for instance in &self.instances {
-            for mut resistor in instance.cell.flat_resistors() {
-                resistor.name = format!("{}_{}", instance.name, resistor.name);
-                for terminal in resistor.terminals.iter_mut() {
-                    *terminal = instance.parent_net(terminal);
-                }
-                out.push(resistor);
-            }
-        }
-        out
-    }
-
     pub fn bbox(&self) -> Option<Rect> {
         self.flat_shapes().iter().map(|shape| shape.rect).reduce(|a, b| a.union(&b))
     }

@@ -19,40 +19,7 @@ pub fn quad_unit() -> SwitchQuad {
 
 /// A switch quad in its deep n-well tub inside a substrate guard ring
 pub fn rx_quad_tub(quad: &SwitchQuad) -> Result<Cell> {
-    let quad = Rc::new(quad.build()?);
-    let quad_box = quad.bbox().expect("a built quad has shapes");
-    let tub = Rc::new(DnwTub { name: "rx_quad_tub_core".into(), contents: quad, body_net: "B".into() }.build()?);
-    let frame = TubFrame::around(quad_box);
-    let substrate =
-        GuardRing { kind: TapKind::PTap, enclosed: frame.outer.grow(SUBSTRATE_RING_GAP), width: RING_WIDTH };
-
-    let mut cell = Cell::new("rx_quad_tub");
-    for (name, direction) in [
-        ("RFP", Direction::Input),
-        ("RFN", Direction::Input),
-        ("LOP", Direction::Input),
-        ("LON", Direction::Input),
-        ("IFP", Direction::Output),
-        ("IFN", Direction::Output),
-        ("B", Direction::Ground),
-        ("NW", Direction::Power),
-        ("SUB", Direction::Ground),
-    ] {
-        cell.port(name, direction);
-    }
-    let tub_ports: Vec<String> = tub.port_names().iter().map(|p| p.to_string()).collect();
-    let connections: Vec<(&str, &str)> = tub_ports.iter().map(|p| (p.as_str(), p.as_str())).collect();
-    cell.place("tub", tub.clone(), Transform::IDENTITY, &connections);
-    cell.place("substrate_ring", Rc::new(substrate.build()?), Transform::IDENTITY, &[("RING", "SUB")]);
-
-    // PINS
-    let body = GuardRing { kind: TapKind::PTap, enclosed: frame.body_ring, width: RING_WIDTH };
-    let ntap = GuardRing { kind: TapKind::NTap, enclosed: frame.ntap_ring, width: RING_WIDTH };
-    cell.pin("B", Layer::Met1, body.sides()[0]);
-    cell.pin("NW", Layer::Met1, ntap.sides()[0]);
-    cell.pin("SUB", Layer::Met1, substrate.sides()[0]);
-    cell.move_to_origin();
-    Ok(cell)
+    framed("rx_quad_tub", Rc::new(quad.build()?), Bulk::Tub)
 }
 
 /// Contents framed by their bulk: a p-tap ring for the substrate; an n-tap ring in an n-well
@@ -61,8 +28,9 @@ pub fn rx_quad_tub(quad: &SwitchQuad) -> Result<Cell> {
 pub fn framed(name: &str, contents: Rc<Cell>, bulk: Bulk) -> Result<Cell> {
     let contents_box = contents.bbox().expect("built contents have shapes");
     let mut cell = Cell::new(name);
+    let body_direction = if bulk == Bulk::Nwell { Direction::Power } else { Direction::Ground };
     for port in &contents.ports {
-        cell.port(&port.name, port.direction);
+        cell.port(&port.name, if port.name == "B" { body_direction } else { port.direction });
     }
     let keep: Vec<(String, String)> = contents.ports.iter().map(|p| (p.name.clone(), p.name.clone())).collect();
     let keep: Vec<(&str, &str)> = keep.iter().map(|(a, b)| (a.as_str(), b.as_str())).collect();
@@ -111,7 +79,7 @@ pub fn framed(name: &str, contents: Rc<Cell>, bulk: Bulk) -> Result<Cell> {
             cell.pin("SUB", Layer::Met1, substrate.sides()[0]);
         }
         Bulk::Tub => {
-            let tub = DnwTub { name: format!("{name}_tub"), contents, body_net: "B".into() }.build()?;
+            let tub = DnwTub { name: format!("{name}_core"), contents, body_net: "B".into() }.build()?;
             let frame = TubFrame::around(contents_box);
             let substrate = substrate_ring(frame.outer);
             cell.port("NW", Direction::Power);
@@ -142,7 +110,7 @@ pub fn rx_mirror_p() -> Result<Cell> {
         ratios: vec![4],
         bulk: Bulk::Nwell,
     };
-    framed("rx_mirror_p", Rc::new(mirror.build()?), Bulk::Nwell)
+    framed("rx_mirror_p", Rc::new(mirror.build()?), mirror.bulk)
 }
 
 /// nfet_01v8_lvt mirror 1:1:8 in a deep n-well tub
@@ -155,7 +123,7 @@ pub fn rx_mirror_n() -> Result<Cell> {
         ratios: vec![1, 8],
         bulk: Bulk::Tub,
     };
-    framed("rx_mirror_n", Rc::new(mirror.build()?), Bulk::Tub)
+    framed("rx_mirror_n", Rc::new(mirror.build()?), mirror.bulk)
 }
 
 /// Native nFET pair 2x2: A over B beside B over A

@@ -76,7 +76,7 @@ fn nfet_mirror_one_to_one_to_eight_in_a_tub() {
         ])
     );
     // the mirror sits in the tub, whose n-well is the extra port
-    assert!(text.contains("Xtub REF OUT1 OUT2 S B NW rx_mirror_n_tub\n"));
+    assert!(text.contains("Xtub REF OUT1 OUT2 S B NW rx_mirror_n_core\n"));
 }
 
 /// Instance lines of a pair's core: unit cell and nets of each, in order

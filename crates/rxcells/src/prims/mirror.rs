@@ -106,19 +106,7 @@ impl CurrentMirror {
     }
 
     fn device(&self, name: &str, terminals: [&str; 4], nf: u32) -> Device {
-        Device {
-            name: name.to_string(),
-            model: self.flavour.model(),
-            terminals: terminals.map(str::to_string),
-            w: self.finger_w * nf as Nm,
-            l: self.l,
-            nf,
-            m: 1,
-            ad: 0,
-            as_: 0,
-            pd: 0,
-            ps: 0,
-        }
+        self.flavour.device(name, terminals, self.finger_w, self.l, nf)
     }
 
     pub fn build(&self) -> Result<Cell> {

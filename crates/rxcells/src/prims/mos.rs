@@ -103,6 +103,25 @@ impl Flavour {
     }
 }
 
+impl Flavour {
+    /// A device of nf fingers of this flavour, its diffusion parasitics still to be added
+    pub fn device(self, name: &str, terminals: [&str; 4], finger_w: Nm, l: Nm, nf: u32) -> Device {
+        Device {
+            name: name.to_string(),
+            model: self.model(),
+            terminals: terminals.map(str::to_string),
+            w: finger_w * nf as Nm,
+            l,
+            nf,
+            m: 1,
+            ad: 0,
+            as_: 0,
+            pd: 0,
+            ps: 0,
+        }
+    }
+}
+
 impl FromStr for Flavour {
     type Err = Error;
 
@@ -387,20 +406,7 @@ impl Mos {
 
     pub fn build(&self) -> Result<Cell> {
         self.flavour.check_size(self.finger_w, self.l, self.nf)?;
-        let nets = ["D", "G", "S", "B"];
-        let mut device = Device {
-            name: "M0".into(),
-            model: self.flavour.model(),
-            terminals: nets.map(str::to_string),
-            w: self.finger_w * self.nf as Nm,
-            l: self.l,
-            nf: self.nf,
-            m: 1,
-            ad: 0,
-            as_: 0,
-            pd: 0,
-            ps: 0,
-        };
+        let mut device = self.flavour.device("M0", ["D", "G", "S", "B"], self.finger_w, self.l, self.nf);
         let strips: Vec<String> = (0..=self.nf).map(|i| if i % 2 == 0 { "S" } else { "D" }.to_string()).collect();
         let gates = (0..self.nf).map(|_| RowGate { device: 0, dummy: false }).collect();
         let row = Row { flavour: self.flavour, w: self.finger_w, l: self.l, strips, gates };

@@ -57,19 +57,7 @@ impl SwitchQuad {
     }
 
     fn device(&self, name: &str, terminals: [&str; 4], nf: u32) -> Device {
-        Device {
-            name: name.to_string(),
-            model: self.flavour.model(),
-            terminals: terminals.map(str::to_string),
-            w: self.finger_w * nf as Nm,
-            l: self.l,
-            nf,
-            m: 1,
-            ad: 0,
-            as_: 0,
-            pd: 0,
-            ps: 0,
-        }
+        self.flavour.device(name, terminals, self.finger_w, self.l, nf)
     }
 
     /// Strips and gates of one row; `source` is the row's LO net
