@@ -18,6 +18,10 @@ test: views
 	python3 tests/test_pair_values.py
 	signoff extract signoff/qpmixer.toml rx_pair_res rx_pair_cap
 	python3 tests/pair_values.py
+	$(RXBUILD) fit build/sizing/ekv_fit.tsv
+	cmp build/sizing/ekv_fit.tsv tests/cases/sizing/ekv_fit.tsv
+	$(RXBUILD) check-fit tests/cases/sizing/ekv_fit.tsv tests/cases/sizing/ekv_misses.txt
+	$(RXBUILD) check-gain
 
 clean:
 	rm -rf build

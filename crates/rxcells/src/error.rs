@@ -6,11 +6,16 @@ pub enum Error {
     Rule { rule: &'static str, detail: String },
     UnknownFlavour(String),
     View(String),
+    Sizing(String),
 }
 
 impl Error {
     pub fn rule(rule: &'static str, detail: impl Into<String>) -> Error {
         Error::Rule { rule, detail: detail.into() }
+    }
+
+    pub fn sizing(detail: impl Into<String>) -> Error {
+        Error::Sizing(detail.into())
     }
 
     /// Rule name of a refused parameter
@@ -30,6 +35,7 @@ impl fmt::Display for Error {
                 write!(f, "unknown flavour '{name}' (known: nfet_01v8_lvt, nfet_03v3_nvt, pfet_01v8_lvt)")
             }
             Error::View(detail) => write!(f, "view: {detail}"),
+            Error::Sizing(detail) => write!(f, "sizing: {detail}"),
         }
     }
 }

@@ -3,6 +3,7 @@ pub mod error;
 pub mod geom;
 pub mod prims;
 pub mod rules;
+pub mod sizing;
 pub mod testcells;
 pub mod views;
 

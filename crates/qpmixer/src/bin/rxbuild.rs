@@ -1,9 +1,21 @@
-use std::path::PathBuf;
+use std::fs;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
+
+use rxcells::sizing::spice::{self, Corner};
+use rxcells::sizing::block::{self, Candidate};
+use rxcells::sizing::fit::Geometry;
+use rxcells::sizing::{check, fit, in_parallel, tone};
+use rxcells::prims::XhighPo;
 
 fn usage() -> ExitCode {
     eprintln!("usage: rxbuild views [OUT]    write GDS, SPICE and LEF of every cell (OUT defaults to build)");
     eprintln!("       rxbuild hand           print the hand values of the test cells' resistance and capacitance");
+    eprintln!("       rxbuild fit TABLE      fit the EKV and body-law parameters at every corner and write TABLE");
+    eprintln!("       rxbuild check-fit TABLE MISSES   hold the fitted predictions to fresh operating points at tt");
+    eprintln!("       rxbuild size [--corner NAME] [--quad FW:L:F] [--replica FW:L:F] [--load W:L:N] [--ibias UA]");
+    eprintln!("                              size the block at every corner and LO amplitude and print the report");
+    eprintln!("       rxbuild check-gain     hold the sizing's g1/I_avg at tt to a one-tone run of the bare quad");
     ExitCode::from(2)
 }
 
@@ -34,6 +46,133 @@ fn main() -> ExitCode {
             }
             ExitCode::SUCCESS
         }
+        Some("fit") if args.len() == 2 => report(fit(Path::new(&args[1]))),
+        Some("check-fit") if args.len() == 3 => report(check_fit(Path::new(&args[1]), Path::new(&args[2]))),
+        Some("check-gain") if args.len() == 1 => report(check_gain(&qpmixer::candidate())),
+        Some("size") => match size_options(&args[1..]) {
+            Some((candidate, only)) => report(size(&candidate, only.as_deref())),
+            None => usage(),
+        },
         _ => usage(),
+    }
+}
+
+const LIMITS: &str = "signoff/qpmixer.limits.toml";
+const RUNS: &str = "build/sizing";
+
+fn report(result: rxcells::Result<()>) -> ExitCode {
+    match result {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(error) => {
+            eprintln!("rxbuild: {error}");
+            ExitCode::FAILURE
+        }
+    }
+}
+
+fn corners() -> rxcells::Result<Vec<Corner>> {
+    let text = fs::read_to_string(LIMITS).map_err(|e| rxcells::Error::sizing(format!("{LIMITS}: {e}")))?;
+    spice::read_corners(&text)
+}
+
+fn fit(table: &Path) -> rxcells::Result<()> {
+    let corners = corners()?;
+    let rows = in_parallel(&corners, |corner| fit::fit_corner(corner, &Path::new(RUNS).join("fit").join(&corner.name)))?;
+    let rows: Vec<_> = rows.into_iter().flatten().collect();
+    fs::write(table, fit::write_table(&rows)).map_err(|e| rxcells::Error::sizing(format!("{}: {e}", table.display())))?;
+    println!("rxbuild: {} fit rows written to {}", rows.len(), table.display());
+    Ok(())
+}
+
+fn read(path: &Path) -> rxcells::Result<String> {
+    fs::read_to_string(path).map_err(|e| rxcells::Error::sizing(format!("{}: {e}", path.display())))
+}
+
+fn check_fit(table: &Path, misses: &Path) -> rxcells::Result<()> {
+    let rows = fit::read_table(&read(table)?)?;
+    let misses = check::read_misses(&read(misses)?)?;
+    let corners = corners()?;
+    let tt = corners.iter().find(|corner| corner.name == "tt").ok_or_else(|| rxcells::Error::sizing("no tt corner"))?;
+    let cases = check::run_checks(tt, &rows, &Path::new(RUNS).join("check").join(&tt.name))?;
+    let (text, failures) = check::judge(&cases, &misses);
+    print!("{text}");
+    if failures.is_empty() {
+        println!("rxbuild: {} cases at tt, {} listed misses", cases.len(), misses.len());
+        Ok(())
+    } else {
+        Err(rxcells::Error::sizing(failures.join("; ")))
+    }
+}
+
+fn size_options(args: &[String]) -> Option<(Candidate, Option<String>)> {
+    let mut candidate = qpmixer::candidate();
+    let mut only = None;
+    let mut words = args.iter();
+    while let Some(flag) = words.next() {
+        let value = words.next()?;
+        if flag == "--corner" {
+            only = Some(value.clone());
+            continue;
+        }
+        let parts: Vec<f64> = value.split(':').map(|part| part.parse().ok()).collect::<Option<_>>()?;
+        match (flag.as_str(), parts.as_slice()) {
+            ("--quad", &[finger_w, l, fingers]) => {
+                candidate.quad = Geometry { finger_w_um: finger_w, l_um: l, fingers: fingers as u32, ..candidate.quad }
+            }
+            ("--replica", &[finger_w, l, fingers]) => {
+                candidate.replica =
+                    Geometry { finger_w_um: finger_w, l_um: l, fingers: fingers as u32, ..candidate.replica }
+            }
+            ("--load", &[w, l, units]) => {
+                candidate.load = XhighPo { w: (w * 1000.0).round() as i64, l: (l * 1000.0).round() as i64 };
+                candidate.load_units = units as u32;
+            }
+            ("--ibias", &[microamps]) => candidate.ibias = microamps * 1e-6,
+            _ => return None,
+        }
+    }
+    Some((candidate, only))
+}
+
+fn size(candidate: &Candidate, only: Option<&str>) -> rxcells::Result<()> {
+    let corners: Vec<Corner> = corners()?.into_iter().filter(|corner| only.is_none_or(|name| corner.name == name)).collect();
+    if corners.is_empty() {
+        return Err(rxcells::Error::sizing(format!("no corner named {}", only.unwrap_or(""))));
+    }
+    let matching = block::Matching::from_kit()?;
+    let jobs: Vec<(Corner, f64)> = corners
+        .iter()
+        .flat_map(|corner| block::LO_AMPLITUDES.map(|amplitude| (corner.clone(), amplitude)))
+        .collect();
+    let points = in_parallel(&jobs, |(corner, amplitude)| {
+        let folder = Path::new(RUNS).join("size").join(format!("{}_lo{:03}", corner.name, (amplitude * 100.0).round()));
+        block::solve(corner, *amplitude, candidate, &matching, &folder)
+    })?;
+    print!("{}", block::report(candidate, &points, candidate.area_um2()?));
+    let mut failures = block::bound_failures(&points);
+    if only.is_none() && !block::margin_corner_seen(&points) {
+        failures.push(format!("no {} corner, so the VDS margin was not held", block::MARGIN_CORNER));
+    }
+    if failures.is_empty() {
+        println!("\nBounds held: IF common mode {} to {} V at every point, 4 kT/q of VDS on every path at {}.", block::CM_WINDOW.0, block::CM_WINDOW.1, block::MARGIN_CORNER);
+        Ok(())
+    } else {
+        Err(rxcells::Error::sizing(failures.join("; ")))
+    }
+}
+
+fn check_gain(candidate: &Candidate) -> rxcells::Result<()> {
+    let corners = corners()?;
+    let tt = corners.iter().find(|corner| corner.name == "tt").ok_or_else(|| rxcells::Error::sizing("no tt corner"))?;
+    let folder = Path::new(RUNS).join("check_gain");
+    let point = block::solve(tt, 0.40, candidate, &block::Matching::from_kit()?, &folder.join("bias"))?;
+    let tone = tone::run_tone(tt, &point, candidate, &folder.join("tone"))?;
+    let (table, failures) = tone::compare(&point, &tone);
+    print!("{table}");
+    if failures.is_empty() {
+        println!("rxbuild: the sizing at tt and 0.4 V of LO agrees with the one-tone run");
+        Ok(())
+    } else {
+        Err(rxcells::Error::sizing(failures.join("; ")))
     }
 }

@@ -91,10 +91,16 @@ impl XhighPo {
     /// Resistance at tt and low bias from the kit's model: the sheet resistance times the
     /// squares of the biased length and width, plus two heads.
     pub fn hand_ohms(&self) -> f64 {
+        let (body, heads) = self.hand_parts(2000.0);
+        body + heads
+    }
+
+    /// Body and both heads apart, for a sheet resistance in ohms a square
+    pub fn hand_parts(&self, sheet: f64) -> (f64, f64) {
         let w = self.w as f64 / 1000.0;
         let l = self.l as f64 / 1000.0;
         let width = w - 0.056 - 0.0672 * (0.69 - w).max(0.0);
-        2000.0 * (l - 0.0592) / width + 2.0 * 188.2 / (width + 1.41)
+        (sheet * (l - 0.0592) / width, 2.0 * 188.2 / (width + 1.41))
     }
 
     pub fn build(&self) -> Result<Cell> {
