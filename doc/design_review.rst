@@ -13,8 +13,8 @@ common-mode loop.
 First review
 ------------
 
-Every row is open because its covering test or run does not exist yet, except
-for row 8, whose first measurement exists and shows the finding still holds.
+Every row is open because its covering test or run does not exist yet, or
+exists in part, as its status says.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +57,10 @@ for row 8, whose first measurement exists and shows the finding still holds.
      - No pFET in the signal path. The sizing code holds 4 kT/q of VDS on every
        current path at ss_cold.
      - Sizing-code test at ss_cold, and bw from the gain bench at five corners.
-     - open
+     - open: ``rxbuild size`` holds 4 kT/q at ss_cold on the quad, the replica
+       and the IBIAS source (least 348 mV on the quad, doc/sizing.md), with
+       unit tests just inside and past the bound. The bw run does not exist
+       yet.
    * - 4
      - The offset budget had no quad threshold mismatch. The kit's matching
        model (5.456 mV um / sqrt(WL)) gives sigma_VT = 4.45 mV for a 10/0.15 um
@@ -68,7 +71,8 @@ for row 8, whose first measurement exists and shows the finding still holds.
        the offset is budgeted as
        3 G sqrt((1.07 sigma_VT)^2 + (V_RL/2 sigma_R/R)^2).
      - 40-sample schematic run at tt, within 20% of the sizing code's estimate.
-     - open
+     - open: the sizing code gives 10.2 mV at tt and 14.5 mV at ss_cold for
+       WL = 75 um2 (doc/sizing.md). The 40-sample run does not exist yet.
    * - 5
      - An lvt diode needs about 0.54 V for 2 uA at W = 10 um at ss_cold. The
        ideal IBIAS source lifts its pin above the 0.4 V rail and no run fails.
@@ -76,7 +80,8 @@ for row 8, whose first measurement exists and shows the finding still holds.
      - Every bench prints the IBIAS pin voltage, and a [[goal]] holds it between
        0.1 V and VDD - 0.1 V at every corner.
      - The IBIAS goal at five corners.
-     - open
+     - open: the lower bound cannot hold with the LO-driven replica (finding 4
+       of the sizing code)
    * - 6
      - A native common-mode sense pair with its gates at 0.20 V needs drains
        above 0.39 V at tt and 0.51 V at ff_hot, which is above the rail. In
@@ -239,9 +244,10 @@ one is a gap that neither DRC deck nor the simulator reports.
      - high
      - The sizing code applies the body coefficients to R_L at each corner's
        temperature by hand, and the budget must hold with the scaled value.
-     - The sizing report at the five corners, and the gain bench once it
-       exists.
-     - open
+     - ``rxbuild size`` solves every point with both load values and holds its
+       bounds for both (doc/sizing.md). ``temperature_factor_of_the_card``
+       checks the factor against the card by hand.
+     - closed
    * - 2
      - Neither deck checks the HVI to n-well spacing (hvi.5, 0.7 um) on GDS
        input. A 0.645 um gap passed both in a probe layout. The block puts the
@@ -266,6 +272,160 @@ one is a gap that neither DRC deck nor the simulator reports.
      - The resistor draws its cuts by the kit's slot rule.
      - ``head_cuts_as_the_slot_rule_places_them`` counts them at every width.
      - closed
+
+Findings from the sizing code
+-----------------------------
+
+Cases found while the sizing code was written and held to ngspice 45. Figures
+are from ``rxbuild size`` and ``rxbuild check-gain`` at the sizes of
+doc/sizing.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 20 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 1
+     - The budget's G = (g1/I_avg) V_RL/2 leaves out the output conductance of
+       the two quad devices on each IF node. At tt and 0.40 V of LO it gives
+       14.48 dB, where a one-tone run of the bare quad gives 13.62 dB. The
+       quad's mean gds of about 40 uS a device puts 1/(2 gds) near 12 kohm in
+       parallel with R_L.
+     - medium
+     - The sizing's gain is g1 (R_L || 1/(2 gds_avg)), with gds_avg from the
+       same period as g1. The budget's figure is printed beside it.
+     - ``rxbuild check-gain`` in ``make test``: gain +1.5% and g1/I_avg -0.1%
+       against the one-tone run.
+     - closed
+   * - 2
+     - g1/I_avg is 32 to 44 /V over the corners, not 26 to 31 /V as the budget
+       has it, and it scales with 1/T. Together with the load's temperature
+       coefficient this spreads the gain by 6 dB from ff_hot (10.2 dB) to
+       ss_cold (16.1 dB). The IF common-mode window then fixes the load drop,
+       and the offset at ss_cold is 14.5 mV by the budget's formula against
+       the 14 mV target.
+     - medium
+     - None in the first release. The 20 mV limit holds with 5.5 mV to spare.
+       A bias current that rises with temperature would narrow the spread, and
+       belongs to the bias generator.
+     - doc/sizing.md, and the offset row once its benches exist.
+     - open
+   * - 3
+     - The budget's load term, G V_RL/2 sigma_R/R, is not the load's own output
+       offset, sqrt(2) V_RL sigma_R/R. The two agree only at G = 2 sqrt(2). At
+       ss_cold the budget's term is 2.3 times the direct one, and the factor
+       1.07 for the threshold term is 1.04 to 1.07 from the quad's own gm(t).
+     - low
+     - The sizing prints both estimates (14.5 and 12.9 mV at ss_cold). The
+       budget's is the larger, so the quad is sized by it.
+     - 40-sample schematic run at tt, ss_cold and ff_hot against both.
+     - open
+   * - 4
+     - VG falls with the LO amplitude almost one for one, and from ss_cold to
+       ff_hot by about 0.12 V. It spans -0.02 to 0.21 V over the corners and
+       both amplitudes, wider than the 0.1 to 0.3 V window that row 5 of the
+       first review asks for.
+     - medium
+     - The lower bound is dropped. IBIAS is sourced into VG from the rail, so
+       only its headroom matters, and the plan's budget holds VG at most
+       VDD - 0.1 V. The sizing fails a point where VG is above that.
+     - ``vg_ceiling_just_past``, and the VG goal once the benches exist.
+     - open
+   * - 5
+     - Equation 2.3 misses gm/ID at IC = 10 by +42% on the lvt nFET at
+       L = 0.25 um and by +13% on the native at L = 0.5 um. It has no term for
+       velocity saturation, mobility degradation or series resistance.
+     - low
+     - None. The block sizing runs the kit's device directly, and the misses
+       are listed cases of ``rxbuild check-fit``.
+     - ``rxbuild check-fit`` in ``make test``, with tests/cases/sizing/ekv_misses.txt.
+     - open
+
+Review of the sizing
+--------------------
+
+The sizes of doc/sizing.md and rows 1 to 4 of the sizing code's findings change
+the plan's budgets, so they were given, with the requirements and the plan
+alone, to a reviewer who had no part in them. The reviewer worked by hand
+calculation and found the supply current, the gain floor, the offset limit, the
+IF bandwidth (a pole near 90 MHz at ss_cold) and the dropped VG lower bound
+sound, and showed five faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 20 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 1
+     - 48 fingers of 6.25 um a quad device give 192 quad and 16 replica
+       transistors after extraction, about 220 instances with dummies and
+       capacitor units, against the 50 of the plan's CPU table. At 1.6 s of CPU
+       per instance per simulated us the benches need about 107 minutes on two
+       cores.
+     - high
+     - Fewer, wider fingers. The switch quad refuses 12.5 um fingers today
+       (LU.2.1, diffusion 16.6 um from the tub's body ring), so they need body
+       taps inside the quad, and the gate resistance of a wider finger must be
+       held at 2.4 GHz. A project netlist that merges parallel fingers is the
+       other lever (doc/ci_budget.md).
+     - A timed ``.ci/run`` on two cores at the block's first extraction.
+     - open
+   * - 2
+     - A 3-sigma VG error of the replica (3.4 mV) moves the quad current by 8%
+       at ss_cold and 6% at ff_hot. The IF common mode, with the load's
+       temperature coefficient applied, then reaches 0.030 V at ss_cold and
+       0.202 V at ff_hot, outside the 0.05 to 0.20 V window. The benches cannot
+       see it, since ngspice drops the coefficient.
+     - medium
+     - None with a constant IBIAS, since the nominal load drop already spans
+       0.21 to 0.35 V. The window's reason still holds at 0.030 V, where the
+       quad keeps about 325 mV of VDS at its conduction edge. An IBIAS made as a
+       voltage over a matched xhigh_po resistor would make the drop track a
+       voltage, and belongs to the bias generator.
+     - doc/sizing.md (the replica-loss column), and the common-mode goal.
+     - open
+   * - 3
+     - With the output conductance in the gain, halving the quad width also
+       halves its gds and wins part of the loss back, so only ff_hot might
+       catch the half-width fault, and by the plan's 3.7 dB probe only just.
+     - medium
+     - The sizing code was run with the quad halved
+       (``rxbuild size --quad 6.25:0.25:24``). In the ngspice view the gain is
+       5.9 to 6.0 dB at ff_hot, 8.1 to 8.6 dB at tt, sf and fs and 10.2 to
+       10.4 dB at ss_cold, so the fault fails the 8 dB row at ff_hot by about
+       2 dB. The IF common mode rises to 0.23 to 0.28 V.
+     - The half_switch_width patch on the schematic at five corners.
+     - open
+   * - 4
+     - The IIP3 swing budget of 80 mV a node assumed G = 3.5. With the gains of
+       doc/sizing.md the -30 dBm run swings 128 mV a node at ss_cold, the node
+       reaches -0.074 V and the quad's edge VDS falls from 348 to 220 mV, still
+       above 4 kT/q.
+     - low
+     - The swing budget is G times 20 mV a node with the gain of the sizing, and
+       the iip3 bench prints the edge VDS.
+     - The iip3 bench at five corners.
+     - open
+   * - 5
+     - The VG time constant of the sizing counts only the decoupling pair. The
+       quad gates, about 300 um2 of thin oxide through the RF bias network,
+       add up to about 2.5 pF, and a third of that takes ff_hot from 8.2 to
+       10.5 ns, over the 10 ns budget.
+     - low
+     - The time constant must count the gates on VG, and the decoupling can
+       then shrink toward 2 pF.
+     - The VG drift printed by every bench.
+     - open
 
 Repairs
 -------

@@ -4,6 +4,7 @@ use std::path::{Path, PathBuf};
 use rxcells::prims::mos::MosCap;
 use rxcells::prims::{Flavour, XhighPo};
 use rxcells::sizing::block::{self, Candidate, Matching};
+use rxcells::sizing::check;
 use rxcells::sizing::fit::{self, Geometry};
 use rxcells::sizing::spice::Corner;
 
@@ -63,6 +64,19 @@ fn committed_run_assembles() {
     let v_rl = 0.4 - point.hot.v_if;
     let hand = 3.0 * gain * ((1.07 * sigma_vt).powi(2) + (v_rl / 2.0 * sigma_r).powi(2)).sqrt();
     assert!((point.offset / hand - 1.0).abs() < 1e-9);
+
+    // the load side against the card's hand value of four units in parallel
+    assert!((point.r_sim / (candidate().load.hand_ohms() / 4.0) - 1.0).abs() < 0.01, "{}", point.r_sim);
+
+    // the replica loss against the load drops: g1/I_avg barely moves with VG
+    let drop = |solve: &block::QuadSolve| 0.4 - solve.v_if;
+    let loss = block::db(point.hot.gain(0.4)) - block::db(point.mismatch.gain(0.4));
+    let hand_loss = block::db(drop(&point.hot) / drop(&point.mismatch));
+    assert!((loss / hand_loss - 1.0).abs() < 0.2, "{loss} {hand_loss}");
+
+    // the VG time constant: the plan puts d(IBIAS)/dVG at 14 to 17 /V times IBIAS
+    let per_volt = point.vg_slope / candidate().ibias;
+    assert!(per_volt > 10.0 && per_volt < 25.0, "{per_volt}");
     fs::remove_dir_all(&folder).unwrap();
 }
 
@@ -138,4 +152,46 @@ fn fit_table_reads_back_and_refuses_garbles() {
     assert!(fit::read_table(&text.replace("corner\t", "")).is_err());
     let header_only: String = text.lines().take(3).map(|line| format!("{line}\n")).collect();
     assert!(fit::read_table(&header_only).is_err());
+}
+
+fn check_printed(rows: &[fit::FitRow]) -> std::collections::BTreeMap<String, f64> {
+    let mut printed = std::collections::BTreeMap::new();
+    for flavour in fit::FLAVOURS {
+        let row = fit::row(rows, "tt", flavour).unwrap();
+        let short = fit::short_name(flavour).replace('_', "");
+        let specific = row.ekv.specific_current(fit::check_geometry(flavour).w_um());
+        for (index, ic) in check::IC_POINTS.into_iter().enumerate() {
+            let id = ic * specific;
+            printed.insert(format!("{short}i{index}_id"), id);
+            printed.insert(format!("{short}i{index}_gm"), id * row.ekv.gm_over_id(ic));
+            printed.insert(format!("{short}i{index}_target"), id);
+        }
+        for (index, vbs) in check::VBS_POINTS.into_iter().enumerate() {
+            printed.insert(format!("{short}b{index}_vth"), row.vth_op + row.body.shift(vbs));
+        }
+    }
+    printed
+}
+
+#[test]
+fn check_cases_from_printed_values() {
+    let rows = fit::read_table(&fs::read_to_string(cases().join("ekv_fit.tsv")).unwrap()).unwrap();
+    let printed = check_printed(&rows);
+    let found = check::cases(&tt(), &rows, &printed).unwrap();
+    assert_eq!(found.len(), 21);
+    assert!(found.iter().all(|case| case.passes()));
+
+    // a gate loop that did not hold its current
+    let mut unsettled = printed.clone();
+    *unsettled.get_mut("nfet01v8lvti1_id").unwrap() *= 1.01;
+    assert!(check::cases(&tt(), &rows, &unsettled).is_err());
+
+    // a value that ngspice did not print
+    let mut missing = printed.clone();
+    missing.remove("pfet01v8lvtb3_vth");
+    assert!(check::cases(&tt(), &rows, &missing).is_err());
+
+    // a corner that the table lacks
+    let nokit = Corner { name: "nokit".into(), ..tt() };
+    assert!(check::cases(&nokit, &rows, &printed).is_err());
 }

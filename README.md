@@ -2,10 +2,13 @@
 
 SKY130 layout primitives in Rust for 2.4 GHz receivers that run from a 0.3 to 0.4 V harvester rail, and the quasi-passive mixer drawn from them. Each primitive (switch quad, guard ring, deep n-well tub, current mirror, and common-centroid pair of transistors, xhigh_po resistors or native MOS capacitors) is one description that writes its SPICE subcircuit, its GDS cell and its LEF macro. doc/primitives.md describes them and their test cells. The views are written with gds21 3.0.0-pre.2 and lef21 3.0.0-pre.2 from crates.io, pinned in Cargo.lock. lef21 3.0.0-pre.2 writes a semicolon after the MACRO name, which the LEF grammar does not allow, so our LEF writer writes that line again without it; the tests read every LEF back through lef21's own reader, and `make test` loads every committed LEF in OpenROAD after the kit's technology LEF.
 
+The sizing code (`rxcells::sizing`, doc/sizing.md) fits the inversion-coefficient relations of the thesis and the body-effect threshold shift for each flavour, and sizes the block by running the kit's devices in ngspice 45 over one LO period at every corner. `rxbuild size` prints the block's figures, `rxbuild fit` writes the fitted table under tests/cases/sizing/, and `make test` holds both to fresh ngspice runs.
+
 The project needs the sign-off command `signoff` on the PATH, with the sky130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout and ngspice 45, and its tests need OpenROAD. Only a last line of `SIGNOFF PASS` is signed off. Open items are listed in `signoff/pending`.
 
 ```
 make        # every view into build/, then signoff run signoff/qpmixer.toml
-make test   # the library's tests, the committed LEF views loaded in OpenROAD, and the
-            # extracted resistor and capacitor pairs against their hand values
+make test   # the library's tests, the committed LEF views loaded in OpenROAD, the
+            # extracted resistor and capacitor pairs against their hand values, and the
+            # sizing code against ngspice 45
 ```

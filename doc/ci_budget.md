@@ -25,6 +25,8 @@ On the commit that mended the LEF MACRO line (the LEF repair), the same command 
 
 With the mirror and pair test cells (six cells in all), the same command took 162 s (views 97 s, test 39 s, signoff 26 s). The test part now extracts the resistor and capacitor pairs and runs two ngspice decks of about 11 s each, most of it the kit's library load.
 
+With the sizing code, the same command took 186 s (views 101 s, test 59 s, signoff 26 s). The test part now also runs the EKV fit at five corners, its check at tt, the tt bias solve and the one-tone run of the bare quad, about 20 s together on two cores.
+
 Within the first sign-off run, drc took 11 s (the KLayout deck and Magic's full rules), lvs and pex 2 s each, and the `no_guard_ring_quad_tub` fault 3 s.
 
 ## Cost of an ngspice step
@@ -42,7 +44,7 @@ OMP_NUM_THREADS=1 /usr/bin/time -v ngspice -b benches/probes/quad_step_cost.sp
 | schematic | 4 ps | 253,008 | 25.6 s | 9,884 | 25 s |
 | schematic | 8 ps | 126,508 | 11.6 s | 10,928 | 11 s |
 
-- Loading the kit's combined library costs about 10 s of CPU before the first step, in every run.
+- Loading the kit's combined library costs about 10 s of CPU before the first step, in every run. That time goes to the `.lib` line itself. A deck that includes the files of the section directly, as signoff's own header does, loads in 0.34 s against 9.26 s of user CPU for the same one-transistor operating point, with the same current to ten digits. The sizing code writes its decks that way.
 - The 2 MHz IF amplitude at 8 ps differs from 4 ps by 0.0002 dB, so 8 ps (52 points an LO period) is accurate enough for the benches.
 - The mean supply current was 225.1 uA and the conversion gain 9.89 dB on the extracted netlist, against 225.2 uA on the schematic.
 - The cost is in the transistor model, not in the matrix. A 112 ns run at 8 ps took the same 14,008 steps and the same time with KLU as with the default sparse solver (`option klu` against `option sparse` in a copy of the deck).
