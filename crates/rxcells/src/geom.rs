@@ -115,6 +115,11 @@ pub fn um(value: Nm) -> String {
     }
 }
 
+/// Nanometres from micrometres, rounded to the nearest
+pub fn from_um(value: f64) -> Nm {
+    (value * 1000.0).round() as Nm
+}
+
 /// Square micrometres from square nanometres, to six decimals
 pub fn um2(value: i64) -> String {
     let text = format!("{:.6}", value as f64 / 1e6);

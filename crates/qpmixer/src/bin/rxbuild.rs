@@ -6,6 +6,7 @@ use rxcells::sizing::spice::{self, Corner};
 use rxcells::sizing::block::{self, Candidate};
 use rxcells::sizing::fit::Geometry;
 use rxcells::sizing::{check, fit, in_parallel, tone};
+use rxcells::geom::from_um;
 use rxcells::prims::XhighPo;
 
 fn usage() -> ExitCode {
@@ -71,8 +72,14 @@ fn report(result: rxcells::Result<()>) -> ExitCode {
 }
 
 fn corners() -> rxcells::Result<Vec<Corner>> {
-    let text = fs::read_to_string(LIMITS).map_err(|e| rxcells::Error::sizing(format!("{LIMITS}: {e}")))?;
-    spice::read_corners(&text)
+    spice::read_corners(&read(Path::new(LIMITS))?)
+}
+
+fn corner_named(name: &str) -> rxcells::Result<Corner> {
+    corners()?
+        .into_iter()
+        .find(|corner| corner.name == name)
+        .ok_or_else(|| rxcells::Error::sizing(format!("{LIMITS} has no corner {name}")))
 }
 
 fn fit(table: &Path) -> rxcells::Result<()> {
@@ -91,9 +98,8 @@ fn read(path: &Path) -> rxcells::Result<String> {
 fn check_fit(table: &Path, misses: &Path) -> rxcells::Result<()> {
     let rows = fit::read_table(&read(table)?)?;
     let misses = check::read_misses(&read(misses)?)?;
-    let corners = corners()?;
-    let tt = corners.iter().find(|corner| corner.name == "tt").ok_or_else(|| rxcells::Error::sizing("no tt corner"))?;
-    let cases = check::run_checks(tt, &rows, &Path::new(RUNS).join("check").join(&tt.name))?;
+    let tt = corner_named("tt")?;
+    let cases = check::run_checks(&tt, &rows, &Path::new(RUNS).join("check").join(&tt.name))?;
     let (text, failures) = check::judge(&cases, &misses);
     print!("{text}");
     if failures.is_empty() {
@@ -124,7 +130,7 @@ fn size_options(args: &[String]) -> Option<(Candidate, Option<String>)> {
                     Geometry { finger_w_um: finger_w, l_um: l, fingers: fingers as u32, ..candidate.replica }
             }
             ("--load", &[w, l, units]) => {
-                candidate.load = XhighPo { w: (w * 1000.0).round() as i64, l: (l * 1000.0).round() as i64 };
+                candidate.load = XhighPo { w: from_um(w), l: from_um(l) };
                 candidate.load_units = units as u32;
             }
             ("--ibias", &[microamps]) => candidate.ibias = microamps * 1e-6,
@@ -154,7 +160,13 @@ fn size(candidate: &Candidate, only: Option<&str>) -> rxcells::Result<()> {
         failures.push(format!("no {} corner, so the VDS margin was not held", block::MARGIN_CORNER));
     }
     if failures.is_empty() {
-        println!("\nBounds held: IF common mode {} to {} V at every point, 4 kT/q of VDS on every path at {}.", block::CM_WINDOW.0, block::CM_WINDOW.1, block::MARGIN_CORNER);
+        println!(
+            "\nBounds held: IF common mode {} to {} V and VG at most VDD - {} V at every point, 4 kT/q of VDS on every path at {}.",
+            block::CM_WINDOW.0,
+            block::CM_WINDOW.1,
+            block::VG_HEADROOM,
+            block::MARGIN_CORNER
+        );
         Ok(())
     } else {
         Err(rxcells::Error::sizing(failures.join("; ")))
@@ -162,11 +174,10 @@ fn size(candidate: &Candidate, only: Option<&str>) -> rxcells::Result<()> {
 }
 
 fn check_gain(candidate: &Candidate) -> rxcells::Result<()> {
-    let corners = corners()?;
-    let tt = corners.iter().find(|corner| corner.name == "tt").ok_or_else(|| rxcells::Error::sizing("no tt corner"))?;
+    let tt = corner_named("tt")?;
     let folder = Path::new(RUNS).join("check_gain");
-    let point = block::solve(tt, 0.40, candidate, &block::Matching::from_kit()?, &folder.join("bias"))?;
-    let tone = tone::run_tone(tt, &point, candidate, &folder.join("tone"))?;
+    let point = block::solve(&tt, 0.40, candidate, &block::Matching::from_kit()?, &folder.join("bias"))?;
+    let tone = tone::run_tone(&tt, &point, candidate, &folder.join("tone"))?;
     let (table, failures) = tone::compare(&point, &tone);
     print!("{table}");
     if failures.is_empty() {

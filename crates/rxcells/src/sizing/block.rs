@@ -3,9 +3,11 @@ use std::fs;
 use std::path::Path;
 use std::rc::Rc;
 
+use crate::cell::Cell;
 use crate::error::{Error, Result};
+use crate::geom::{from_um, um};
 use crate::prims::mos::MosCap;
-use crate::prims::{Arrangement, Bulk, CentroidPair, Flavour, Mos, SwitchQuad, XhighPo};
+use crate::prims::{Arrangement, Bulk, CentroidPair, Flavour, Mos, PairUnit, SwitchQuad, XhighPo};
 use crate::sizing::ekv::thermal_voltage;
 use crate::sizing::fit::Geometry;
 use crate::sizing::spice::{self, Corner};
@@ -56,8 +58,8 @@ impl Candidate {
     fn quad_prim(&self) -> SwitchQuad {
         SwitchQuad {
             flavour: Flavour::NfetLvt,
-            finger_w: (self.quad.finger_w_um * 1000.0).round() as i64,
-            l: (self.quad.l_um * 1000.0).round() as i64,
+            finger_w: from_um(self.quad.finger_w_um),
+            l: from_um(self.quad.l_um),
             fingers: self.quad.fingers,
             dummies: true,
         }
@@ -66,38 +68,21 @@ impl Candidate {
     /// Summed boxes of the framed primitives, before the block is placed
     pub fn area_um2(&self) -> Result<f64> {
         let quad = framed("size_quad", Rc::new(self.quad_prim().build()?), Bulk::Tub)?;
-        let replica = CentroidPair {
-            name: "size_replica".into(),
-            unit: Mos {
-                flavour: Flavour::NfetLvt,
-                finger_w: (self.replica.finger_w_um * 1000.0).round() as i64,
-                l: (self.replica.l_um * 1000.0).round() as i64,
-                nf: self.replica.fingers / 2,
-            },
-            arrangement: Arrangement::Abba,
-            units_a: 2,
-            units_b: 2,
-            dummies: true,
+        let replica = Mos {
+            flavour: Flavour::NfetLvt,
+            finger_w: from_um(self.replica.finger_w_um),
+            l: from_um(self.replica.l_um),
+            nf: self.replica.fingers / 2,
         };
-        let replica = framed("size_replica_tub", Rc::new(replica.build()?), Bulk::Tub)?;
-        let load = CentroidPair {
-            name: "size_load".into(),
-            unit: self.load.clone(),
-            arrangement: Arrangement::Abba,
-            units_a: self.load_units,
-            units_b: self.load_units,
-            dummies: true,
-        };
-        let load = framed("size_load_ring", Rc::new(load.build()?), Bulk::Substrate)?;
-        let decoupling = CentroidPair {
-            name: "size_cvg".into(),
-            unit: self.decoupling.clone(),
-            arrangement: Arrangement::CrossTwo,
-            units_a: self.decoupling_units,
-            units_b: self.decoupling_units,
-            dummies: true,
-        };
-        let decoupling = framed("size_cvg_ring", Rc::new(decoupling.build()?), Bulk::Substrate)?;
+        let replica = framed_pair("size_replica", replica, Arrangement::Abba, 2, Bulk::Tub)?;
+        let load = framed_pair("size_load", self.load.clone(), Arrangement::Abba, self.load_units, Bulk::Substrate)?;
+        let decoupling = framed_pair(
+            "size_cvg",
+            self.decoupling.clone(),
+            Arrangement::CrossTwo,
+            self.decoupling_units,
+            Bulk::Substrate,
+        )?;
         let mut total = 0.0;
         for cell in [quad, replica, load, decoupling] {
             let frame = cell.bbox().expect("built cells have shapes");
@@ -105,6 +90,12 @@ impl Candidate {
         }
         Ok(total)
     }
+}
+
+/// A common-centroid pair with dummies, `units` a side, in the frame of its bulk
+fn framed_pair<U: PairUnit>(name: &str, unit: U, arrangement: Arrangement, units: u32, bulk: Bulk) -> Result<Cell> {
+    let pair = CentroidPair { name: format!("{name}_core"), unit, arrangement, units_a: units, units_b: units, dummies: true };
+    framed(name, Rc::new(pair.build()?), bulk)
 }
 
 // KIT VALUES
@@ -201,7 +192,7 @@ pub fn bias_deck(corner: &Corner, amplitude: f64, candidate: &Candidate, models:
     deck.push_str("* LOAD SIDE\n");
     writeln!(deck, "vr rtop 0 {LOAD_TEST_DROP}").unwrap();
     for unit in 0..candidate.load_units {
-        let (w, l) = (candidate.load.w as f64 / 1000.0, candidate.load.l as f64 / 1000.0);
+        let (w, l) = (um(candidate.load.w), um(candidate.load.l));
         writeln!(deck, "xr{unit} rtop 0 0 sky130_fd_pr__res_xhigh_po w={w} l={l}").unwrap();
     }
     deck.push_str("\n* REPLICA DEVICE\nvgr gr 0 0\n");
@@ -547,7 +538,7 @@ pub fn report(candidate: &Candidate, points: &[Point], area: f64) -> String {
     let mut out = String::new();
     let q = &candidate.quad;
     let r = &candidate.replica;
-    let (lw, ll) = (candidate.load.w as f64 / 1000.0, candidate.load.l as f64 / 1000.0);
+    let (lw, ll) = (um(candidate.load.w), um(candidate.load.l));
     out.push_str("| part | size |\n|---|---|\n");
     writeln!(out, "| quad device | {} um x {} fingers = {} um, L = {} um |", q.finger_w_um, q.fingers, q.w_um(), q.l_um).unwrap();
     writeln!(out, "| replica device | {} um x {} fingers = {} um, L = {} um |", r.finger_w_um, r.fingers, r.w_um(), r.l_um).unwrap();
@@ -559,8 +550,8 @@ pub fn report(candidate: &Candidate, points: &[Point], area: f64) -> String {
         candidate.decoupling_units,
         candidate.decoupling_units,
         candidate.decoupling.nf,
-        candidate.decoupling.finger_w as f64 / 1000.0,
-        candidate.decoupling.l as f64 / 1000.0,
+        um(candidate.decoupling.finger_w),
+        um(candidate.decoupling.l),
         candidate.c_vg() * 1e12
     )
     .unwrap();
