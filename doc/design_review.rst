@@ -37,7 +37,9 @@ exists in part, as its status says.
        loop that senses the quad current.
      - Half-width patch on the schematic at five corners (order of work, step
        3), then the half_switch_width fault entry.
-     - open
+     - closed: signoff's half_switch_width fault fails conv_gain on the
+       schematic at ff_hot (5.78 dB). The other four corners stay at or above
+       8 dB and are listed misses (findings from the gain bench, row 6).
    * - 2
      - Device ro set the output resistance (15.9 kohm implied by the bandwidth
        line). With g1 of 1.3 to 1.6 mS the gain is 23 to 26 dB, and the -35 and
@@ -47,7 +49,8 @@ exists in part, as its status says.
        G = (g1/I_avg) V_RL/2.
      - gain and iip3 benches at five corners, with the peak swing of each IF
        node printed.
-     - open
+     - open: the gain bench gives 11.07 to 15.22 dB at five corners on the
+       schematic. The iip3 bench and its swing figure are not built yet.
    * - 3
      - A 20/0.35 um pFET load carries 1.75 uA at VSG = 0.4 V at ss_cold, even
        with its n-well forward-biased. 100 uA then needs 1,140 um at the full
@@ -58,9 +61,11 @@ exists in part, as its status says.
        current path at ss_cold.
      - Sizing-code test at ss_cold, and bw from the gain bench at five corners.
      - open: ``rxbuild size`` holds 4 kT/q at ss_cold on the quad, the replica
-       and the IBIAS source (least 348 mV on the quad, doc/sizing.md), with
-       unit tests just inside and past the bound. The bw run does not exist
-       yet.
+       and the IBIAS source (least 336 mV on the quad, doc/sizing.md), with
+       unit tests just inside and past the bound. The gain bench prints
+       if_bw_mhz of 16 (no tone falls 3 dB) at every corner, and its tones
+       moved to 30, 150 and 240 MHz put the pole at 127 MHz at tt.
+       Closed on the schematic.
    * - 4
      - The offset budget had no quad threshold mismatch. The kit's matching
        model (5.456 mV um / sqrt(WL)) gives sigma_VT = 4.45 mV for a 10/0.15 um
@@ -71,8 +76,8 @@ exists in part, as its status says.
        the offset is budgeted as
        3 G sqrt((1.07 sigma_VT)^2 + (V_RL/2 sigma_R/R)^2).
      - 40-sample schematic run at tt, within 20% of the sizing code's estimate.
-     - open: the sizing code gives 10.2 mV at tt and 14.5 mV at ss_cold for
-       WL = 75 um2 (doc/sizing.md). The 40-sample run does not exist yet.
+     - open: the sizing code gives 10.2 mV at tt and 14.7 mV at ss_cold for
+       WL = 73.5 um2 (doc/sizing.md). The 40-sample run does not exist yet.
    * - 5
      - An lvt diode needs about 0.54 V for 2 uA at W = 10 um at ss_cold. The
        ideal IBIAS source lifts its pin above the 0.4 V rail and no run fails.
@@ -81,7 +86,8 @@ exists in part, as its status says.
        0.1 V and VDD - 0.1 V at every corner.
      - The IBIAS goal at five corners.
      - open: the lower bound cannot hold with the LO-driven replica (finding 4
-       of the sizing code)
+       of the sizing code). The VG goal holds the upper bound at five corners
+       and three LO amplitudes on the schematic, greatest 0.228 V.
    * - 6
      - A native common-mode sense pair with its gates at 0.20 V needs drains
        above 0.39 V at tt and 0.51 V at ff_hot, which is above the rail. In
@@ -90,7 +96,8 @@ exists in part, as its status says.
      - No common-mode loop in the first release. The replica and R_L set the IF
        common mode open-loop, and a [[goal]] bounds it to 0.05 to 0.20 V.
      - The IF common-mode goal, printed by the gain bench at five corners.
-     - open
+     - closed on the schematic: 0.084 to 0.164 V over five corners and three
+       LO amplitudes.
    * - 7
      - With about 0.1 pF on VG, the common-mode loop crossed unity at 350 to
        890 MHz against a common-mode pole near 20 MHz, with 1 to 3 degrees of
@@ -100,7 +107,9 @@ exists in part, as its status says.
        Every bench starts from a settled point and prints the drift of VG and of
        the IF common mode.
      - The drift figures of every bench.
-     - open
+     - open: the gain bench prints both drifts, and the VG drift goal holds
+       (greatest 0.026 mV against 0.2 mV). The iip3 and offset benches are
+       not built yet.
    * - 8
      - About 100 transient runs of 2 us at 6.5 ps steps, on an extracted netlist
        with one device a finger (290 to 5,500 pFET fingers), take hours on two
@@ -172,7 +181,7 @@ The first deck finds VG by bisection for a mean current of 110 uA a load at
        gate bias track the LO amplitude.
      - The gain bench at both LO amplitudes over the five corners, once the
        block's schematic and benches exist.
-     - open, not built yet
+     - closed on the schematic (third review, finding 10)
    * - 2
      - The LO buffer of the second release is to be built from the same
        primitives, and none of them is an inductor or transformer. A buffer on
@@ -194,7 +203,8 @@ The first deck finds VG by bisection for a mean current of 110 uA a load at
        buffer. Run the mixer benches through the defined source impedance.
      - The mixer gain bench driven through the LO port's source impedance, and
        the LO buffer's own bench into the quad, at five corners.
-     - open, not built yet
+     - open: the gain bench drives the LO through 10 ohm a side. The LO
+       buffer's bench belongs to the second release.
    * - 3
      - A replica error moves all four quad devices together, so the offset
        row cannot see it. At equal current density, a replica and mirror under
@@ -213,7 +223,8 @@ The first deck finds VG by bisection for a mean current of 110 uA a load at
        corner with the lowest nominal gain.
      - The gain bench over the 40 fixed-seed mismatch samples at the corner
        with the lowest nominal gain.
-     - open, not built yet
+     - open: a replica offset of 12 mV costs 1.44 dB at ff_hot (third review,
+       finding 12). The 40-sample runs are not built yet.
 
 Findings from the primitives
 ----------------------------
@@ -426,6 +437,395 @@ sound, and showed five faults.
        then shrink toward 2 pF.
      - The VG drift printed by every bench.
      - open
+
+Third review
+------------
+
+The plan's third review read the LO-driven replica revision against the
+requirements alone and showed five faults. The plan was changed for each, and
+the project's benches cover them as below. Findings 10 and 12 are rows 1 and 3
+of the second review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 20 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 13
+     - The offset sample of 0.1 us cannot hold a whole cycle of a 2 MHz tone,
+       so it cannot give each sample's gain, and a partial cycle biases the DC
+       mean by up to 6.5 mV.
+     - high
+     - The offset bench carries a -60 dBm tone at 10 MHz IF, one cycle of the
+       0.1 us window and 240 LO cycles, so the DC bin is untouched and the
+       tone's bin is the sample's gain.
+     - The offset bench's gain at 10 MHz against the gain bench's 10 MHz tone.
+     - open: the gain bench prints conv_gain_10_db (10.97 dB at ff_hot and
+       0.35 V); the offset bench is not built yet.
+   * - 14
+     - VG balances only while the LO runs, so the DC point starts it at 0.44
+       to 0.58 V. With 20 pF on VG the settling takes 36 to 105 ns, and a
+       0.5 us window carries 0.3 to 0.7 dB of settling error.
+     - high
+     - 2 to 4 pF on VG, VG and the IF nodes started from the sizing code's
+       values, a lead-in of at least five time constants, and the VG drift
+       printed and held by a goal.
+     - The VG drift goal of every bench.
+     - open: the gain bench starts from benches/vg_start.tsv with a 100 ns
+       lead-in, and its VG drift is at most 0.026 mV over five corners and
+       three LO amplitudes. The loop settles with a time constant of about
+       17 ns, not the 10 ns of the budget (findings from the gain bench,
+       row 2).
+   * - 15
+     - The block has more transistors than the bare quad, and the mismatch
+       and lead-in runs take the benches to 78 to 109 minutes on two cores.
+     - high
+     - Few wide fingers, few capacitor units, 0.13 us mismatch runs, and the
+       cost measured again at the block's first extraction.
+     - A timed ``.ci/run`` on two cores at each bench and at the first layout.
+     - open: the quad now has 24 fingers of 12.25 um and the decoupling pair
+       no dummies, about 168 transistors after extraction against the plan's
+       50 (review of the schematic and gain bench, row 1).
+   * - 16
+     - The offset grows with the gain, which is highest at ss_cold, so an
+       offset of 17 to 18 mV at tt reaches 20 to 21 mV there.
+     - medium
+     - The locked if_offset row runs its 40 samples at tt, ss_cold and
+       ff_hot, and the quad is sized at the corner of highest gain.
+     - The locked row.
+     - open: the sizing gives 14.7 mV at ss_cold; the offset bench is not
+       built yet.
+   * - 17
+     - A transformer with a coupling factor of 0.8 delivers 0.32 V a side from
+       an 800 mV VCO, and VG rises almost one for one as the LO falls.
+     - high
+     - The LO port is 0.35 to 0.45 V a side, and the gain bench runs at both
+       ends with the project's rows and goals there.
+     - The gain bench at 0.35 and 0.45 V, and the VG goal.
+     - closed on the schematic: the table below.
+
+The gain bench over the five corners and three LO amplitudes, on the block's
+schematic, as the sign-off run of this revision printed it
+(``signoff run signoff/qpmixer.toml``; each figure is a window mean, and the
+drift is that of VG):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - LO a side (V)
+     - gain, 2 MHz (dB)
+     - supply (uA)
+     - IF common mode (V)
+     - VG (V)
+     - VG drift (mV)
+   * - tt
+     - 0.35
+     - 13.26
+     - 264.0
+     - 0.130
+     - 0.171
+     - 0.015
+   * - tt
+     - 0.40
+     - 13.37
+     - 269.4
+     - 0.124
+     - 0.115
+     - 0.014
+   * - tt
+     - 0.45
+     - 13.45
+     - 274.9
+     - 0.118
+     - 0.058
+     - 0.010
+   * - ss_cold
+     - 0.35
+     - 15.08
+     - 256.4
+     - 0.100
+     - 0.228
+     - 0.006
+   * - ss_cold
+     - 0.40
+     - 15.22
+     - 262.6
+     - 0.092
+     - 0.171
+     - 0.006
+   * - ss_cold
+     - 0.45
+     - 15.33
+     - 268.6
+     - 0.084
+     - 0.113
+     - 0.008
+   * - ff_hot
+     - 0.35
+     - 10.99
+     - 271.2
+     - 0.164
+     - 0.110
+     - 0.006
+   * - ff_hot
+     - 0.40
+     - 11.07
+     - 275.8
+     - 0.160
+     - 0.055
+     - 0.026
+   * - ff_hot
+     - 0.45
+     - 11.12
+     - 280.8
+     - 0.155
+     - -0.001
+     - 0.025
+   * - sf
+     - 0.35
+     - 13.25
+     - 263.8
+     - 0.131
+     - 0.128
+     - 0.016
+   * - sf
+     - 0.40
+     - 13.37
+     - 269.4
+     - 0.124
+     - 0.072
+     - 0.024
+   * - sf
+     - 0.45
+     - 13.44
+     - 274.9
+     - 0.118
+     - 0.015
+     - 0.009
+   * - fs
+     - 0.35
+     - 13.27
+     - 264.3
+     - 0.130
+     - 0.215
+     - 0.017
+   * - fs
+     - 0.40
+     - 13.38
+     - 269.7
+     - 0.124
+     - 0.159
+     - 0.013
+   * - fs
+     - 0.45
+     - 13.46
+     - 275.2
+     - 0.118
+     - 0.102
+     - 0.014
+
+Finding 10 holds: from 0.35 to 0.45 V of LO the supply current rises by 9.6 to
+12.2 uA at each corner (3.5 to 4.7%), against +106% with a static replica. Finding
+17 holds: VG stays at or under 0.228 V, 72 mV under the goal, at 0.35 V and
+ss_cold.
+
+For finding 12, a replica offset was planted in a copy of the block's netlist
+(a 12 mV source in series with each replica gate, so that the loop sets VG as
+for a replica whose threshold is 12 mV low) and run with the gain bench at
+ff_hot and 0.35 V, the corner of least gain (``rxbuild bench ff_hot 0.35 ""
+build/probes/qpmixer_replica_12mv.spice``). VG fell by 12.9 mV, the gain from
+10.99 to 9.56 dB (-1.44 dB), the supply current from 271.2 to 226.7 uA and the
+IF common mode rose from 0.164 to 0.206 V. The replica's own 3-sigma error on
+VG is 3 x 1.56 mV / sqrt(2) = 3.3 mV, which costs about 0.40 dB at that
+sensitivity, inside the 0.5 dB budget. A first probe forced VG 12 mV low with
+an ideal source and lost only 0.57 dB, because the source also took away the
+VG ripple of row 1 below; it is not used.
+
+Findings from the gain bench
+----------------------------
+
+Cases found while the block's schematic and gain bench were built. Runs are
+named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 20 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 1
+     - VG ripples by about +/-12 mV at twice the LO frequency at tt and 0.40 V
+       (0.104 to 0.128 V over 200 to 300 ns), against the plan's 0.5 mV. The
+       conducting quad devices pull charge through their gates and the
+       balun's centre tap, which the 2.1 pF on VG cannot hold. The window
+       means settle, and VG settles 6 to 10 mV above the sizing's value.
+     - medium
+     - None in the first release; 0.5 mV would take about 80 pF. The sizing
+       holds the gates at an ideal VG, so the benches start 8 mV low at tt
+       and settle within their lead-in.
+     - ``rxbuild check-gain`` prints the bench's VG beside the sizing's.
+     - open
+   * - 2
+     - The VG loop settles with a time constant of about 17 ns (errors of
+       6.3, 2.6 and 0.43 mV at 15, 30 and 60 ns at tt and 0.40 V), against
+       8.3 ns from the sizing and the plan's 10 ns. The IF nodes move against
+       VG by the quad's common-mode gain of about 5, so the quad's gate-drain
+       capacitance counts about six times. The IF nodes also started at VDD,
+       where the quad is off at the DC point, and dragged VG some 50 mV
+       through that capacitance.
+     - medium
+     - The IF nodes start from the sizing's IF common mode as well as VG, and
+       the lead-in is 100 ns (5.9 time constants). The sizing's time constant
+       omits the Miller part and says so.
+     - The VG drift goal (at most 0.026 mV).
+     - open: the 10 ns budget is not met
+   * - 3
+     - The native capacitor pair is short of strong inversion at VG of 0 to
+       0.2 V, and gives 2.10 pF where Cox gives 3.30 pF.
+     - low
+     - The sizing reads the pair's mean cgg over an LO period, and the pair
+       was sized to 2.1 pF by simulation.
+     - doc/sizing.md
+     - closed
+   * - 4
+     - The gates load the 50 ohm source at 2.4 GHz, so the differential gate
+       amplitude is 0.28 to 0.31 dB under the source EMF, where the bench
+       conventions take the gate voltage to be the EMF.
+     - low
+     - The bench measures the gate amplitude at each RF tone by a coherent
+       DFT and refers the gain to it, as the definition of conversion gain
+       asks. It prints gate_over_emf_db beside the gain.
+     - The gain bench.
+     - closed
+   * - 5
+     - The locked if_bandwidth row reads bw.if_bw_mhz, and signoff shares runs
+       only within one bench, so the bw bench repeats the 0.40 V gain run at
+       five corners.
+     - low
+     - None. Five more runs of about 55 s of CPU on the schematic.
+     - doc/ci_budget.md
+     - open
+   * - 6
+     - The half-width patch (tests/faults/half_switch_width.patch) fails the
+       8 dB row at ff_hot only. With the patch the schematic gives 5.78 dB at
+       ff_hot, 8.16 dB at tt, 8.30 dB at sf, 8.03 dB at fs and 10.11 dB at
+       ss_cold, against 11.07, 13.37, 13.38, 13.37 and 15.22 dB without it.
+       The halved quad also halves its output conductance, which wins back
+       about 1 dB.
+     - medium
+     - None. The fault is caught at ff_hot; the other four corners are
+       listed misses, and the design is not moved toward the limit.
+     - The half_switch_width fault entry.
+     - open, four listed misses
+   * - 7
+     - The bench's gain at tt and 0.40 V misses the plan's bare
+       G = (g1/I_avg) V_RL/2 by 1.05 dB (13.37 against 14.42 dB), past the
+       1 dB of the check, because the formula leaves out the quad's output
+       conductance (sizing finding 1).
+     - low
+     - The gating comparison is against the sizing's gain with the output
+       conductance (13.44 dB, -0.07 dB). The bare formula's row is printed
+       and does not gate.
+     - ``rxbuild check-gain`` in ``make test``.
+     - open, a listed miss
+   * - 8
+     - ngspice 45 drops the xhigh_po temperature coefficients, so the benches
+       see 2542 ohm at ss_cold and 1879 ohm at ff_hot where the card gives
+       2854 and 1636 ohm. With the card's values the least gain is 9.99 dB
+       (ff_hot, 0.35 V) against the bench's 10.99 dB, and the IF common mode
+       at ss_cold and 0.45 V is 0.054 V against 0.084 V.
+     - medium
+     - The sizing code applies the coefficients by hand and holds its bounds
+       at temperature; ``make test`` runs it at every corner and amplitude.
+     - ``rxbuild size`` in ``make test``.
+     - open
+
+Review of the schematic and gain bench
+--------------------------------------
+
+The sizes, the sizing code's new LO node and the gain bench change the plan's
+budgets, so they were given, with the requirements and the plan alone, to a
+reviewer who had no part in them, who worked by hand. The reviewer found the
+supply current, the VG headroom, the IF common mode on the bench, the edge VDS,
+the window's coherence, the tone level, the IF pole (141 MHz by hand against
+127 MHz simulated), the gate resistance, the area and the tub's latch-up reach
+sound, and showed six faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 20 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 1
+     - About 190 transistors after extraction at the plan's 1.6 s of CPU per
+       transistor per simulated us make 10,214 s of bench CPU, 85 minutes on
+       two cores (102 with longer mismatch runs), against 45. The decoupling
+       pair's 22 dummy fingers buy no matching, since both sides are on VG.
+     - high
+     - The decoupling pair has no dummies now (about 168 transistors). The
+       remaining levers belong to the first extraction: a project netlist
+       with each device's fingers merged (signoff's ``extracted``), the
+       16 ps step (row 2 of doc/ci_budget.md's bench table) and the windows.
+       The quad is not made smaller, since 50 um2 would leave the offset at
+       17.2 mV at ss_cold.
+     - A timed ``.ci/run`` on two cores at the first extraction.
+     - open
+   * - 2
+     - The VG time constant is about 17 ns, and the IF nodes started at VDD
+       put about 50 mV of error on VG. A 30 ns lead-in for the mismatch runs
+       would leave 1.1 to 2.6 mV of drift.
+     - high
+     - The IF nodes now start at the sizing's IF common mode, which leaves
+       8.4 mV of start error at tt. Every run keeps at least 85 ns of lead-in,
+       the offset runs of the next issue included.
+     - The VG drift goal.
+     - open
+   * - 3
+     - Forcing VG 12 mV low with an ideal source also removes the ripple, and
+       gave only -0.57 dB where the sizing's sensitivity predicts about
+       -1.5 dB.
+     - medium
+     - The probe is now a 12 mV replica offset: -1.44 dB, and about 0.40 dB
+       for the replica's 3-sigma error (third review, finding 12).
+     - The gain over the 40 mismatch samples, in the next issue.
+     - open
+   * - 4
+     - At the schematic's gains the -30 dBm IIP3 run swings 90 mV a node at
+       tt and up to 123 mV at ss_cold with the card's resistance, over the
+       80 mV budget.
+     - medium
+     - For the iip3 bench of the next issue, which prints the swing and the
+       edge VDS; the run levels are those of the specification.
+     - The iip3 bench.
+     - open
+   * - 5
+     - The benches and the sizing disagree on R_L at the extreme corners.
+     - medium
+     - As row 8 of the findings from the gain bench: the simulator drops the
+       card's temperature coefficients, the sizing applies them.
+     - ``rxbuild size`` in ``make test``.
+     - open
+   * - 6
+     - The gain check against G = (g1/I_avg) V_RL/2 fails by 1.05 dB.
+     - low
+     - As row 7 of the findings from the gain bench.
+     - ``rxbuild check-gain``.
+     - open, a listed miss
 
 Repairs
 -------

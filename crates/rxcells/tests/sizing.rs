@@ -15,13 +15,13 @@ fn cases() -> PathBuf {
 // The candidate and kit values that made the committed bias run
 fn candidate() -> Candidate {
     Candidate {
-        quad: Geometry { flavour: Flavour::NfetLvt, finger_w_um: 6.25, l_um: 0.25, fingers: 48 },
-        replica: Geometry { flavour: Flavour::NfetLvt, finger_w_um: 6.25, l_um: 0.25, fingers: 8 },
+        quad: Geometry { flavour: Flavour::NfetLvt, finger_w_um: 12.25, l_um: 0.25, fingers: 24 },
+        replica: Geometry { flavour: Flavour::NfetLvt, finger_w_um: 6.125, l_um: 0.25, fingers: 8 },
         load: XhighPo { w: 5730, l: 25_000 },
         load_units: 4,
-        ibias: 20.5e-6,
-        decoupling: MosCap { finger_w: 10_000, l: 900, nf: 13 },
-        decoupling_units: 4,
+        ibias: 20.0e-6,
+        decoupling: MosCap { finger_w: 26_000, l: 900, nf: 11 },
+        decoupling_units: 2,
     }
 }
 
@@ -54,12 +54,12 @@ fn assemble(folder: &Path, candidate: &Candidate) -> rxcells::Result<block::Poin
 fn committed_run_assembles() {
     let folder = copy_run("whole");
     let point = assemble(&folder, &candidate()).unwrap();
-    assert!((point.vg - 0.0946).abs() < 1e-3);
+    assert!((point.vg - 0.1068).abs() < 1e-3);
     assert!(point.sim.g1_over_i() > 30.0 && point.sim.g1_over_i() < 45.0, "{point:?}");
     assert!(point.mismatch.i_avg < point.hot.i_avg);
     // the budget's offset by hand from the run's own gain and load drop
     let gain = point.hot.gain(0.4);
-    let sigma_vt = 5.456e-3 / (300.0f64 * 0.25).sqrt();
+    let sigma_vt = 5.456e-3 / (294.0f64 * 0.25).sqrt();
     let sigma_r = matching().sigma_r(&candidate().load, 4, 2000.0);
     let v_rl = 0.4 - point.hot.v_if;
     let hand = 3.0 * gain * ((1.07 * sigma_vt).powi(2) + (v_rl / 2.0 * sigma_r).powi(2)).sqrt();
@@ -116,7 +116,7 @@ fn missing_or_doubled_value_fails() {
     assert!(assemble(&folder, &candidate()).is_err());
     fs::write(folder.join("printed.txt"), format!("{text}vg = 1.0e-01\n")).unwrap();
     assert!(assemble(&folder, &candidate()).is_err());
-    fs::write(folder.join("printed.txt"), text.replace("vg = 9", "vg = nan9")).unwrap();
+    fs::write(folder.join("printed.txt"), text.replace("vg = 1", "vg = nan1")).unwrap();
     assert!(assemble(&folder, &candidate()).is_err());
     fs::remove_file(folder.join("printed.txt")).unwrap();
     assert!(assemble(&folder, &candidate()).is_err());

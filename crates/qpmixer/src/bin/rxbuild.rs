@@ -1,6 +1,7 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
+use std::rc::Rc;
 
 use rxcells::sizing::spice::{self, Corner};
 use rxcells::sizing::block::{self, Candidate};
@@ -8,6 +9,7 @@ use rxcells::sizing::fit::Geometry;
 use rxcells::sizing::{check, fit, in_parallel, tone};
 use rxcells::geom::from_um;
 use rxcells::prims::XhighPo;
+use qpmixer::bench;
 
 fn usage() -> ExitCode {
     eprintln!("usage: rxbuild views [OUT]    write GDS, SPICE and LEF of every cell (OUT defaults to build)");
@@ -15,8 +17,12 @@ fn usage() -> ExitCode {
     eprintln!("       rxbuild fit TABLE      fit the EKV and body-law parameters at every corner and write TABLE");
     eprintln!("       rxbuild check-fit TABLE MISSES   hold the fitted predictions to fresh operating points at tt");
     eprintln!("       rxbuild size [--corner NAME] [--quad FW:L:F] [--replica FW:L:F] [--load W:L:N] [--ibias UA]");
-    eprintln!("                              size the block at every corner and LO amplitude and print the report");
-    eprintln!("       rxbuild check-gain     hold the sizing's g1/I_avg at tt to a one-tone run of the bare quad");
+    eprintln!("                   [--starts TABLE]   size the block at every corner and LO amplitude and print the report,");
+    eprintln!("                              and write the benches' VG starts to TABLE");
+    eprintln!("       rxbuild bench CORNER LO [LINES [NETLIST]]   run the gain bench on NETLIST (build/spice/qpmixer.spice),");
+    eprintln!("                              LINES added after the models (\\n between lines), and print its figures");
+    eprintln!("       rxbuild check-gain     hold the sizing at tt to a one-tone run of the bare quad, and the gain");
+    eprintln!("                              bench's gain and bandwidth to the sizing and the hand IF pole");
     ExitCode::from(2)
 }
 
@@ -39,6 +45,18 @@ fn main() -> ExitCode {
                 }
                 println!("rxbuild: {} written to {}", cell.name, out.display());
             }
+            let block = match qpmixer::block(&qpmixer::candidate()) {
+                Ok(block) => Rc::new(block),
+                Err(error) => {
+                    eprintln!("rxbuild: qpmixer: {error}");
+                    return ExitCode::FAILURE;
+                }
+            };
+            if let Err(error) = qpmixer::write_schematic(&block, &out) {
+                eprintln!("rxbuild: qpmixer: {error}");
+                return ExitCode::FAILURE;
+            }
+            println!("rxbuild: qpmixer schematic written to {}", out.display());
             ExitCode::SUCCESS
         }
         Some("hand") if args.len() == 1 => {
@@ -50,8 +68,17 @@ fn main() -> ExitCode {
         Some("fit") if args.len() == 2 => report(fit(Path::new(&args[1]))),
         Some("check-fit") if args.len() == 3 => report(check_fit(Path::new(&args[1]), Path::new(&args[2]))),
         Some("check-gain") if args.len() == 1 => report(check_gain(&qpmixer::candidate())),
+        Some("bench") if (3..=5).contains(&args.len()) => match args[2].parse::<f64>() {
+            Ok(lo) => report(run_one_bench(
+                &args[1],
+                lo,
+                args.get(3).map(String::as_str).unwrap_or(""),
+                Path::new(args.get(4).map(String::as_str).unwrap_or("build/spice/qpmixer.spice")),
+            )),
+            Err(_) => usage(),
+        },
         Some("size") => match size_options(&args[1..]) {
-            Some((candidate, only)) => report(size(&candidate, only.as_deref())),
+            Some((candidate, only, starts)) => report(size(&candidate, only.as_deref(), starts.as_deref())),
             None => usage(),
         },
         _ => usage(),
@@ -110,14 +137,19 @@ fn check_fit(table: &Path, misses: &Path) -> rxcells::Result<()> {
     }
 }
 
-fn size_options(args: &[String]) -> Option<(Candidate, Option<String>)> {
+fn size_options(args: &[String]) -> Option<(Candidate, Option<String>, Option<PathBuf>)> {
     let mut candidate = qpmixer::candidate();
     let mut only = None;
+    let mut starts = None;
     let mut words = args.iter();
     while let Some(flag) = words.next() {
         let value = words.next()?;
         if flag == "--corner" {
             only = Some(value.clone());
+            continue;
+        }
+        if flag == "--starts" {
+            starts = Some(PathBuf::from(value));
             continue;
         }
         let parts: Vec<f64> = value.split(':').map(|part| part.parse().ok()).collect::<Option<_>>()?;
@@ -137,10 +169,10 @@ fn size_options(args: &[String]) -> Option<(Candidate, Option<String>)> {
             _ => return None,
         }
     }
-    Some((candidate, only))
+    Some((candidate, only, starts))
 }
 
-fn size(candidate: &Candidate, only: Option<&str>) -> rxcells::Result<()> {
+fn size(candidate: &Candidate, only: Option<&str>, starts: Option<&Path>) -> rxcells::Result<()> {
     let corners: Vec<Corner> = corners()?.into_iter().filter(|corner| only.is_none_or(|name| corner.name == name)).collect();
     if corners.is_empty() {
         return Err(rxcells::Error::sizing(format!("no corner named {}", only.unwrap_or(""))));
@@ -155,6 +187,14 @@ fn size(candidate: &Candidate, only: Option<&str>) -> rxcells::Result<()> {
         block::solve(corner, *amplitude, candidate, &matching, &folder)
     })?;
     print!("{}", block::report(candidate, &points, candidate.area_um2()?));
+    if let Some(path) = starts {
+        if only.is_some() {
+            return Err(rxcells::Error::sizing("a VG start table needs every corner, so --starts takes no --corner"));
+        }
+        fs::write(path, qpmixer::vg_starts(candidate, &points))
+            .map_err(|e| rxcells::Error::sizing(format!("{}: {e}", path.display())))?;
+        println!("\nVG starts written to {}", path.display());
+    }
     let mut failures = block::bound_failures(&points);
     if only.is_none() && !block::margin_corner_seen(&points) {
         failures.push(format!("no {} corner, so the VDS margin was not held", block::MARGIN_CORNER));
@@ -173,15 +213,54 @@ fn size(candidate: &Candidate, only: Option<&str>) -> rxcells::Result<()> {
     }
 }
 
+fn run_one_bench(corner: &str, lo: f64, extra: &str, netlist: &Path) -> rxcells::Result<()> {
+    let corner = corner_named(corner)?;
+    let label = if extra.is_empty() { "" } else { "_lines" };
+    let folder = Path::new(RUNS).join("bench").join(format!("{}_lo{:03}{label}", corner.name, (lo * 100.0).round()));
+    let extra = extra.replace("\\n", "\n");
+    let printed = bench::run_bench(bench::GAIN_DECK, &corner, lo, &extra, netlist, &folder)?;
+    for (name, value) in printed {
+        println!("{name} = {value:.6e}");
+    }
+    Ok(())
+}
+
 fn check_gain(candidate: &Candidate) -> rxcells::Result<()> {
     let tt = corner_named("tt")?;
     let folder = Path::new(RUNS).join("check_gain");
     let point = block::solve(&tt, 0.40, candidate, &block::Matching::from_kit()?, &folder.join("bias"))?;
     let tone = tone::run_tone(&tt, &point, candidate, &folder.join("tone"))?;
-    let (table, failures) = tone::compare(&point, &tone);
+    let (table, mut failures) = tone::compare(&point, &tone);
     print!("{table}");
     if failures.is_empty() {
-        println!("rxbuild: the sizing at tt and 0.4 V of LO agrees with the one-tone run");
+        println!("rxbuild: the sizing at tt and 0.4 V of LO agrees with the one-tone run\n");
+    }
+
+    // the gain bench on the block's schematic, at its own tones and at tones around the IF pole
+    let netlist = Path::new("build/spice/qpmixer.spice");
+    let runs = [("bench", ""), ("pole", bench::POLE_TONES)];
+    let printed = in_parallel(&runs, |(label, extra)| {
+        bench::run_bench(bench::GAIN_DECK, &tt, 0.40, extra, netlist, &folder.join(label))
+    })?;
+    let c_node = bench::node_capacitance(&tt, &point, candidate, &folder.join("node"))?;
+    let pole = bench::hand_pole(&point, c_node);
+    let gain_db = spice::take(&printed[0], "conv_gain_db")?;
+    let bandwidth = spice::take(&printed[1], "if_bw_mhz")? * 1e6;
+    let rows = bench::compare(&point, gain_db, bandwidth, pole);
+    print!("{}", bench::table(&rows));
+    println!(
+        "\nIF node: {:.1} fF of quad and load at the operating point, {:.0} fF of bench load, {:.0} ohm; VG {:.4} V in the bench, {:.4} V sized",
+        c_node * 1e15,
+        bench::IF_LOAD * 1e15,
+        point.sim.load / point.sim.loading(),
+        spice::take(&printed[0], "vg_v")?,
+        point.vg
+    );
+    failures.extend(rows.iter().filter(|row| row.fails()).map(|row| {
+        format!("{}: the bench gives {:.3} against {:.3}", row.label, row.bench, row.reference)
+    }));
+    if failures.is_empty() {
+        println!("rxbuild: the sizing at tt and 0.4 V of LO agrees with the one-tone run and the gain bench");
         Ok(())
     } else {
         Err(rxcells::Error::sizing(failures.join("; ")))

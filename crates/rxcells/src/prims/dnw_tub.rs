@@ -56,6 +56,19 @@ impl TubFrame {
     }
 }
 
+/// Greatest distance from a point of `diffusion` to the nearest side of a ring round `enclosed`.
+/// A point's distance is the least of its four, and x and y vary apart, so the greatest is the
+/// lesser of the two axes' greatest.
+fn reach_to_ring(diffusion: &Rect, enclosed: &Rect) -> Nm {
+    let axis = |low: Nm, high: Nm, from: Nm, to: Nm| {
+        let middle = (from + to) / 2;
+        let nearest = middle.clamp(low, high);
+        (nearest - from).min(to - nearest)
+    };
+    axis(diffusion.x0, diffusion.x1, enclosed.x0, enclosed.x1)
+        .min(axis(diffusion.y0, diffusion.y1, enclosed.y0, enclosed.y1))
+}
+
 impl DnwTub {
     pub fn build(&self) -> Result<Cell> {
         let contents_box = self
@@ -68,14 +81,21 @@ impl DnwTub {
                 self.name, self.body_net, self.contents.name
             )));
         }
-        let reach = contents_box.width().min(contents_box.height()) / 2 + BODY_MARGIN;
+        let frame = TubFrame::around(contents_box);
+        let reach = self
+            .contents
+            .flat_shapes()
+            .iter()
+            .filter(|shape| shape.layer == Layer::Diff)
+            .map(|shape| reach_to_ring(&shape.rect, &frame.body_ring))
+            .max()
+            .unwrap_or(0);
         if reach >= LU_2_NDIFF_TO_PTAP_MAX {
             return Err(Error::rule(
                 "LU.2.1",
                 format!("tub {}: diffusion up to {reach} nm from the body ring, over {LU_2_NDIFF_TO_PTAP_MAX} nm", self.name),
             ));
         }
-        let frame = TubFrame::around(contents_box);
         if frame.dnwell.width() < DNWELL_2_WIDTH || frame.dnwell.height() < DNWELL_2_WIDTH {
             return Err(Error::rule("dnwell.2", "deep n-well under 3 um"));
         }
@@ -125,6 +145,30 @@ mod tests {
         let limit_side = 2 * (LU_2_NDIFF_TO_PTAP_MAX - BODY_MARGIN);
         assert_eq!(tub(limit_side, "B").unwrap_err().rule_name(), Some("LU.2.1"));
         assert!(tub(limit_side - 2 * GRID, "B").is_ok());
+    }
+
+    #[test]
+    fn latch_up_reach_of_two_rows() {
+        // two strips with a gap between them reach half as far as their box's half height
+        let rows = |height: Nm| {
+            let mut contents = Cell::new(format!("rows_{height}"));
+            contents.port("B", Direction::Inout);
+            contents.rect(Layer::Diff, Rect::new(0, 0, 40_000, height), None);
+            contents.rect(Layer::Diff, Rect::new(0, height + 3000, 40_000, 2 * height + 3000), None);
+            DnwTub { name: "tub".into(), contents: Rc::new(contents), body_net: "B".into() }.build()
+        };
+        let limit = LU_2_NDIFF_TO_PTAP_MAX - BODY_MARGIN;
+        assert!(rows(12_500).is_ok());
+        assert!(rows(limit - GRID).is_ok());
+        assert_eq!(rows(limit).unwrap_err().rule_name(), Some("LU.2.1"));
+    }
+
+    #[test]
+    fn reach_is_taken_from_the_nearer_side() {
+        let ring = Rect::new(0, 0, 100, 60);
+        assert_eq!(reach_to_ring(&Rect::new(10, 10, 20, 50), &ring), 20);
+        assert_eq!(reach_to_ring(&Rect::new(40, 0, 60, 5), &ring), 5);
+        assert_eq!(reach_to_ring(&Rect::new(0, 25, 100, 35), &ring), 30);
     }
 
     #[test]

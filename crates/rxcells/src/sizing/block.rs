@@ -3,15 +3,16 @@ use std::fs;
 use std::path::Path;
 use std::rc::Rc;
 
-use crate::cell::Cell;
+use crate::cell::{Cell, Device};
 use crate::error::{Error, Result};
-use crate::geom::{from_um, um};
+use crate::geom::{from_um, um, Nm};
 use crate::prims::mos::MosCap;
 use crate::prims::{Arrangement, Bulk, CentroidPair, Flavour, Mos, PairUnit, SwitchQuad, XhighPo};
 use crate::sizing::ekv::thermal_voltage;
 use crate::sizing::fit::Geometry;
 use crate::sizing::spice::{self, Corner};
 use crate::testcells::framed;
+use crate::views::spice as spice_views;
 
 pub const LO_FREQUENCY: f64 = 2.4e9;
 pub const LO_AMPLITUDES: [f64; 3] = [0.35, 0.40, 0.45];
@@ -21,6 +22,7 @@ const GATE_RANGE: (f64, f64) = (-0.3, 0.8);
 const DRAIN_FLOOR: f64 = -0.3;
 const LOAD_TEST_DROP: f64 = 0.28; // volts across a load while its resistance is read
 const SLOPE_STEP: f64 = 1e-3; // VG step of the replica's transconductance
+pub const LO_PORT_OHMS: f64 = 10.0; // in series with each LO side
 
 pub const CM_WINDOW: (f64, f64) = (0.05, 0.20); // IF common mode, V
 pub const MARGIN_CORNER: &str = "ss_cold";
@@ -55,7 +57,7 @@ impl Candidate {
         2.0 * self.decoupling_units as f64 * self.decoupling.hand_farads()
     }
 
-    fn quad_prim(&self) -> SwitchQuad {
+    pub fn quad_prim(&self) -> SwitchQuad {
         SwitchQuad {
             flavour: Flavour::NfetLvt,
             finger_w: from_um(self.quad.finger_w_um),
@@ -65,26 +67,47 @@ impl Candidate {
         }
     }
 
-    /// Summed boxes of the framed primitives, before the block is placed
-    pub fn area_um2(&self) -> Result<f64> {
-        let quad = framed("size_quad", Rc::new(self.quad_prim().build()?), Bulk::Tub)?;
-        let replica = Mos {
+    /// A unit of the replica pair: half a replica device, as each side holds two
+    pub fn replica_unit(&self) -> Mos {
+        Mos {
             flavour: Flavour::NfetLvt,
             finger_w: from_um(self.replica.finger_w_um),
             l: from_um(self.replica.l_um),
             nf: self.replica.fingers / 2,
-        };
-        let replica = framed_pair("size_replica", replica, Arrangement::Abba, 2, Bulk::Tub)?;
-        let load = framed_pair("size_load", self.load.clone(), Arrangement::Abba, self.load_units, Bulk::Substrate)?;
-        let decoupling = framed_pair(
-            "size_cvg",
-            self.decoupling.clone(),
-            Arrangement::CrossTwo,
-            self.decoupling_units,
-            Bulk::Substrate,
-        )?;
+        }
+    }
+
+    /// The four framed primitives of the block, each cell named after `prefix`
+    pub fn parts(&self, prefix: &str) -> Result<Parts> {
+        let replica = self.replica_unit();
+        Ok(Parts {
+            quad: framed(&format!("{prefix}_quad"), Rc::new(self.quad_prim().build()?), Bulk::Tub)?,
+            replica: framed_pair(&format!("{prefix}_replica"), replica, Arrangement::Abba, 2, true, Bulk::Tub)?,
+            load: framed_pair(
+                &format!("{prefix}_load"),
+                self.load.clone(),
+                Arrangement::Abba,
+                self.load_units,
+                true,
+                Bulk::Substrate,
+            )?,
+            // both sides sit on VG, so the decoupling needs no matching and no dummies
+            decoupling: framed_pair(
+                &format!("{prefix}_cvg"),
+                self.decoupling.clone(),
+                Arrangement::Abba,
+                self.decoupling_units,
+                false,
+                Bulk::Substrate,
+            )?,
+        })
+    }
+
+    /// Summed boxes of the framed primitives, before the block is placed
+    pub fn area_um2(&self) -> Result<f64> {
+        let parts = self.parts("size")?;
         let mut total = 0.0;
-        for cell in [quad, replica, load, decoupling] {
+        for cell in [parts.quad, parts.replica, parts.load, parts.decoupling] {
             let frame = cell.bbox().expect("built cells have shapes");
             total += frame.width() as f64 * frame.height() as f64 * 1e-6;
         }
@@ -92,9 +115,25 @@ impl Candidate {
     }
 }
 
-/// A common-centroid pair with dummies, `units` a side, in the frame of its bulk
-fn framed_pair<U: PairUnit>(name: &str, unit: U, arrangement: Arrangement, units: u32, bulk: Bulk) -> Result<Cell> {
-    let pair = CentroidPair { name: format!("{name}_core"), unit, arrangement, units_a: units, units_b: units, dummies: true };
+/// The block's primitives, each in the frame of its bulk: the quad and the replica pair in deep
+/// n-well tubs, the load and decoupling pairs in substrate rings
+pub struct Parts {
+    pub quad: Cell,
+    pub replica: Cell,
+    pub load: Cell,
+    pub decoupling: Cell,
+}
+
+/// A common-centroid pair, `units` a side, in the frame of its bulk
+fn framed_pair<U: PairUnit>(
+    name: &str,
+    unit: U,
+    arrangement: Arrangement,
+    units: u32,
+    dummies: bool,
+    bulk: Bulk,
+) -> Result<Cell> {
+    let pair = CentroidPair { name: format!("{name}_pair"), unit, arrangement, units_a: units, units_b: units, dummies };
     framed(name, Rc::new(pair.build()?), bulk)
 }
 
@@ -172,21 +211,66 @@ impl Matching {
 
 // DECK
 
+/// A device of the primitives as an instance line under another name and nodes, `copies` times over
+pub fn block_line(device: &Device, name: &str, nodes: [&str; 4], copies: u32) -> String {
+    // a device's sizes are totals over its units, so copies scale every one of them
+    let mut device = device.clone();
+    device.name = name.to_string();
+    device.terminals = nodes.map(str::to_string);
+    device.m *= copies;
+    device.w *= copies as Nm;
+    device.ad *= copies as i64;
+    device.as_ *= copies as i64;
+    device.pd *= copies as Nm;
+    device.ps *= copies as Nm;
+    spice_views::device_line(&device)
+}
+
+/// Both LO nodes as the block has them: each behind the port's 10 ohm, with its two quad devices,
+/// the quad's dummies and one replica device on VG
+pub fn lo_nodes(candidate: &Candidate, amplitude: f64, vg: &str) -> Result<String> {
+    let quad = candidate.quad_prim().build()?;
+    let replica = candidate.replica_unit().build()?;
+    let mut out = String::new();
+    for (side, sign) in [("lop", 1.0), ("lon", -1.0)] {
+        writeln!(out, "vlo_{side} {side}_source 0 sin(0 {} {LO_FREQUENCY:e})", sign * amplitude).unwrap();
+        writeln!(out, "rlo_{side} {side}_source {side} {LO_PORT_OHMS}").unwrap();
+        writeln!(out, "{}", block_line(&replica.devices[0], &format!("replica_{side}"), [vg, vg, side, "0"], 2)).unwrap();
+    }
+    for device in &quad.devices {
+        let nodes = device.terminals.clone().map(|net| net.to_lowercase()).map(|net| if net == "b" { "0".to_string() } else { net });
+        let nodes = [nodes[0].as_str(), nodes[1].as_str(), nodes[2].as_str(), nodes[3].as_str()];
+        writeln!(out, "{}", block_line(device, &device.name.to_lowercase(), nodes, 1)).unwrap();
+    }
+    Ok(out)
+}
+
 /// One corner and LO amplitude: VG where the replica's mean current over an LO period meets
 /// IBIAS, then the IF voltage where the load drop meets the quad's mean current, for the
 /// resistance that ngspice gives, for the resistance at temperature, and at temperature with VG
 /// low by the replica's 3-sigma mismatch. Each solve is a fixed count of bisections on one-period
 /// transients, and each final period is written out.
-pub fn bias_deck(corner: &Corner, amplitude: f64, candidate: &Candidate, models: &str, r_factor: f64, vg_step: f64) -> String {
+///
+/// One LO node is drawn as the block has it: the port's 10 ohm, one replica device, the two quad
+/// devices that share the node (one line of twice the units) and the quad's dummies, each with
+/// the primitives' own sizes and junctions. The quad's gate follows VG while VG is solved.
+pub fn bias_deck(corner: &Corner, amplitude: f64, candidate: &Candidate, models: &str, r_factor: f64, vg_step: f64) -> Result<String> {
     let period = 1.0 / LO_FREQUENCY;
     let step = period / SAMPLES as f64;
     let tran = format!("tran {step:e} {period:e} 0 {step:e}");
     let lo = format!("sin(0 {amplitude} {LO_FREQUENCY:e})");
-    let quad_id = candidate.quad.parameter("quad", "id");
-    let quad_gm = candidate.quad.parameter("quad", "gm");
-    let quad_gds = candidate.quad.parameter("quad", "gds");
-    let replica_id = candidate.replica.parameter("replica", "id");
+    let model = candidate.quad.flavour.model();
+    let parameter = |name: &str, parameter: &str| format!("@m.x{name}.m{model}[{parameter}]");
+    let (quad_id, quad_gm, quad_gds) = (parameter("quad", "id"), parameter("quad", "gm"), parameter("quad", "gds"));
+    let (quad_cgg, replica_cgg) = (parameter("quad", "cgg"), parameter("replica", "cgg"));
+    let decoupling_cgg = format!("@m.xcvg.m{}[cgg]", candidate.decoupling.mos().flavour.model());
+    let replica_id = parameter("replica", "id");
     let vdd = corner.vdd;
+
+    let quad = candidate.quad_prim().build()?;
+    let replica = candidate.replica_unit().build()?;
+    let decoupling = candidate.decoupling.mos().build()?;
+    let line = block_line;
 
     let mut deck = format!("Quad bias at {} with {amplitude} V of LO a side\n{models}.temp {}\n\n", corner.name, corner.temp);
     deck.push_str("* LOAD SIDE\n");
@@ -195,21 +279,37 @@ pub fn bias_deck(corner: &Corner, amplitude: f64, candidate: &Candidate, models:
         let (w, l) = (um(candidate.load.w), um(candidate.load.l));
         writeln!(deck, "xr{unit} rtop 0 0 sky130_fd_pr__res_xhigh_po w={w} l={l}").unwrap();
     }
-    deck.push_str("\n* REPLICA DEVICE\nvgr gr 0 0\n");
-    writeln!(deck, "vlr sr 0 {lo}\n{}", candidate.replica.instance("replica", ["gr", "gr", "sr", "0"])).unwrap();
-    deck.push_str("\n* QUAD DEVICE\nvgq gq 0 0\nvdq dq 0 0\n");
-    writeln!(deck, "vlq sq 0 {lo}\n{}\n", candidate.quad.instance("quad", ["dq", "gq", "sq", "0"])).unwrap();
+    writeln!(deck, "\n* LO NODE\nvlo lo_source 0 {lo}\nrlo lo_source lo {LO_PORT_OHMS}").unwrap();
+    writeln!(deck, "vgr gr 0 0\n{}", line(&replica.devices[0], "replica", ["gr", "gr", "lo", "0"], 2)).unwrap();
+    let units = 2 * candidate.decoupling_units;
+    writeln!(deck, "{}", line(&decoupling.devices[0], "cvg", ["0", "gr", "0", "0"], units)).unwrap();
+    writeln!(deck, "vgq gq 0 0\nvdq dq 0 {}", (CM_WINDOW.0 + CM_WINDOW.1) / 2.0).unwrap();
+    for device in &quad.devices {
+        match device.terminals[2].as_str() {
+            "LOP" if device.terminals[0] == "IFP" => {
+                writeln!(deck, "{}", line(device, "quad", ["dq", "gq", "lo", "0"], 2)).unwrap();
+            }
+            "LOP" if device.terminals[0] == "LOP" => {
+                writeln!(deck, "{}", line(device, &device.name.to_lowercase(), ["lo", "lo", "lo", "0"], 1)).unwrap();
+            }
+            _ => {}
+        }
+    }
+    deck.push('\n');
 
     let mut control = String::from(".control\n");
     for name in ["r_sim", "r_true", "low", "high", "step", "try", "vg", "gate", "ibias_up", "vif_sim", "vif_true", "vif_mm"] {
         writeln!(control, "let {name} = 0").unwrap();
     }
-    writeln!(control, "save i(vr) sr sq {replica_id} {quad_id} {quad_gm} {quad_gds}").unwrap();
+    writeln!(control, "save i(vr) lo {replica_id} {quad_id} {quad_gm} {quad_gds} {quad_cgg} {replica_cgg} {decoupling_cgg}").unwrap();
     writeln!(control, "op\nlet r_sim[0] = -{LOAD_TEST_DROP} / i(vr)\nlet r_true[0] = r_sim * {r_factor}").unwrap();
     control.push_str("print r_sim\nprint r_true\ndestroy all\n\n* VG\n");
-    let bisect = |control: &mut String, range: (String, String), set: &str, current: &str, above: &str| {
+    let bisect = |control: &mut String, range: (String, String), sources: &[&str], current: &str, above: &str| {
         writeln!(control, "let low[0] = {}\nlet high[0] = {}\nlet step[0] = 0", range.0, range.1).unwrap();
-        writeln!(control, "while step < {BISECTIONS}\n  let try[0] = (low + high) / 2\n  alter {set} dc = $&try").unwrap();
+        writeln!(control, "while step < {BISECTIONS}\n  let try[0] = (low + high) / 2").unwrap();
+        for source in sources {
+            writeln!(control, "  alter {source} dc = $&try").unwrap();
+        }
         writeln!(control, "  {tran}\n  let current = {current}\n  meas tran m_average avg current from=0 to={period:e}").unwrap();
         writeln!(control, "  if {above}\n    let high[0] = try\n  else\n    let low[0] = try\n  end").unwrap();
         control.push_str("  destroy all\n  let step[0] = step + 1\nend\n");
@@ -217,15 +317,17 @@ pub fn bias_deck(corner: &Corner, amplitude: f64, candidate: &Candidate, models:
     bisect(
         &mut control,
         (GATE_RANGE.0.to_string(), GATE_RANGE.1.to_string()),
-        "vgr",
+        &["vgr", "vgq"],
         &replica_id,
         &format!("2 * m_average > {:e}", candidate.ibias),
     );
     control.push_str("let vg[0] = (low + high) / 2\nprint vg\n");
-    writeln!(control, "let try[0] = vg + {SLOPE_STEP}\nalter vgr dc = $&try\n{tran}").unwrap();
+    writeln!(control, "let try[0] = vg + {SLOPE_STEP}\nalter vgr dc = $&try\nalter vgq dc = $&try\n{tran}").unwrap();
     writeln!(control, "let current = {replica_id}\nmeas tran m_average avg current from=0 to={period:e}").unwrap();
     control.push_str("let ibias_up[0] = 2 * m_average\nprint ibias_up\ndestroy all\n");
-    writeln!(control, "alter vgr dc = $&vg\n{tran}\nlet current = {replica_id}\nlet lo = v(sr)").unwrap();
+    writeln!(control, "alter vgr dc = $&vg\nalter vgq dc = $&vg\n{tran}\nlet current = {replica_id}\nlet lo = v(lo)").unwrap();
+    writeln!(control, "let gates = 2 * {quad_cgg} + 2 * {replica_cgg}\nmeas tran c_gate avg gates from=0 to={period:e}\nprint c_gate").unwrap();
+    writeln!(control, "let decoupling = {decoupling_cgg}\nmeas tran c_decoupling avg decoupling from=0 to={period:e}\nprint c_decoupling").unwrap();
     control.push_str("linearize current lo\nwrdata replica.txt current lo\ndestroy all\n");
 
     for (label, resistance, gate) in
@@ -235,16 +337,16 @@ pub fn bias_deck(corner: &Corner, amplitude: f64, candidate: &Candidate, models:
         bisect(
             &mut control,
             (DRAIN_FLOOR.to_string(), vdd.to_string()),
-            "vdq",
-            &quad_id,
+            &["vdq"],
+            &format!("{quad_id} / 2"),
             &format!("try + 2 * {resistance} * m_average > {vdd}"),
         );
         writeln!(control, "let vif_{label}[0] = (low + high) / 2\nprint vif_{label}\nalter vdq dc = $&vif_{label}").unwrap();
-        writeln!(control, "{tran}\nlet current = {quad_id}\nlet slope = {quad_gm}\nlet output = {quad_gds}\nlet lo = v(sq)").unwrap();
+        writeln!(control, "{tran}\nlet current = {quad_id} / 2\nlet slope = {quad_gm} / 2\nlet output = {quad_gds} / 2\nlet lo = v(lo)").unwrap();
         writeln!(control, "linearize current slope output lo\nwrdata quad_{label}.txt current slope output lo\ndestroy all").unwrap();
     }
     control.push_str(".endc\n");
-    deck + &control + ".end\n"
+    Ok(deck + &control + ".end\n")
 }
 
 // WAVEFORMS
@@ -371,6 +473,8 @@ pub struct Point {
     pub r_true: f64,
     pub vg: f64,
     pub vg_slope: f64, // d(IBIAS)/dVG of the replica pair, A/V
+    pub c_gate: f64,   // mean gate capacitance of the quad and replica on VG, F
+    pub c_decoupling: f64, // the decoupling pair's simulated capacitance, F
     pub replica_edge_vds: f64,
     pub sim: QuadSolve,
     pub hot: QuadSolve,      // resistance at temperature
@@ -384,6 +488,12 @@ impl Point {
         MARGIN_THERMAL * thermal_voltage(self.temp)
     }
 
+    /// The loop's one pole: the decoupling and the gates on VG over d(IBIAS)/dVG. The gates'
+    /// capacitance is taken with the drains held, so the Miller part through the IF nodes is left out.
+    pub fn vg_time_constant(&self) -> f64 {
+        (self.c_decoupling + self.c_gate) / self.vg_slope
+    }
+
     pub fn supply(&self, ibias: f64) -> f64 {
         4.0 * self.hot.i_avg + ibias
     }
@@ -394,7 +504,7 @@ pub fn solve(corner: &Corner, amplitude: f64, candidate: &Candidate, matching: &
     let sheet = sheet_resistance(&corner.res)?;
     let r_factor = temperature_factor(&candidate.load, sheet, corner.temp);
     let vg_step = 3.0 * matching.sigma_vt(&candidate.replica) / 2f64.sqrt();
-    let deck = bias_deck(corner, amplitude, candidate, &spice::model_lines(corner)?, r_factor, vg_step);
+    let deck = bias_deck(corner, amplitude, candidate, &spice::model_lines(corner)?, r_factor, vg_step)?;
     let printed = spice::run(folder, &deck)?;
     assemble(corner, amplitude, candidate, matching, sheet, &printed, folder)
 }
@@ -455,6 +565,8 @@ pub fn assemble(
         r_true,
         vg,
         vg_slope: (value("ibias_up")? - candidate.ibias) / SLOPE_STEP,
+        c_gate: value("c_gate")?,
+        c_decoupling: value("c_decoupling")?,
         replica_edge_vds: edge_vds(&replica.current, vg, &replica.lo),
         sim,
         hot,
@@ -579,7 +691,7 @@ pub fn report(candidate: &Candidate, points: &[Point], area: f64) -> String {
             db(p.hot.gain(p.vdd)) - db(p.mismatch.gain(p.vdd)),
             p.hot.edge_vds * 1e3,
             p.replica_edge_vds * 1e3,
-            candidate.c_vg() / p.vg_slope * 1e9
+            p.vg_time_constant() * 1e9
         )
         .unwrap();
     }
@@ -657,6 +769,8 @@ mod tests {
             r_true: 2200.0,
             vg,
             vg_slope: 5e-4,
+            c_gate: 2e-12,
+            c_decoupling: 3e-12,
             replica_edge_vds: 0.3,
             sim: solve(v_if, edge),
             hot: solve(v_if, edge),

@@ -2,7 +2,7 @@ use std::fmt::Write;
 use std::path::Path;
 
 use crate::error::{Error, Result};
-use crate::sizing::block::{Candidate, Point, LO_FREQUENCY};
+use crate::sizing::block::{lo_nodes, Candidate, Point, LO_FREQUENCY};
 use crate::sizing::spice::{self, Corner};
 
 pub const IF_FREQUENCY: f64 = 10e6; // low against the IF pole of the bare quad's drains
@@ -13,9 +13,9 @@ const STEPS_PER_LO: usize = 64;
 pub const GAIN_BOUND: f64 = 0.10; // relative, for the gain and for g1/I_avg
 pub const CURRENT_BOUND: f64 = 0.03; // relative; the IF common mode is held to the same share of V_RL
 
-/// The bare quad with ideal loads of the simulated resistance to the rail, its gates at the
-/// sizing's VG with a differential RF tone at LO + IF, and the LO on the sources
-pub fn tone_deck(corner: &Corner, point: &Point, candidate: &Candidate, models: &str) -> String {
+/// The quad with ideal loads of the simulated resistance to the rail, its gates at the sizing's
+/// VG with a differential RF tone at LO + IF, and the LO nodes as the sizing draws them
+pub fn tone_deck(corner: &Corner, point: &Point, candidate: &Candidate, models: &str) -> Result<String> {
     let window = 1.0 / IF_FREQUENCY;
     let step = 1.0 / (LO_FREQUENCY * STEPS_PER_LO as f64);
     let rf = LO_FREQUENCY + IF_FREQUENCY;
@@ -23,19 +23,11 @@ pub fn tone_deck(corner: &Corner, point: &Point, candidate: &Candidate, models: 
     let mut deck = format!("Bare quad one-tone check at {} with {lo} V of LO a side\n{models}.temp {}\n\n", corner.name, corner.temp);
     writeln!(deck, "vdd vdd 0 {}\nrlp vdd ifp {}\nrln vdd ifn {}", corner.vdd, point.r_sim, point.r_sim).unwrap();
     writeln!(deck, "vrfp rfp 0 sin({vg} {a} {rf:e})\nvrfn rfn 0 sin({vg} {} {rf:e})", -a).unwrap();
-    writeln!(deck, "vlop lop 0 sin(0 {lo} {LO_FREQUENCY:e})\nvlon lon 0 sin(0 {} {LO_FREQUENCY:e})", -lo).unwrap();
-    for (name, nodes) in [
-        ("m1", ["ifp", "rfp", "lop", "0"]),
-        ("m2", ["ifn", "rfn", "lop", "0"]),
-        ("m3", ["ifn", "rfp", "lon", "0"]),
-        ("m4", ["ifp", "rfn", "lon", "0"]),
-    ] {
-        writeln!(deck, "{}", candidate.quad.instance(name, nodes)).unwrap();
-    }
+    writeln!(deck, "vvg vg 0 {vg}\n{}", lo_nodes(candidate, lo, "vg")?).unwrap();
     let stop = LEAD_IN + window;
     writeln!(deck, "\n.control\nsave ifp ifn i(vdd)\ntran {step:e} {stop:e} {LEAD_IN:e} {step:e}").unwrap();
     writeln!(deck, "let supply = -i(vdd)\nlinearize ifp ifn supply\nwrdata tone.txt ifp ifn supply\n.endc\n.end").unwrap();
-    deck
+    Ok(deck)
 }
 
 /// What the one-tone run gives for the quad
@@ -71,7 +63,7 @@ pub fn read_tone(path: &Path) -> Result<Tone> {
 }
 
 pub fn run_tone(corner: &Corner, point: &Point, candidate: &Candidate, folder: &Path) -> Result<Tone> {
-    let deck = tone_deck(corner, point, candidate, &spice::model_lines(corner)?);
+    let deck = tone_deck(corner, point, candidate, &spice::model_lines(corner)?)?;
     spice::run(folder, &deck)?;
     read_tone(&folder.join("tone.txt"))
 }
@@ -122,6 +114,8 @@ mod tests {
             r_true: 2000.0,
             vg: 0.1,
             vg_slope: 1e-3,
+            c_gate: 2e-12,
+            c_decoupling: 3e-12,
             replica_edge_vds: 0.3,
             sim: solve.clone(),
             hot: solve.clone(),

@@ -13,7 +13,7 @@ fn has_devices(cell: &Cell) -> bool {
 /// One line a device: its fingers as m parallel units of the finger width, each with its share
 /// of the drawn diffusion. ngspice picks the model bin from the instance's w, so a total w with nf
 /// would take the wide bin instead of the finger's, unlike the extracted netlist.
-fn device_line(device: &Device) -> String {
+pub fn device_line(device: &Device) -> String {
     let [d, g, s, b] = &device.terminals;
     let units = i64::from(device.nf) * i64::from(device.m);
     format!(

@@ -1,0 +1,227 @@
+use std::collections::BTreeMap;
+use std::fmt::Write;
+use std::fs;
+use std::path::Path;
+use std::process::Command;
+
+use rxcells::sizing::block::{db, Candidate, Point};
+use rxcells::sizing::spice::{self, Corner};
+use rxcells::views::spice::device_line;
+use rxcells::{Error, Result};
+
+pub const GAIN_DECK: &str = "benches/gain.sp";
+pub const IF_LOAD: f64 = 200e-15; // bench load on each IF node, F
+pub const GAIN_BOUND_DB: f64 = 1.0;
+pub const POLE_BOUND: f64 = 0.2;
+
+/// IF tones of the bandwidth check: the bench's 2, 10 and 16 MHz times 15, so that the IF pole
+/// falls between them. Each is still a whole number of cycles of the 0.5 us window.
+pub const POLE_TONES: &str = ".param f1=30meg f2=150meg f3=240meg";
+
+fn sizing_error(path: &Path, error: impl std::fmt::Display) -> Error {
+    Error::sizing(format!("{}: {error}", path.display()))
+}
+
+/// Runs a bench deck through benches/run.sh as signoff would, with the sizing code's models of the
+/// corner and `extra` lines after them, and returns every `name = number` that it printed.
+pub fn run_bench(deck: &str, corner: &Corner, lo: f64, extra: &str, netlist: &Path, folder: &Path) -> Result<BTreeMap<String, f64>> {
+    fs::create_dir_all(folder).map_err(|e| sizing_error(folder, e))?;
+    let folder = folder.canonicalize().map_err(|e| sizing_error(folder, e))?;
+    let header = format!("{}.temp {}\n.param vdd={}\n{extra}\n", spice::model_lines(corner)?, corner.temp, corner.vdd);
+    fs::write(folder.join("header.spice"), header).map_err(|e| sizing_error(&folder, e))?;
+    let init = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n";
+    fs::write(folder.join(".spiceinit"), init).map_err(|e| sizing_error(&folder, e))?;
+    let netlist = netlist.canonicalize().map_err(|e| sizing_error(netlist, e))?;
+    let output = Command::new("bash")
+        .args(["benches/run.sh", deck])
+        .env("SIGNOFF_DIR", &folder)
+        .env("SIGNOFF_HEADER", folder.join("header.spice"))
+        .env("SIGNOFF_NETLIST", &netlist)
+        .env("SIGNOFF_CORNER", &corner.name)
+        .env("SIGNOFF_LO", format!("{lo}"))
+        .env("SPICE_USERINIT_DIR", &folder)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .map_err(|e| Error::sizing(format!("benches/run.sh did not start: {e}")))?;
+    let stdout = String::from_utf8_lossy(&output.stdout).into_owned();
+    let stderr = String::from_utf8_lossy(&output.stderr).into_owned();
+    if !output.status.success() {
+        return Err(Error::sizing(format!("benches/run.sh {deck} failed in {}: {}", folder.display(), stderr.trim())));
+    }
+    spice::check_log(&stdout, &stderr).map_err(|e| Error::sizing(format!("{e} ({})", folder.display())))?;
+    spice::values(&stdout)
+}
+
+/// Capacitance of one IF node at the operating point of a sizing point: the two quad devices on
+/// it, their gates at VG and sources at VSS, and the load side, from the imaginary part of the
+/// node's admittance at 1 MHz. The bench's own 200 fF is not included.
+pub fn node_capacitance_deck(corner: &Corner, point: &Point, candidate: &Candidate, models: &str) -> Result<String> {
+    let quad = candidate.parts("node")?;
+    let device = quad
+        .quad
+        .flat_devices()
+        .into_iter()
+        .find(|device| device.terminals[0] == "IFP" && device.terminals[2] == "LOP")
+        .ok_or_else(|| Error::sizing("the quad has no device from IFP to LOP"))?;
+    let mut pair = device.clone();
+    pair.name = "quad".into();
+    pair.terminals = ["if".into(), "vg".into(), "0".into(), "0".into()];
+    pair.m *= 2;
+    pair.w *= 2;
+    pair.ad *= 2;
+    pair.as_ *= 2;
+    pair.pd *= 2;
+    pair.ps *= 2;
+
+    let mut deck = format!("IF node capacitance at {}\n{models}.temp {}\n\n", corner.name, corner.temp);
+    writeln!(deck, "vg vg 0 {}\nvif feed 0 {}\nlfeed feed if 1\niprobe 0 if dc 0 ac 1", point.vg, point.sim.v_if).unwrap();
+    writeln!(deck, "vdd vdd 0 {}\n{}", corner.vdd, device_line(&pair)).unwrap();
+    for unit in 0..candidate.load_units {
+        let (w, l) = (rxcells::geom::um(candidate.load.w), rxcells::geom::um(candidate.load.l));
+        writeln!(deck, "xr{unit} vdd if 0 sky130_fd_pr__res_xhigh_po w={w} l={l}").unwrap();
+    }
+    deck.push_str(".control\nac lin 1 1meg 1meg\nlet admittance = 1 / v(if)\n");
+    deck.push_str("let c_node = imag(admittance) / (2 * pi * 1e6)\nprint c_node\n.endc\n.end\n");
+    Ok(deck)
+}
+
+pub fn node_capacitance(corner: &Corner, point: &Point, candidate: &Candidate, folder: &Path) -> Result<f64> {
+    let deck = node_capacitance_deck(corner, point, candidate, &spice::model_lines(corner)?)?;
+    spice::take(&spice::values(&spice::run(folder, &deck)?)?, "c_node")
+}
+
+/// The IF pole by hand: R_L against the output conductance of the node's two quad devices, with
+/// the node's capacitance and the bench load
+pub fn hand_pole(point: &Point, c_node: f64) -> f64 {
+    let resistance = point.sim.load / point.sim.loading();
+    1.0 / (2.0 * std::f64::consts::PI * resistance * (c_node + IF_LOAD))
+}
+
+/// One row of the comparison: label, bench, reference, difference, bound, gating
+pub struct Row {
+    pub label: &'static str,
+    pub bench: f64,
+    pub reference: f64,
+    pub difference: f64,
+    pub bound: f64,
+    pub gating: bool,
+}
+
+impl Row {
+    pub fn fails(&self) -> bool {
+        self.gating && !(self.difference.abs() <= self.bound)
+    }
+}
+
+/// The bench's gain at tt against the sizing code's gain in dB, and its bandwidth from the scaled
+/// tones against the hand pole. The plan's bare G = (g1/I_avg) V_RL/2 is shown beside them; it
+/// leaves out the quad's output conductance, which costs about 1 dB, so it does not gate.
+pub fn compare(point: &Point, gain_db: f64, bandwidth_hz: f64, pole_hz: f64) -> Vec<Row> {
+    let sized = db(point.sim.gain(point.vdd));
+    let budget = db(point.sim.budget_gain(point.vdd));
+    vec![
+        Row { label: "gain (dB), sizing with output conductance", bench: gain_db, reference: sized, difference: gain_db - sized, bound: GAIN_BOUND_DB, gating: true },
+        Row { label: "gain (dB), budget formula", bench: gain_db, reference: budget, difference: gain_db - budget, bound: GAIN_BOUND_DB, gating: false },
+        Row {
+            label: "IF bandwidth (MHz), scaled tones against the hand pole",
+            bench: bandwidth_hz / 1e6,
+            reference: pole_hz / 1e6,
+            difference: bandwidth_hz / pole_hz - 1.0,
+            bound: POLE_BOUND,
+            gating: true,
+        },
+    ]
+}
+
+pub fn table(rows: &[Row]) -> String {
+    let mut out = String::from("| figure | bench | reference | difference | bound | gates |\n|---|---|---|---|---|---|\n");
+    for row in rows {
+        let (difference, bound) = if row.label.starts_with("gain") {
+            (format!("{:+.2} dB", row.difference), format!("{} dB", row.bound))
+        } else {
+            (format!("{:+.1}%", 100.0 * row.difference), format!("{}%", 100.0 * row.bound))
+        };
+        let gates = if row.gating { "yes" } else { "no" };
+        writeln!(out, "| {} | {:.3} | {:.3} | {difference} | {bound} | {gates} |", row.label, row.bench, row.reference).unwrap();
+    }
+    out
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use rxcells::sizing::block::QuadSolve;
+
+    fn point() -> Point {
+        let solve = QuadSolve { v_if: 0.12, load: 2200.0, i_avg: 67e-6, g1: 2.6e-3, gm_avg: 1.4e-3, gds_avg: 30e-6, edge_vds: 0.4 };
+        Point {
+            corner: "tt".into(),
+            temp: 27.0,
+            vdd: 0.4,
+            amplitude: 0.4,
+            r_sim: 2200.0,
+            r_true: 2200.0,
+            vg: 0.1,
+            vg_slope: 3e-4,
+            c_gate: 0.9e-12,
+            c_decoupling: 2e-12,
+            replica_edge_vds: 0.4,
+            sim: solve.clone(),
+            hot: solve.clone(),
+            mismatch: solve,
+            offset: 0.01,
+            offset_direct: 0.01,
+        }
+    }
+
+    fn failures(rows: &[Row]) -> Vec<&'static str> {
+        rows.iter().filter(|row| row.fails()).map(|row| row.label).collect()
+    }
+
+    #[test]
+    fn hand_pole_of_a_known_node() {
+        // 2200 ohm against 1 / (2 x 30 uS) is 2200 / 1.132 = 1943.5 ohm; with 300 + 200 fF, 163.8 MHz
+        let pole = hand_pole(&point(), 300e-15);
+        assert!((pole / 163.8e6 - 1.0).abs() < 1e-3, "{pole}");
+    }
+
+    #[test]
+    fn gain_just_inside_and_past_a_decibel() {
+        let point = point();
+        let sized = db(point.sim.gain(point.vdd));
+        assert!(failures(&compare(&point, sized + 0.99, 1e8, 1e8)).is_empty());
+        assert!(failures(&compare(&point, sized - 0.99, 1e8, 1e8)).is_empty());
+        assert_eq!(failures(&compare(&point, sized + 1.01, 1e8, 1e8)).len(), 1);
+        assert_eq!(failures(&compare(&point, sized - 1.01, 1e8, 1e8)).len(), 1);
+    }
+
+    #[test]
+    fn bandwidth_just_inside_and_past_a_fifth() {
+        let point = point();
+        let sized = db(point.sim.gain(point.vdd));
+        assert!(failures(&compare(&point, sized, 1.19e8, 1e8)).is_empty());
+        assert!(failures(&compare(&point, sized, 0.81e8, 1e8)).is_empty());
+        assert_eq!(failures(&compare(&point, sized, 1.21e8, 1e8)).len(), 1);
+        assert_eq!(failures(&compare(&point, sized, 0.79e8, 1e8)).len(), 1);
+        // a bandwidth read at the wrong tone, or a pole off by two, fails
+        assert_eq!(failures(&compare(&point, sized, 2e8, 1e8)).len(), 1);
+        assert_eq!(failures(&compare(&point, sized, 0.5e8, 1e8)).len(), 1);
+    }
+
+    #[test]
+    fn a_bandwidth_that_is_not_a_number_fails() {
+        let point = point();
+        let sized = db(point.sim.gain(point.vdd));
+        assert_eq!(failures(&compare(&point, sized, f64::NAN, 1e8)).len(), 1);
+        assert_eq!(failures(&compare(&point, f64::NAN, 1e8, 1e8)).len(), 1);
+    }
+
+    #[test]
+    fn the_budget_formula_row_does_not_gate() {
+        let point = point();
+        let budget = db(point.sim.budget_gain(point.vdd));
+        let rows = compare(&point, budget + 3.0, 1e8, 1e8);
+        assert!(!rows[1].fails());
+        assert!(rows[0].fails());
+    }
+}

@@ -1,0 +1,53 @@
+#!/bin/bash
+# benches/run.sh must refuse a corner or amplitude that its table lacks, a table that is missing
+# or names a corner twice or leaves out its IF start, a missing deck, and a deck that ngspice cannot run.
+set -u
+cd "$(dirname "$0")/.."
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+failures=0
+
+expect_failure() {
+    local label=$1 says=$2
+    shift 2
+    if env "$@" bash benches/run.sh "${deck:-tests/cases/bench/tiny.sp}" > "$work/out" 2>&1; then
+        echo "test_run_sh: $label: passed, and should have failed"
+        failures=$((failures + 1))
+    elif ! grep -q "$says" "$work/out"; then
+        echo "test_run_sh: $label: failed without saying '$says': $(tail -2 "$work/out")"
+        failures=$((failures + 1))
+    fi
+}
+
+expect_value() {
+    local label=$1 name=$2 value=$3
+    shift 3
+    if ! env "$@" bash benches/run.sh tests/cases/bench/tiny.sp > "$work/out" 2>&1; then
+        echo "test_run_sh: $label: failed: $(tail -3 "$work/out")"
+        failures=$((failures + 1))
+    elif ! awk -v name="$name" -v value="$value" '$1 == name && $2 == "=" && $3 + 0 == value + 0 { found = 1 } END { exit !found }' "$work/out"; then
+        echo "test_run_sh: $label: no line '$name = $value' in $(grep ' = ' "$work/out")"
+        failures=$((failures + 1))
+    fi
+}
+
+touch "$work/header.spice"
+printf '* netlist\n' > "$work/netlist.spice"
+base=(SIGNOFF_DIR="$work" SIGNOFF_HEADER="$work/header.spice" SIGNOFF_NETLIST="$work/netlist.spice" STARTS=tests/cases/bench/vg_start.tsv)
+
+expect_value "a corner and amplitude of the table" vg_start_v 0.15 "${base[@]}" SIGNOFF_CORNER=tt SIGNOFF_LO=0.35
+expect_value "0.40 V when the row gives no amplitude" vg_start_v 0.10 "${base[@]}" SIGNOFF_CORNER=tt
+expect_value "IBIAS from the table" ibias_ua 20 "${base[@]}" SIGNOFF_CORNER=tt
+expect_failure "a corner that the table lacks" "no single VG start" "${base[@]}" SIGNOFF_CORNER=nocorner SIGNOFF_LO=0.40
+expect_failure "an amplitude that the table lacks" "no single VG start" "${base[@]}" SIGNOFF_CORNER=tt SIGNOFF_LO=0.30
+expect_failure "a corner named twice" "no single VG start" "${base[@]}" SIGNOFF_CORNER=ss_cold SIGNOFF_LO=0.40
+expect_failure "a corner with no IF start" "no single IF start" "${base[@]}" SIGNOFF_CORNER=sf SIGNOFF_LO=0.40
+expect_failure "a missing table" "no VG start table" "${base[@]}" STARTS="$work/none.tsv" SIGNOFF_CORNER=tt
+deck="$work/none.sp" expect_failure "a missing deck" "no deck" "${base[@]}" SIGNOFF_CORNER=tt
+deck=tests/cases/bench/broken.sp expect_failure "a deck that ngspice cannot run" "ngspice" "${base[@]}" SIGNOFF_CORNER=tt
+
+if [ $failures -ne 0 ]; then
+    echo "test_run_sh: $failures failures"
+    exit 1
+fi
+echo "test_run_sh: 10 cases passed"

@@ -4,11 +4,25 @@ SKY130 layout primitives in Rust for 2.4 GHz receivers that run from a 0.3 to 0.
 
 The sizing code (`rxcells::sizing`, doc/sizing.md) fits the inversion-coefficient relations of the thesis and the body-effect threshold shift for each flavour, and sizes the block by running the kit's devices in ngspice 45 over one LO period at every corner. `rxbuild size` prints the block's figures, `rxbuild fit` writes the fitted table under tests/cases/sizing/, and `make test` holds both to fresh ngspice runs.
 
+The block `qpmixer` is described in crates/qpmixer from four framed primitives: the switch quad and the LO-driven replica pair, each in a deep n-well tub, the xhigh_po load pair and the native MOS-capacitor pair on VG. Its layout is the next step, so it has a schematic only (build/spice/qpmixer.spice, committed as views/qpmixer.spice).
+
+| signal | direction | description |
+|---|---|---|
+| RFP, RFN | in | RF gates of the quad, 2.4 GHz, biased at VG through the balun's centre tap |
+| VG | in | gate bias: IBIAS (20 uA) is sourced into it, and the replica pair sets its voltage |
+| LOP, LON | in | quad sources, 0.35 to 0.45 V a side about VSS at 2.400 GHz, behind 10 ohm a side |
+| IFP, IFN | out | differential IF |
+| VDD | supply | 0.40 V |
+| VSS | supply | ground and substrate |
+
+benches/gain.sp measures the conversion gain at 2 MHz IF, the supply current, the IF bandwidth from tones at 2, 10 and 16 MHz, the IF common mode and VG with their drift. signoff runs it through benches/run.sh, which starts VG and the IF nodes from the sizing code's values in benches/vg_start.tsv for the corner and LO amplitude. `rxbuild bench CORNER LO` runs it outside signoff.
+
 The project needs the sign-off command `signoff` on the PATH, with the sky130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout and ngspice 45, and its tests need OpenROAD. Only a last line of `SIGNOFF PASS` is signed off. Open items are listed in `signoff/pending`.
 
 ```
 make        # every view into build/, then signoff run signoff/qpmixer.toml
 make test   # the library's tests, the committed LEF views loaded in OpenROAD, the
             # extracted resistor and capacitor pairs against their hand values, and the
-            # sizing code against ngspice 45
+            # sizing code against ngspice 45, and the gain bench at tt against
+            # the sizing and the hand IF pole
 ```
