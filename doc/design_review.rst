@@ -360,12 +360,12 @@ doc/sizing.md.
 Review of the sizing
 --------------------
 
-The sizes of doc/sizing.md and rows 1 to 4 of the sizing code's findings change
-the plan's budgets, so they were given, with the requirements and the plan
-alone, to a reviewer who had no part in them. The reviewer worked by hand
-calculation and found the supply current, the gain floor, the offset limit, the
-IF bandwidth (a pole near 90 MHz at ss_cold) and the dropped VG lower bound
-sound, and showed five faults.
+The sizes of doc/sizing.md at that time (48 fingers of 6.25 um a quad device)
+and rows 1 to 4 of the sizing code's findings change the plan's budgets, so
+they went to a separate review that was given only the requirements, the plan
+and the proposal. It worked by hand calculation and found the supply current,
+the gain floor, the offset limit, the IF bandwidth (a pole near 90 MHz at
+ss_cold) and the dropped VG lower bound sound, and showed five faults.
 
 .. list-table::
    :header-rows: 1
@@ -390,7 +390,9 @@ sound, and showed five faults.
        held at 2.4 GHz. A project netlist that merges parallel fingers is the
        other lever (doc/ci_budget.md).
      - A timed ``.ci/run`` on two cores at the block's first extraction.
-     - open
+     - open: the quad has 24 fingers of 12.25 um now, after the tub's reach
+       was measured from the diffusion itself (review of the schematic and
+       gain bench, row 1)
    * - 2
      - A 3-sigma VG error of the replica (3.4 mV) moves the quad current by 8%
        at ss_cold and 6% at ff_hot. The IF common mode, with the load's
@@ -416,7 +418,9 @@ sound, and showed five faults.
        10.4 dB at ss_cold, so the fault fails the 8 dB row at ff_hot by about
        2 dB. The IF common mode rises to 0.23 to 0.28 V.
      - The half_switch_width patch on the schematic at five corners.
-     - open
+     - closed: the patch gives 5.78 dB at ff_hot on the schematic, and
+       signoff's fault entry catches it there (findings from the gain bench,
+       row 6)
    * - 4
      - The IIP3 swing budget of 80 mV a node assumed G = 3.5. With the gains of
        doc/sizing.md the -30 dBm run swings 128 mV a node at ss_cold, the node
@@ -436,7 +440,9 @@ sound, and showed five faults.
      - The time constant must count the gates on VG, and the decoupling can
        then shrink toward 2 pF.
      - The VG drift printed by every bench.
-     - open
+     - open: the sizing now counts the gates (0.89 pF at tt) with the
+       decoupling's simulated 2.1 pF, but not the Miller part, and the bench
+       settles with about 17 ns (findings from the gain bench, row 2)
 
 Third review
 ------------
@@ -638,8 +644,8 @@ ss_cold.
 For finding 12, a replica offset was planted in a copy of the block's netlist
 (a 12 mV source in series with each replica gate, so that the loop sets VG as
 for a replica whose threshold is 12 mV low) and run with the gain bench at
-ff_hot and 0.35 V, the corner of least gain (``rxbuild bench ff_hot 0.35 ""
-build/probes/qpmixer_replica_12mv.spice``). VG fell by 12.9 mV, the gain from
+ff_hot and 0.35 V, the corner of least gain
+(``benches/probes/replica_offset.sh ff_hot 0.35 12``). VG fell by 12.9 mV, the gain from
 10.99 to 9.56 dB (-1.44 dB), the supply current from 271.2 to 226.7 uA and the
 IF common mode rose from 0.164 to 0.206 V. The replica's own 3-sigma error on
 VG is 3 x 1.56 mV / sqrt(2) = 3.3 mV, which costs about 0.40 dB at that
@@ -719,7 +725,7 @@ named in each row.
      - The half-width patch (tests/faults/half_switch_width.patch) fails the
        8 dB row at ff_hot only. With the patch the schematic gives 5.78 dB at
        ff_hot, 8.16 dB at tt, 8.30 dB at sf, 8.03 dB at fs and 10.11 dB at
-       ss_cold, against 11.07, 13.37, 13.38, 13.37 and 15.22 dB without it.
+       ss_cold, against 11.07, 13.37, 13.37, 13.38 and 15.22 dB without it.
        The halved quad also halves its output conductance, which wins back
        about 1 dB.
      - medium
@@ -754,9 +760,9 @@ Review of the schematic and gain bench
 --------------------------------------
 
 The sizes, the sizing code's new LO node and the gain bench change the plan's
-budgets, so they were given, with the requirements and the plan alone, to a
-reviewer who had no part in them, who worked by hand. The reviewer found the
-supply current, the VG headroom, the IF common mode on the bench, the edge VDS,
+budgets, so they went to a separate review that was given only the
+requirements, the plan and a written proposal with the figures above. It worked
+by hand calculation and found the supply current, the VG headroom, the IF common mode on the bench, the edge VDS,
 the window's coherence, the tone level, the IF pole (141 MHz by hand against
 127 MHz simulated), the gate resistance, the area and the tub's latch-up reach
 sound, and showed six faults.

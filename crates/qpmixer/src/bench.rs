@@ -4,9 +4,8 @@ use std::fs;
 use std::path::Path;
 use std::process::Command;
 
-use rxcells::sizing::block::{db, Candidate, Point};
+use rxcells::sizing::block::{block_line, db, Candidate, Point};
 use rxcells::sizing::spice::{self, Corner};
-use rxcells::views::spice::device_line;
 use rxcells::{Error, Result};
 
 pub const GAIN_DECK: &str = "benches/gain.sp";
@@ -56,26 +55,17 @@ pub fn run_bench(deck: &str, corner: &Corner, lo: f64, extra: &str, netlist: &Pa
 /// it, their gates at VG and sources at VSS, and the load side, from the imaginary part of the
 /// node's admittance at 1 MHz. The bench's own 200 fF is not included.
 pub fn node_capacitance_deck(corner: &Corner, point: &Point, candidate: &Candidate, models: &str) -> Result<String> {
-    let quad = candidate.parts("node")?;
+    let quad = candidate.quad_prim().build()?;
     let device = quad
-        .quad
-        .flat_devices()
-        .into_iter()
+        .devices
+        .iter()
         .find(|device| device.terminals[0] == "IFP" && device.terminals[2] == "LOP")
         .ok_or_else(|| Error::sizing("the quad has no device from IFP to LOP"))?;
-    let mut pair = device.clone();
-    pair.name = "quad".into();
-    pair.terminals = ["if".into(), "vg".into(), "0".into(), "0".into()];
-    pair.m *= 2;
-    pair.w *= 2;
-    pair.ad *= 2;
-    pair.as_ *= 2;
-    pair.pd *= 2;
-    pair.ps *= 2;
+    let pair = block_line(device, "quad", ["if", "vg", "0", "0"], 2);
 
     let mut deck = format!("IF node capacitance at {}\n{models}.temp {}\n\n", corner.name, corner.temp);
     writeln!(deck, "vg vg 0 {}\nvif feed 0 {}\nlfeed feed if 1\niprobe 0 if dc 0 ac 1", point.vg, point.sim.v_if).unwrap();
-    writeln!(deck, "vdd vdd 0 {}\n{}", corner.vdd, device_line(&pair)).unwrap();
+    writeln!(deck, "vdd vdd 0 {}\n{pair}", corner.vdd).unwrap();
     for unit in 0..candidate.load_units {
         let (w, l) = (rxcells::geom::um(candidate.load.w), rxcells::geom::um(candidate.load.l));
         writeln!(deck, "xr{unit} vdd if 0 sky130_fd_pr__res_xhigh_po w={w} l={l}").unwrap();

@@ -270,7 +270,6 @@ pub fn bias_deck(corner: &Corner, amplitude: f64, candidate: &Candidate, models:
     let quad = candidate.quad_prim().build()?;
     let replica = candidate.replica_unit().build()?;
     let decoupling = candidate.decoupling.mos().build()?;
-    let line = block_line;
 
     let mut deck = format!("Quad bias at {} with {amplitude} V of LO a side\n{models}.temp {}\n\n", corner.name, corner.temp);
     deck.push_str("* LOAD SIDE\n");
@@ -280,17 +279,17 @@ pub fn bias_deck(corner: &Corner, amplitude: f64, candidate: &Candidate, models:
         writeln!(deck, "xr{unit} rtop 0 0 sky130_fd_pr__res_xhigh_po w={w} l={l}").unwrap();
     }
     writeln!(deck, "\n* LO NODE\nvlo lo_source 0 {lo}\nrlo lo_source lo {LO_PORT_OHMS}").unwrap();
-    writeln!(deck, "vgr gr 0 0\n{}", line(&replica.devices[0], "replica", ["gr", "gr", "lo", "0"], 2)).unwrap();
+    writeln!(deck, "vgr gr 0 0\n{}", block_line(&replica.devices[0], "replica", ["gr", "gr", "lo", "0"], 2)).unwrap();
     let units = 2 * candidate.decoupling_units;
-    writeln!(deck, "{}", line(&decoupling.devices[0], "cvg", ["0", "gr", "0", "0"], units)).unwrap();
+    writeln!(deck, "{}", block_line(&decoupling.devices[0], "cvg", ["0", "gr", "0", "0"], units)).unwrap();
     writeln!(deck, "vgq gq 0 0\nvdq dq 0 {}", (CM_WINDOW.0 + CM_WINDOW.1) / 2.0).unwrap();
     for device in &quad.devices {
         match device.terminals[2].as_str() {
             "LOP" if device.terminals[0] == "IFP" => {
-                writeln!(deck, "{}", line(device, "quad", ["dq", "gq", "lo", "0"], 2)).unwrap();
+                writeln!(deck, "{}", block_line(device, "quad", ["dq", "gq", "lo", "0"], 2)).unwrap();
             }
             "LOP" if device.terminals[0] == "LOP" => {
-                writeln!(deck, "{}", line(device, &device.name.to_lowercase(), ["lo", "lo", "lo", "0"], 1)).unwrap();
+                writeln!(deck, "{}", block_line(device, &device.name.to_lowercase(), ["lo", "lo", "lo", "0"], 1)).unwrap();
             }
             _ => {}
         }

@@ -60,3 +60,45 @@ The plan's benches are about 70 transient runs. At 8 ps on this extracted netlis
 - Wider fingers would reduce the instance count, but they raise the gate resistance at 2.4 GHz, so they are the last choice.
 
 With the first lever alone, the gain, iip3, noise and half-width runs (22 runs of 1 us) and 40 short offset runs need about 61 minutes of CPU, or 31 minutes on two cores if the runs are spread over both. That leaves the rest of CI about 14 minutes. The whole `.ci/run` will be timed on two cores again when each bench lands.
+
+## The gain bench on the block's schematic
+
+The gain bench (benches/gain.sp) simulates 0.6 us at a maximum step of 8 ps: a 100 ns lead-in and the 0.5 us window. On the block's schematic, where each device is one line with m, a run costs 49 to 60 s of CPU (`/usr/bin/time -f "%U s user" target/release/rxbuild bench tt 0.40` gave 59.1 s, and `rxbuild bench ff_hot 0.35` 51.1 s).
+
+| runs | count | CPU each | CPU |
+|---|---|---|---|
+| gain, 5 corners x 3 LO amplitudes | 15 | about 55 s | about 830 s |
+| bw, the 0.40 V gain run again under the bench name that the locked row reads | 5 | about 55 s | about 275 s |
+| half_switch_width fault, conv_gain clean and planted | 10 | about 55 s | about 550 s |
+| `rxbuild check-gain` in `make test`: two gain runs, the bias solve, the one-tone run, the IF node | 1 | about 110 s | about 110 s |
+| `rxbuild size` in `make test`: 15 bias decks | 1 | about 150 s | about 150 s |
+
+A whole `signoff run signoff/qpmixer.toml` on eight cores took 314 s of wall time and 1,573 s of user CPU, most of it the 20 gain runs and the fault's runs.
+
+With the block's schematic and the gain bench, `.ci/run` on a clean clone with an empty HOME and two cores (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash -c 'time bash .ci/run'`) passed in 1,049 s, 17.5 minutes, with 1,751 s of user CPU:
+
+| part | wall time | what is new in it |
+|---|---|---|
+| views | 95 s | the block's schematic |
+| test | 178 s | `rxbuild size` at 15 points, the gain bench twice in `rxbuild check-gain`, tests/test_run_sh.sh |
+| signoff | 776 s | spec 515 s (the 20 gain and bw runs), faults 260 s (the half-width patch: a cargo build in the copy and 10 gain runs) |
+
+That leaves about 27 minutes of the 45 budgeted for the iip3 and offset benches of the next issue, on the schematic.
+
+### Maximum step
+
+The same run at tt and 0.40 V with a maximum step of 16 ps (`rxbuild bench tt 0.40 ".param tmax=16p"`) against 8 ps:
+
+| figure | 8 ps | 16 ps | difference |
+|---|---|---|---|
+| CPU | 59.1 s | 31.2 s | -47% |
+| conversion gain at 2 MHz | 13.371 dB | 13.432 dB | +0.06 dB |
+| supply current | 269.41 uA | 271.95 uA | +0.9% |
+| IF common mode | 0.1243 V | 0.1215 V | -2.8 mV |
+| VG | 0.1152 V | 0.1158 V | +0.7 mV |
+
+At 16 ps an LO period has 26 points. The gain moves by less than the 1 dB of the check against the sizing, but the current and the IF common mode move by about 1% of themselves, so the step is a lever for the extracted runs only where those figures have that margin.
+
+### What the extracted runs will need
+
+At 24 fingers a quad device, with the decoupling pair's dummies left out, the block has about 168 transistors after extraction (quad 100, replica 24, decoupling 44), against the plan's 50. At the first layout's 1.6 s of CPU per transistor per simulated us, a 0.6 us run costs about 160 s, and the 30 gain, bw and fault runs alone about 4,800 s, 40 minutes on two cores, before the iip3 and offset runs. The step to the layout needs a netlist with each device's fingers merged into one line (signoff's `extracted`, which must match the schematic and hold at least half of Magic's capacitance), and then the 16 ps step where its accuracy allows.
