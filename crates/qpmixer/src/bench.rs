@@ -28,8 +28,7 @@ pub fn run_bench(deck: &str, corner: &Corner, lo: f64, extra: &str, netlist: &Pa
     let folder = folder.canonicalize().map_err(|e| sizing_error(folder, e))?;
     let header = format!("{}.temp {}\n.param vdd={}\n{extra}\n", spice::model_lines(corner)?, corner.temp, corner.vdd);
     fs::write(folder.join("header.spice"), header).map_err(|e| sizing_error(&folder, e))?;
-    let init = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n";
-    fs::write(folder.join(".spiceinit"), init).map_err(|e| sizing_error(&folder, e))?;
+    fs::write(folder.join(".spiceinit"), spice::SPICE_INIT).map_err(|e| sizing_error(&folder, e))?;
     let netlist = netlist.canonicalize().map_err(|e| sizing_error(netlist, e))?;
     let output = Command::new("bash")
         .args(["benches/run.sh", deck])

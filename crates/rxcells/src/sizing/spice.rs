@@ -134,12 +134,14 @@ fn section(text: &str, folder: &Path, name: &str, out: &mut Vec<String>) -> Resu
     Err(Error::sizing(format!("the model library has no closed section '{name}'")))
 }
 
+/// ngspice's start-up lines, the same as signoff's: one thread, and the kit's HSPICE behaviour
+pub const SPICE_INIT: &str = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n";
+
 /// Runs one ngspice deck in its own folder, single-threaded, and returns what it printed.
 /// A failed start, a non-zero exit or an error line from ngspice is an error.
 pub fn run(folder: &Path, deck: &str) -> Result<String> {
     fs::create_dir_all(folder).map_err(|e| Error::sizing(format!("{}: {e}", folder.display())))?;
-    let init = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n";
-    fs::write(folder.join(".spiceinit"), init).map_err(|e| Error::sizing(e.to_string()))?;
+    fs::write(folder.join(".spiceinit"), SPICE_INIT).map_err(|e| Error::sizing(e.to_string()))?;
     fs::write(folder.join("deck.sp"), deck).map_err(|e| Error::sizing(e.to_string()))?;
     let output = Command::new("ngspice")
         .args(["-b", "deck.sp"])
