@@ -177,6 +177,14 @@ pub const MET3_4_VIA2_ENCLOSURE: Nm = 65; // m3.4
 
 pub const LU_2_NDIFF_TO_PTAP_MAX: Nm = 15_000; // LU.2 and LU.2.1
 
+// MET2 BUSES
+
+pub const BUS_WIDTH: Nm = 400; // takes a via1 or a via2 with its enclosure
+pub const BUS_SPACE: Nm = 300;
+const _: () = assert!(BUS_SPACE >= MET2_2_SPACE);
+const _: () = assert!(BUS_WIDTH >= VIA_1A_SIZE + 2 * MET2_5_VIA_ENCLOSURE_ONE_DIR);
+const _: () = assert!(BUS_WIDTH >= VIA2_1A_SIZE + 2 * VIA2_5_ENCLOSURE_ONE_DIR);
+
 /// Round up to the manufacturing grid
 pub fn snap_up(value: Nm) -> Nm {
     (value + GRID - 1).div_euclid(GRID) * GRID

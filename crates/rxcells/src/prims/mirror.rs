@@ -1,7 +1,7 @@
 use crate::cell::{Cell, Device, Direction};
 use crate::error::{Error, Result};
 use crate::geom::{Nm, Rect};
-use crate::prims::mos::{draw_implants, strap_to_bus, Flavour, Row, RowGate, BUS_SPACE, BUS_WIDTH};
+use crate::prims::mos::{draw_implants, strap_to_bus, Flavour, Row, RowGate};
 use crate::rules::*;
 
 /// What the devices' bulk terminal sits in

@@ -392,12 +392,6 @@ pub struct Mos {
     pub nf: u32,
 }
 
-pub const BUS_WIDTH: Nm = 400;
-pub const BUS_SPACE: Nm = 300;
-const _: () = assert!(BUS_SPACE >= MET2_2_SPACE);
-const _: () = assert!(BUS_WIDTH >= VIA_1A_SIZE + 2 * MET2_5_VIA_ENCLOSURE_ONE_DIR);
-const _: () = assert!(BUS_WIDTH >= VIA2_1A_SIZE + 2 * VIA2_5_ENCLOSURE_ONE_DIR);
-
 impl Mos {
     pub fn name(&self) -> String {
         let short = self.flavour.model().trim_start_matches("sky130_fd_pr__");

@@ -3,7 +3,6 @@ use std::rc::Rc;
 use crate::cell::{Cell, Direction, Pin};
 use crate::error::{Error, Result};
 use crate::geom::{Nm, Rect, Transform};
-use crate::prims::mos::{BUS_SPACE, BUS_WIDTH};
 use crate::rules::*;
 
 /// A matched element that a CentroidPair repeats. Its cell has a port for each terminal and B for
