@@ -1,4 +1,5 @@
 pub mod dnw_tub;
+pub mod frame;
 pub mod guard_ring;
 pub mod mirror;
 pub mod mos;
@@ -7,6 +8,7 @@ pub mod resistor;
 pub mod switch_quad;
 
 pub use dnw_tub::DnwTub;
+pub use frame::framed;
 pub use guard_ring::{GuardRing, TapKind};
 pub use mirror::{Bulk, CurrentMirror};
 pub use mos::{Flavour, Mos};

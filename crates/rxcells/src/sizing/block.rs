@@ -11,7 +11,7 @@ use crate::prims::{Arrangement, Bulk, CentroidPair, Flavour, Mos, PairUnit, Swit
 use crate::sizing::ekv::thermal_voltage;
 use crate::sizing::fit::Geometry;
 use crate::sizing::spice::{self, Corner};
-use crate::testcells::framed;
+use crate::prims::framed;
 use crate::views::spice as spice_views;
 
 pub const LO_FREQUENCY: f64 = 2.4e9;
