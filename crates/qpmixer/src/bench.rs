@@ -4,7 +4,8 @@ use std::fs;
 use std::path::Path;
 use std::process::Command;
 
-use rxcells::sizing::block::{block_line, db, Candidate, Point};
+use rxcells::sizing::block::{db, Candidate, Point};
+use rxcells::sizing::kit::block_line;
 use rxcells::sizing::spice::{self, Corner};
 use rxcells::{Error, Result};
 

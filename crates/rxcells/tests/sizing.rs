@@ -3,9 +3,10 @@ use std::path::{Path, PathBuf};
 
 use rxcells::prims::mos::MosCap;
 use rxcells::prims::{Flavour, XhighPo};
-use rxcells::sizing::block::{self, Candidate, Matching};
+use rxcells::sizing::block::{self, Candidate};
 use rxcells::sizing::check;
 use rxcells::sizing::fit::{self, Geometry};
+use rxcells::sizing::kit::Matching;
 use rxcells::sizing::spice::Corner;
 
 fn cases() -> PathBuf {

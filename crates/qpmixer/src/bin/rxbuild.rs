@@ -6,6 +6,7 @@ use std::rc::Rc;
 use rxcells::sizing::spice::{self, Corner};
 use rxcells::sizing::block::{self, Candidate};
 use rxcells::sizing::fit::Geometry;
+use rxcells::sizing::kit::Matching;
 use rxcells::sizing::{check, fit, in_parallel, tone};
 use rxcells::geom::from_um;
 use rxcells::prims::XhighPo;
@@ -177,7 +178,7 @@ fn size(candidate: &Candidate, only: Option<&str>, starts: Option<&Path>) -> rxc
     if corners.is_empty() {
         return Err(rxcells::Error::sizing(format!("no corner named {}", only.unwrap_or(""))));
     }
-    let matching = block::Matching::from_kit()?;
+    let matching = Matching::from_kit()?;
     let jobs: Vec<(Corner, f64)> = corners
         .iter()
         .flat_map(|corner| block::LO_AMPLITUDES.map(|amplitude| (corner.clone(), amplitude)))
@@ -228,7 +229,7 @@ fn run_one_bench(corner: &str, lo: f64, extra: &str, netlist: &Path) -> rxcells:
 fn check_gain(candidate: &Candidate) -> rxcells::Result<()> {
     let tt = corner_named("tt")?;
     let folder = Path::new(RUNS).join("check_gain");
-    let point = block::solve(&tt, 0.40, candidate, &block::Matching::from_kit()?, &folder.join("bias"))?;
+    let point = block::solve(&tt, 0.40, candidate, &Matching::from_kit()?, &folder.join("bias"))?;
     let tone = tone::run_tone(&tt, &point, candidate, &folder.join("tone"))?;
     let (table, mut failures) = tone::compare(&point, &tone);
     print!("{table}");

@@ -2,6 +2,7 @@ pub mod block;
 pub mod check;
 pub mod ekv;
 pub mod fit;
+pub mod kit;
 pub mod spice;
 pub mod tone;
 
