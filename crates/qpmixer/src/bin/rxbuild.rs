@@ -230,8 +230,10 @@ fn check_gain(candidate: &Candidate) -> rxcells::Result<()> {
     let tt = corner_named("tt")?;
     let folder = Path::new(RUNS).join("check_gain");
     let point = block::solve(&tt, 0.40, candidate, &Matching::from_kit()?, &folder.join("bias"))?;
-    let tone = tone::run_tone(&tt, &point, candidate, &folder.join("tone"))?;
-    let (table, mut failures) = tone::compare(&point, &tone);
+    let sized = point.operating();
+    let lo_nodes = block::lo_nodes(candidate, point.amplitude, "vg")?;
+    let tone = tone::run_tone(&tt, &sized, &lo_nodes, &folder.join("tone"))?;
+    let (table, mut failures) = tone::compare(&sized, &tone);
     print!("{table}");
     if failures.is_empty() {
         println!("rxbuild: the sizing at tt and 0.4 V of LO agrees with the one-tone run\n");

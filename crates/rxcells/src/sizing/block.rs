@@ -11,6 +11,7 @@ use crate::sizing::ekv::thermal_voltage;
 use crate::sizing::fit::Geometry;
 use crate::sizing::kit::{block_line, sheet_resistance, temperature_factor, Matching};
 use crate::sizing::spice::{self, Corner};
+use crate::sizing::tone::Operating;
 
 pub const LO_FREQUENCY: f64 = 2.4e9;
 pub const LO_AMPLITUDES: [f64; 3] = [0.35, 0.40, 0.45];
@@ -398,6 +399,22 @@ impl Point {
     pub fn supply(&self, ibias: f64) -> f64 {
         4.0 * self.hot.i_avg + ibias
     }
+
+    /// The simulated-load figures that the one-tone run of the bare quad starts from and is held to
+    pub fn operating(&self) -> Operating {
+        Operating {
+            vdd: self.vdd,
+            lo_frequency: LO_FREQUENCY,
+            lo_amplitude: self.amplitude,
+            vg: self.vg,
+            load: self.sim.load,
+            v_if: self.sim.v_if,
+            i_avg: self.sim.i_avg,
+            g1_over_i: self.sim.g1_over_i(),
+            gain: self.sim.gain(self.vdd),
+            loading: self.sim.loading(),
+        }
+    }
 }
 
 /// Runs the bias deck of one corner and amplitude in `folder`
@@ -715,6 +732,19 @@ mod tests {
             assert_eq!(worst(&points, Sense::Greatest, |p| p.hot.v_if).unwrap().corner, "ff_hot");
         }
         assert!(worst(&[], Sense::Least, |p| p.vg).is_none());
+    }
+
+    #[test]
+    fn operating_figures_of_the_simulated_load() {
+        // g1/I_avg = 28 /V, V_RL = 0.28 V, 2 x 50 uS against 2 kohm: G = 3.92 / 1.2
+        let mut point = point("tt", 0.12, 0.3, 0.2);
+        point.sim.gds_avg = 50e-6;
+        let sized = point.operating();
+        assert_eq!((sized.vg, sized.load, sized.v_if, sized.i_avg), (0.2, 2000.0, 0.12, 50e-6));
+        assert_eq!((sized.lo_amplitude, sized.lo_frequency), (0.4, LO_FREQUENCY));
+        assert!((sized.g1_over_i - 28.0).abs() < 1e-12);
+        assert!((sized.loading - 1.2).abs() < 1e-12);
+        assert!((sized.gain - 28.0 * 0.14 / 1.2).abs() < 1e-12);
     }
 
     #[test]

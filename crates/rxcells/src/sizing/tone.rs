@@ -2,7 +2,6 @@ use std::fmt::Write;
 use std::path::Path;
 
 use crate::error::{Error, Result};
-use crate::sizing::block::{lo_nodes, Candidate, Point, LO_FREQUENCY};
 use crate::sizing::spice::{self, Corner};
 
 pub const IF_FREQUENCY: f64 = 10e6; // low against the IF pole of the bare quad's drains
@@ -13,17 +12,34 @@ const STEPS_PER_LO: usize = 64;
 pub const GAIN_BOUND: f64 = 0.10; // relative, for the gain and for g1/I_avg
 pub const CURRENT_BOUND: f64 = 0.03; // relative; the IF common mode is held to the same share of V_RL
 
+/// What the sizing gives for the quad at one corner and LO amplitude, with the load as ngspice
+/// gives it: the one-tone run starts from these figures and is held to them
+#[derive(Clone, Debug, PartialEq)]
+pub struct Operating {
+    pub vdd: f64,
+    pub lo_frequency: f64,
+    pub lo_amplitude: f64, // a side
+    pub vg: f64,
+    pub load: f64, // ohms a side
+    pub v_if: f64,
+    pub i_avg: f64, // mean current of one quad device
+    pub g1_over_i: f64,
+    pub gain: f64,
+    pub loading: f64, // 1 + 2 gds_avg R_L, the quad's own load on each IF node
+}
+
 /// The quad with ideal loads of the simulated resistance to the rail, its gates at the sizing's
-/// VG with a differential RF tone at LO + IF, and the LO nodes as the sizing draws them
-pub fn tone_deck(corner: &Corner, point: &Point, candidate: &Candidate, models: &str) -> Result<String> {
+/// VG with a differential RF tone at LO + IF. `lo_nodes` holds the LO sources and every device on
+/// the LO nodes, with the quad's gates on rfp and rfn and any other gate on vg.
+pub fn tone_deck(corner: &Corner, sized: &Operating, lo_nodes: &str, models: &str) -> Result<String> {
     let window = 1.0 / IF_FREQUENCY;
-    let step = 1.0 / (LO_FREQUENCY * STEPS_PER_LO as f64);
-    let rf = LO_FREQUENCY + IF_FREQUENCY;
-    let (vg, a, lo) = (point.vg, RF_AMPLITUDE, point.amplitude);
+    let step = 1.0 / (sized.lo_frequency * STEPS_PER_LO as f64);
+    let rf = sized.lo_frequency + IF_FREQUENCY;
+    let (vg, a, lo) = (sized.vg, RF_AMPLITUDE, sized.lo_amplitude);
     let mut deck = format!("Bare quad one-tone check at {} with {lo} V of LO a side\n{models}.temp {}\n\n", corner.name, corner.temp);
-    writeln!(deck, "vdd vdd 0 {}\nrlp vdd ifp {}\nrln vdd ifn {}", corner.vdd, point.r_sim, point.r_sim).unwrap();
+    writeln!(deck, "vdd vdd 0 {}\nrlp vdd ifp {}\nrln vdd ifn {}", corner.vdd, sized.load, sized.load).unwrap();
     writeln!(deck, "vrfp rfp 0 sin({vg} {a} {rf:e})\nvrfn rfn 0 sin({vg} {} {rf:e})", -a).unwrap();
-    writeln!(deck, "vvg vg 0 {vg}\n{}", lo_nodes(candidate, lo, "vg")?).unwrap();
+    writeln!(deck, "vvg vg 0 {vg}\n{lo_nodes}").unwrap();
     let stop = LEAD_IN + window;
     writeln!(deck, "\n.control\nsave ifp ifn i(vdd)\ntran {step:e} {stop:e} {LEAD_IN:e} {step:e}").unwrap();
     writeln!(deck, "let supply = -i(vdd)\nlinearize ifp ifn supply\nwrdata tone.txt ifp ifn supply\n.endc\n.end").unwrap();
@@ -62,8 +78,8 @@ pub fn read_tone(path: &Path) -> Result<Tone> {
     Ok(Tone { gain, i_avg, v_if: cm / count as f64 })
 }
 
-pub fn run_tone(corner: &Corner, point: &Point, candidate: &Candidate, folder: &Path) -> Result<Tone> {
-    let deck = tone_deck(corner, point, candidate, &spice::model_lines(corner)?)?;
+pub fn run_tone(corner: &Corner, sized: &Operating, lo_nodes: &str, folder: &Path) -> Result<Tone> {
+    let deck = tone_deck(corner, sized, lo_nodes, &spice::model_lines(corner)?)?;
     spice::run(folder, &deck)?;
     read_tone(&folder.join("tone.txt"))
 }
@@ -71,14 +87,13 @@ pub fn run_tone(corner: &Corner, point: &Point, candidate: &Candidate, folder: &
 /// The sizing's figures against the one-tone run: the gain and g1/I_avg within 10%, the device
 /// current within 3%, and the IF common mode within 3% of the load drop. The run's g1 is its gain
 /// over R_L || 1 / (2 gds_avg), with the sizing's gds_avg.
-pub fn compare(point: &Point, tone: &Tone) -> (String, Vec<String>) {
-    let sized = &point.sim;
-    let tone_g1_over_i = tone.gain * sized.loading() / (sized.load * tone.i_avg);
-    let v_rl = point.vdd - sized.v_if;
-    let gain = sized.gain(point.vdd);
+pub fn compare(sized: &Operating, tone: &Tone) -> (String, Vec<String>) {
+    let tone_g1_over_i = tone.gain * sized.loading / (sized.load * tone.i_avg);
+    let v_rl = sized.vdd - sized.v_if;
+    let gain = sized.gain;
     let rows = [
         ("gain G", gain, tone.gain, tone.gain / gain - 1.0, GAIN_BOUND, true),
-        ("g1/I_avg (/V)", sized.g1_over_i(), tone_g1_over_i, tone_g1_over_i / sized.g1_over_i() - 1.0, GAIN_BOUND, true),
+        ("g1/I_avg (/V)", sized.g1_over_i, tone_g1_over_i, tone_g1_over_i / sized.g1_over_i - 1.0, GAIN_BOUND, true),
         ("device current (uA)", sized.i_avg * 1e6, tone.i_avg * 1e6, tone.i_avg / sized.i_avg - 1.0, CURRENT_BOUND, true),
         ("IF common mode (V)", sized.v_if, tone.v_if, tone.v_if - sized.v_if, CURRENT_BOUND * v_rl, false),
     ];
@@ -101,27 +116,21 @@ pub fn compare(point: &Point, tone: &Tone) -> (String, Vec<String>) {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::sizing::block::QuadSolve;
 
-    fn point(g1: f64, i_avg: f64, v_if: f64) -> Point {
-        let solve = QuadSolve { v_if, load: 2000.0, i_avg, g1, gm_avg: g1 / 1.87, gds_avg: 25e-6, edge_vds: 0.3 };
-        Point {
-            corner: "tt".into(),
-            temp: 27.0,
+    // 2 kohm loads against 2 x 25 uS of output conductance
+    fn sized(g1: f64, i_avg: f64, v_if: f64) -> Operating {
+        let loading = 1.0 + 2.0 * 25e-6 * 2000.0;
+        Operating {
             vdd: 0.4,
-            amplitude: 0.4,
-            r_sim: 2000.0,
-            r_true: 2000.0,
+            lo_frequency: 2.4e9,
+            lo_amplitude: 0.4,
             vg: 0.1,
-            vg_slope: 1e-3,
-            c_gate: 2e-12,
-            c_decoupling: 3e-12,
-            replica_edge_vds: 0.3,
-            sim: solve.clone(),
-            hot: solve.clone(),
-            mismatch: solve,
-            offset: 0.01,
-            offset_direct: 0.01,
+            load: 2000.0,
+            v_if,
+            i_avg,
+            g1_over_i: g1 / i_avg,
+            gain: g1 / i_avg * (0.4 - v_if) / 2.0 / loading,
+            loading,
         }
     }
 
@@ -132,9 +141,9 @@ mod tests {
     #[test]
     fn bounds_just_inside_and_past() {
         // g1/I_avg = 40 /V at 70 uA into 2 kohm: V_RL = 0.28 V, G = 2.8 mS x 2 kohm / 1.1
-        let sized = point(2.8e-3, 70e-6, 0.12);
+        let sized = sized(2.8e-3, 70e-6, 0.12);
         let gain = 2.8e-3 * 2000.0 / 1.1;
-        assert!((sized.sim.gain(0.4) - gain).abs() < 1e-9);
+        assert!((sized.gain - gain).abs() < 1e-9);
         assert!(compare(&sized, &tone(gain, 70e-6, 0.12)).1.is_empty());
         assert!(compare(&sized, &tone(gain * 1.099, 70e-6, 0.12)).1.is_empty());
         assert_eq!(compare(&sized, &tone(gain * 1.101, 70e-6, 0.12)).1.len(), 2);
@@ -166,7 +175,7 @@ mod tests {
             let t = index as f64 / (count as f64 * IF_FREQUENCY);
             let phase = 2.0 * std::f64::consts::PI * IF_FREQUENCY * t + 0.3;
             // 8 mV differential at IF, a 2.4 GHz ripple that the window rejects, 200 uA
-            let ripple = 0.003 * (2.0 * std::f64::consts::PI * LO_FREQUENCY * t).cos();
+            let ripple = 0.003 * (2.0 * std::f64::consts::PI * 2.4e9 * t).cos();
             let (p, n) = (0.13 + 0.002 * phase.cos() + ripple, 0.11 - 0.002 * phase.cos() + ripple);
             writeln!(text, "{t:e} {p:e} {t:e} {n:e} {t:e} {:e}", 200e-6).unwrap();
         }
