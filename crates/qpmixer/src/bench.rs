@@ -4,10 +4,11 @@ use std::fs;
 use std::path::Path;
 use std::process::Command;
 
-use rxcells::sizing::block::{db, Candidate, Point};
 use rxcells::sizing::kit::block_line;
 use rxcells::sizing::spice::{self, Corner};
 use rxcells::{Error, Result};
+
+use crate::sizing::{db, Candidate, Point};
 
 pub const GAIN_DECK: &str = "benches/gain.sp";
 pub const IF_LOAD: f64 = 200e-15; // bench load on each IF node, F
@@ -140,7 +141,7 @@ pub fn table(rows: &[Row]) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use rxcells::sizing::block::QuadSolve;
+    use crate::sizing::QuadSolve;
 
     fn point() -> Point {
         let solve = QuadSolve { v_if: 0.12, load: 2200.0, i_avg: 67e-6, g1: 2.6e-3, gm_avg: 1.4e-3, gds_avg: 30e-6, edge_vds: 0.4 };

@@ -1,4 +1,5 @@
 pub mod bench;
+pub mod sizing;
 
 use std::fs;
 use std::path::Path;
@@ -6,12 +7,13 @@ use std::rc::Rc;
 
 use rxcells::prims::mos::MosCap;
 use rxcells::prims::{Flavour, XhighPo};
-use rxcells::sizing::block::{Candidate, Point};
 use rxcells::sizing::fit::Geometry;
 use rxcells::views::{gds, lef, spice};
 use rxcells::cell::Direction;
 use rxcells::geom::Transform;
 use rxcells::{Cell, Error, Result};
+
+use crate::sizing::{Candidate, Point};
 
 /// Write the GDS, SPICE and LEF of a cell under a build folder
 pub fn write_views(cell: &Rc<Cell>, out: &Path) -> Result<()> {

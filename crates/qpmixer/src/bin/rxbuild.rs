@@ -4,13 +4,13 @@ use std::process::ExitCode;
 use std::rc::Rc;
 
 use rxcells::sizing::spice::{self, Corner};
-use rxcells::sizing::block::{self, Candidate};
 use rxcells::sizing::fit::Geometry;
 use rxcells::sizing::kit::Matching;
 use rxcells::sizing::{check, fit, in_parallel, tone};
 use rxcells::geom::from_um;
 use rxcells::prims::XhighPo;
 use qpmixer::bench;
+use qpmixer::sizing::{self, Candidate};
 
 fn usage() -> ExitCode {
     eprintln!("usage: rxbuild views [OUT]    write GDS, SPICE and LEF of every cell (OUT defaults to build)");
@@ -181,13 +181,13 @@ fn size(candidate: &Candidate, only: Option<&str>, starts: Option<&Path>) -> rxc
     let matching = Matching::from_kit()?;
     let jobs: Vec<(Corner, f64)> = corners
         .iter()
-        .flat_map(|corner| block::LO_AMPLITUDES.map(|amplitude| (corner.clone(), amplitude)))
+        .flat_map(|corner| sizing::LO_AMPLITUDES.map(|amplitude| (corner.clone(), amplitude)))
         .collect();
     let points = in_parallel(&jobs, |(corner, amplitude)| {
         let folder = Path::new(RUNS).join("size").join(format!("{}_lo{:03}", corner.name, (amplitude * 100.0).round()));
-        block::solve(corner, *amplitude, candidate, &matching, &folder)
+        sizing::solve(corner, *amplitude, candidate, &matching, &folder)
     })?;
-    print!("{}", block::report(candidate, &points, candidate.area_um2()?));
+    print!("{}", sizing::report(candidate, &points, candidate.area_um2()?));
     if let Some(path) = starts {
         if only.is_some() {
             return Err(rxcells::Error::sizing("a VG start table needs every corner, so --starts takes no --corner"));
@@ -196,17 +196,17 @@ fn size(candidate: &Candidate, only: Option<&str>, starts: Option<&Path>) -> rxc
             .map_err(|e| rxcells::Error::sizing(format!("{}: {e}", path.display())))?;
         println!("\nVG starts written to {}", path.display());
     }
-    let mut failures = block::bound_failures(&points);
-    if only.is_none() && !block::margin_corner_seen(&points) {
-        failures.push(format!("no {} corner, so the VDS margin was not held", block::MARGIN_CORNER));
+    let mut failures = sizing::bound_failures(&points);
+    if only.is_none() && !sizing::margin_corner_seen(&points) {
+        failures.push(format!("no {} corner, so the VDS margin was not held", sizing::MARGIN_CORNER));
     }
     if failures.is_empty() {
         println!(
             "\nBounds held: IF common mode {} to {} V and VG at most VDD - {} V at every point, 4 kT/q of VDS on every path at {}.",
-            block::CM_WINDOW.0,
-            block::CM_WINDOW.1,
-            block::VG_HEADROOM,
-            block::MARGIN_CORNER
+            sizing::CM_WINDOW.0,
+            sizing::CM_WINDOW.1,
+            sizing::VG_HEADROOM,
+            sizing::MARGIN_CORNER
         );
         Ok(())
     } else {
@@ -229,9 +229,9 @@ fn run_one_bench(corner: &str, lo: f64, extra: &str, netlist: &Path) -> rxcells:
 fn check_gain(candidate: &Candidate) -> rxcells::Result<()> {
     let tt = corner_named("tt")?;
     let folder = Path::new(RUNS).join("check_gain");
-    let point = block::solve(&tt, 0.40, candidate, &Matching::from_kit()?, &folder.join("bias"))?;
+    let point = sizing::solve(&tt, 0.40, candidate, &Matching::from_kit()?, &folder.join("bias"))?;
     let sized = point.operating();
-    let lo_nodes = block::lo_nodes(candidate, point.amplitude, "vg")?;
+    let lo_nodes = sizing::lo_nodes(candidate, point.amplitude, "vg")?;
     let tone = tone::run_tone(&tt, &sized, &lo_nodes, &folder.join("tone"))?;
     let (table, mut failures) = tone::compare(&sized, &tone);
     print!("{table}");

@@ -1,4 +1,3 @@
-pub mod block;
 pub mod check;
 pub mod ekv;
 pub mod fit;

@@ -2,16 +2,16 @@ use std::fmt::Write;
 use std::path::Path;
 use std::rc::Rc;
 
-use crate::cell::Cell;
-use crate::error::{Error, Result};
-use crate::geom::{from_um, um};
-use crate::prims::mos::MosCap;
-use crate::prims::{framed, Arrangement, Bulk, CentroidPair, Flavour, Mos, PairUnit, SwitchQuad, XhighPo};
-use crate::sizing::ekv::thermal_voltage;
-use crate::sizing::fit::Geometry;
-use crate::sizing::kit::{block_line, sheet_resistance, temperature_factor, Matching};
-use crate::sizing::spice::{self, Corner};
-use crate::sizing::tone::Operating;
+use rxcells::cell::Cell;
+use rxcells::geom::{from_um, um};
+use rxcells::prims::mos::MosCap;
+use rxcells::prims::{framed, Arrangement, Bulk, CentroidPair, Flavour, Mos, PairUnit, SwitchQuad, XhighPo};
+use rxcells::sizing::ekv::thermal_voltage;
+use rxcells::sizing::fit::Geometry;
+use rxcells::sizing::kit::{block_line, sheet_resistance, temperature_factor, Matching};
+use rxcells::sizing::spice::{self, Corner};
+use rxcells::sizing::tone::Operating;
+use rxcells::{Error, Result};
 
 pub const LO_FREQUENCY: f64 = 2.4e9;
 pub const LO_AMPLITUDES: [f64; 3] = [0.35, 0.40, 0.45];
@@ -127,7 +127,7 @@ fn framed_pair<U: PairUnit>(
     framed(name, Rc::new(pair.build()?), bulk)
 }
 
-// LO NODES
+// DECK
 
 /// Both LO nodes as the block has them: each behind the port's 10 ohm, with its two quad devices,
 /// the quad's dummies and one replica device on VG
