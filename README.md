@@ -2,7 +2,7 @@
 
 SKY130 layout primitives in Rust for 2.4 GHz receivers that run from a 0.3 to 0.4 V harvester rail, and the quasi-passive mixer drawn from them. Each primitive (switch quad, guard ring, deep n-well tub, current mirror, and common-centroid pair of transistors, xhigh_po resistors or native MOS capacitors) is one description that writes its SPICE subcircuit, its GDS cell and its LEF macro. doc/primitives.md describes them and their test cells. The views are written with gds21 3.0.0-pre.2 and lef21 3.0.0-pre.2 from crates.io, pinned in Cargo.lock. lef21 3.0.0-pre.2 writes a semicolon after the MACRO name, which the LEF grammar does not allow, so our LEF writer writes that line again without it; the tests read every LEF back through lef21's own reader, and `make test` loads every committed LEF in OpenROAD after the kit's technology LEF.
 
-The sizing code (`rxcells::sizing`, doc/sizing.md) fits the inversion-coefficient relations of the thesis and the body-effect threshold shift for each flavour, and sizes the block by running the kit's devices in ngspice 45 over one LO period at every corner. `rxbuild size` prints the block's figures, `rxbuild fit` writes the fitted table under tests/cases/sizing/, and `make test` holds both to fresh ngspice runs.
+The sizing code (doc/sizing.md) fits the inversion-coefficient relations of the thesis and the body-effect threshold shift for each flavour in `rxcells::sizing`, and sizes the block in `qpmixer::sizing` by running the kit's devices in ngspice 45 over one LO period at every corner. `rxbuild size` prints the block's figures, `rxbuild fit` writes the fitted table under tests/cases/sizing/, and `make test` holds both to fresh ngspice runs.
 
 The block `qpmixer` is described in crates/qpmixer from four framed primitives: the switch quad and the LO-driven replica pair, each in a deep n-well tub, the xhigh_po load pair and the native MOS-capacitor pair on VG. Its layout is the next step, so it has a schematic only (build/spice/qpmixer.spice, committed as views/qpmixer.spice).
 

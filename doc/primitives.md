@@ -51,7 +51,7 @@ Areas and wiring capacitance are from `signoff run signoff/qpmixer.toml` on the 
 | rx_pair_res | xhigh_po ABBA, 2.85/5.52 um units, two in parallel a side | PA NA PB NB B | 27.27 x 15.85 | 26.2 |
 | rx_pair_cap | nfet_03v3_nvt capacitor, 2x2 repeated twice, 18 fingers of 10/0.9 um a unit | PA PB B | 146.19 x 30.57 | 251.0 |
 
-Every cell sits inside a closed p-tap ring. The pFET mirror has an n-tap ring in its n-well (B) inside the substrate ring (SUB), and the nFET mirror a deep n-well tub whose body ring is B and whose n-well is NW. A tub refuses contents with any n-diffusion 15 um or more from its body ring (LU.2.1), measured from each diffusion shape to the nearest side of the ring. The dummy units of a pair can be left out where its sides need no matching, as in the block's decoupling pair, whose two sides are both on VG.
+Every cell sits inside a closed p-tap ring. The rings and tubs round a primitive are drawn by `framed` in `crates/rxcells/src/prims/frame.rs`, which frames the block's primitives as well. The pFET mirror has an n-tap ring in its n-well (B) inside the substrate ring (SUB), and the nFET mirror a deep n-well tub whose body ring is B and whose n-well is NW. A tub refuses contents with any n-diffusion 15 um or more from its body ring (LU.2.1), measured from each diffusion shape to the nearest side of the ring. The dummy units of a pair can be left out where its sides need no matching, as in the block's decoupling pair, whose two sides are both on VG.
 
 ## Resistance and capacitance against hand values
 
