@@ -17,6 +17,7 @@ test: views
 	tests/test_lef_openroad.sh
 	python3 tests/test_pair_values.py
 	tests/test_run_sh.sh
+	tests/test_mult_spread.sh
 	signoff extract signoff/qpmixer.toml rx_pair_res rx_pair_cap
 	python3 tests/pair_values.py
 	$(RXBUILD) fit build/sizing/ekv_fit.tsv

@@ -1,14 +1,14 @@
 * qpmixer schematic, written by rxbuild from its rxcells description
 
 .subckt rx_quad_nfet_01v8_lvt_w12250_l250_f24 RFP RFN LOP LON IFP IFN B
-XM1 IFP RFP LOP B sky130_fd_pr__nfet_01v8_lvt w=12.25 l=0.25 nf=1 m=24 ad=2.14375 as=2.14375 pd=0.35 ps=0.35
-XM2 IFN RFN LOP B sky130_fd_pr__nfet_01v8_lvt w=12.25 l=0.25 nf=1 m=24 ad=2.14375 as=2.14375 pd=0.35 ps=0.35
-XM3 IFN RFP LON B sky130_fd_pr__nfet_01v8_lvt w=12.25 l=0.25 nf=1 m=24 ad=2.14375 as=2.14375 pd=0.35 ps=0.35
-XM4 IFP RFN LON B sky130_fd_pr__nfet_01v8_lvt w=12.25 l=0.25 nf=1 m=24 ad=2.14375 as=2.14375 pd=0.35 ps=0.35
-XMD1 LOP LOP LOP B sky130_fd_pr__nfet_01v8_lvt w=12.25 l=0.25 nf=1 m=1 ad=6.43125 as=0 pd=13.3 ps=0
-XMD2 LOP LOP LOP B sky130_fd_pr__nfet_01v8_lvt w=12.25 l=0.25 nf=1 m=1 ad=6.43125 as=0 pd=13.3 ps=0
-XMD3 LON LON LON B sky130_fd_pr__nfet_01v8_lvt w=12.25 l=0.25 nf=1 m=1 ad=6.43125 as=0 pd=13.3 ps=0
-XMD4 LON LON LON B sky130_fd_pr__nfet_01v8_lvt w=12.25 l=0.25 nf=1 m=1 ad=6.43125 as=0 pd=13.3 ps=0
+XM1 IFP RFP LOP B sky130_fd_pr__nfet_01v8_lvt w=12.25 l=0.25 nf=1 m=24 mult=24 ad=2.14375 as=2.14375 pd=0.35 ps=0.35
+XM2 IFN RFN LOP B sky130_fd_pr__nfet_01v8_lvt w=12.25 l=0.25 nf=1 m=24 mult=24 ad=2.14375 as=2.14375 pd=0.35 ps=0.35
+XM3 IFN RFP LON B sky130_fd_pr__nfet_01v8_lvt w=12.25 l=0.25 nf=1 m=24 mult=24 ad=2.14375 as=2.14375 pd=0.35 ps=0.35
+XM4 IFP RFN LON B sky130_fd_pr__nfet_01v8_lvt w=12.25 l=0.25 nf=1 m=24 mult=24 ad=2.14375 as=2.14375 pd=0.35 ps=0.35
+XMD1 LOP LOP LOP B sky130_fd_pr__nfet_01v8_lvt w=12.25 l=0.25 nf=1 m=1 mult=1 ad=6.43125 as=0 pd=13.3 ps=0
+XMD2 LOP LOP LOP B sky130_fd_pr__nfet_01v8_lvt w=12.25 l=0.25 nf=1 m=1 mult=1 ad=6.43125 as=0 pd=13.3 ps=0
+XMD3 LON LON LON B sky130_fd_pr__nfet_01v8_lvt w=12.25 l=0.25 nf=1 m=1 mult=1 ad=6.43125 as=0 pd=13.3 ps=0
+XMD4 LON LON LON B sky130_fd_pr__nfet_01v8_lvt w=12.25 l=0.25 nf=1 m=1 mult=1 ad=6.43125 as=0 pd=13.3 ps=0
 .ends rx_quad_nfet_01v8_lvt_w12250_l250_f24
 
 .subckt qpmixer_quad_core RFP RFN LOP LON IFP IFN B NW
@@ -20,7 +20,7 @@ Xtub RFP RFN LOP LON IFP IFN B NW qpmixer_quad_core
 .ends qpmixer_quad
 
 .subckt rx_mos_nfet_01v8_lvt_w6125_l250_nf4 D G S B
-XM0 D G S B sky130_fd_pr__nfet_01v8_lvt w=6.125 l=0.25 nf=1 m=4 ad=1.071875 as=1.607812 pd=0.35 ps=3.587
+XM0 D G S B sky130_fd_pr__nfet_01v8_lvt w=6.125 l=0.25 nf=1 m=4 mult=4 ad=1.071875 as=1.607812 pd=0.35 ps=3.587
 .ends rx_mos_nfet_01v8_lvt_w6125_l250_nf4
 
 .subckt qpmixer_replica_pair DA GA SA DB GB SB B
@@ -62,7 +62,7 @@ Xcontents PA NA PB NB B qpmixer_load_pair
 .ends qpmixer_load
 
 .subckt rx_mos_nfet_03v3_nvt_w26000_l900_nf11 D G S B
-XM0 D G S B sky130_fd_pr__nfet_03v3_nvt w=26 l=0.9 nf=1 m=11 ad=4.963636 as=4.963636 pd=2.745 ps=2.745
+XM0 D G S B sky130_fd_pr__nfet_03v3_nvt w=26 l=0.9 nf=1 m=11 mult=11 ad=4.963636 as=4.963636 pd=2.745 ps=2.745
 .ends rx_mos_nfet_03v3_nvt_w26000_l900_nf11
 
 .subckt rx_moscap_w26000_l900_nf11 P B

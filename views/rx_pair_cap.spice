@@ -1,7 +1,7 @@
 * rx_pair_cap schematic, written by rxbuild from its rxcells description
 
 .subckt rx_mos_nfet_03v3_nvt_w10000_l900_nf18 D G S B
-XM0 D G S B sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1 m=18 ad=1.75 as=1.944444 pd=0.35 ps=1.5
+XM0 D G S B sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=1 m=18 mult=18 ad=1.75 as=1.944444 pd=0.35 ps=1.5
 .ends rx_mos_nfet_03v3_nvt_w10000_l900_nf18
 
 .subckt rx_moscap_w10000_l900_nf18 P B

@@ -1,7 +1,7 @@
 * rx_pair_nat schematic, written by rxbuild from its rxcells description
 
 .subckt rx_mos_nfet_03v3_nvt_w5000_l500_nf6 D G S B
-XM0 D G S B sky130_fd_pr__nfet_03v3_nvt w=5 l=0.5 nf=1 m=6 ad=0.875 as=1.166666 pd=0.35 ps=2.133
+XM0 D G S B sky130_fd_pr__nfet_03v3_nvt w=5 l=0.5 nf=1 m=6 mult=6 ad=0.875 as=1.166666 pd=0.35 ps=2.133
 .ends rx_mos_nfet_03v3_nvt_w5000_l500_nf6
 
 .subckt rx_pair_nat_core DA GA SA DB GB SB B

@@ -109,7 +109,7 @@ fn spice_has_the_quad_devices() {
     for (name, nets) in expected {
         let line = lines.iter().find(|line| line.starts_with(&format!("{name} "))).unwrap();
         assert!(
-            line.contains(&format!("{name} {nets} sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.15 nf=1 m=16 ")),
+            line.contains(&format!("{name} {nets} sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.15 nf=1 m=16 mult=16 ")),
             "{line}"
         );
     }

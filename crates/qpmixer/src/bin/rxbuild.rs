@@ -6,7 +6,7 @@ use std::rc::Rc;
 use rxcells::sizing::spice::{self, Corner};
 use rxcells::sizing::fit::Geometry;
 use rxcells::sizing::kit::Matching;
-use rxcells::sizing::{check, fit, in_parallel, tone};
+use rxcells::sizing::{check, fit, in_parallel, spread, tone};
 use rxcells::geom::from_um;
 use rxcells::prims::XhighPo;
 use qpmixer::bench;
@@ -24,6 +24,8 @@ fn usage() -> ExitCode {
     eprintln!("                              LINES added after the models (\\n between lines), and print its figures");
     eprintln!("       rxbuild check-gain     hold the sizing at tt to a one-tone run of the bare quad, and the gain");
     eprintln!("                              bench's gain and bandwidth to the sizing and the hand IF pole");
+    eprintln!("       rxbuild check-mult NETLIST   hold the threshold spread of the quad's device line in NETLIST");
+    eprintln!("                              to 1/sqrt(m) of one unit's, under the kit's mismatch section");
     ExitCode::from(2)
 }
 
@@ -69,6 +71,7 @@ fn main() -> ExitCode {
         Some("fit") if args.len() == 2 => report(fit(Path::new(&args[1]))),
         Some("check-fit") if args.len() == 3 => report(check_fit(Path::new(&args[1]), Path::new(&args[2]))),
         Some("check-gain") if args.len() == 1 => report(check_gain(&qpmixer::candidate())),
+        Some("check-mult") if args.len() == 2 => report(check_mult(Path::new(&args[1]))),
         Some("bench") if (3..=5).contains(&args.len()) => match args[2].parse::<f64>() {
             Ok(lo) => report(run_one_bench(
                 &args[1],
@@ -117,6 +120,27 @@ fn fit(table: &Path) -> rxcells::Result<()> {
     fs::write(table, fit::write_table(&rows)).map_err(|e| rxcells::Error::sizing(format!("{}: {e}", table.display())))?;
     println!("rxbuild: {} fit rows written to {}", rows.len(), table.display());
     Ok(())
+}
+
+/// The quad's first device line as the SPICE writer printed it, against single units of it
+fn check_mult(netlist: &Path) -> rxcells::Result<()> {
+    let line = spread::find_line(&read(netlist)?, "rx_quad_", "XM1")?;
+    let device = spread::DeviceLine::parse(&line)?;
+    let name = netlist.file_stem().map(|stem| stem.to_string_lossy().into_owned()).unwrap_or_default();
+    let spread = spread::run(&device, &Path::new(RUNS).join("spread").join(name))?;
+    println!("rxbuild: {line}");
+    println!(
+        "rxbuild: sigma VTH {:.3} mV as written (m = {}), {:.3} mV for one unit, ratio {:.3} against 1/sqrt(m) = {:.3} ({:+.1}%), {} instances each, seed {}",
+        spread.written * 1e3,
+        spread.units,
+        spread.single * 1e3,
+        spread.ratio(),
+        spread.expected(),
+        (spread.ratio() / spread.expected() - 1.0) * 100.0,
+        spread::INSTANCES,
+        spread::SEED
+    );
+    spread.judge().map_err(rxcells::Error::sizing)
 }
 
 fn read(path: &Path) -> rxcells::Result<String> {

@@ -52,11 +52,11 @@ impl Geometry {
     pub fn instance(&self, name: &str, nodes: [&str; 4]) -> String {
         let [d, g, s, b] = nodes;
         format!(
-            "x{name} {d} {g} {s} {b} {} w={} l={} nf=1 m={}",
+            "x{name} {d} {g} {s} {b} {} w={} l={} nf=1 m={units} mult={units}",
             self.flavour.model(),
             self.finger_w_um,
             self.l_um,
-            self.fingers
+            units = self.fingers
         )
     }
 

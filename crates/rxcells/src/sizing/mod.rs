@@ -3,6 +3,7 @@ pub mod ekv;
 pub mod fit;
 pub mod kit;
 pub mod spice;
+pub mod spread;
 pub mod tone;
 
 use std::sync::atomic::{AtomicUsize, Ordering};

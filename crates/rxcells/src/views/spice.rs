@@ -13,16 +13,18 @@ fn has_devices(cell: &Cell) -> bool {
 /// One line a device: its fingers as m parallel units of the finger width, each with its share
 /// of the drawn diffusion. ngspice picks the model bin from the instance's w, so a total w with nf
 /// would take the wide bin instead of the finger's, unlike the extracted netlist.
+///
+/// The kit's subcircuits scale their mismatch by 1/sqrt(l w mult) and never see m, so mult is
+/// written equal to m. Without it every unit of a device takes one unit's threshold spread.
 pub fn device_line(device: &Device) -> String {
     let [d, g, s, b] = &device.terminals;
     let units = i64::from(device.nf) * i64::from(device.m);
     format!(
-        "X{} {d} {g} {s} {b} {} w={} l={} nf=1 m={} ad={} as={} pd={} ps={}",
+        "X{} {d} {g} {s} {b} {} w={} l={} nf=1 m={units} mult={units} ad={} as={} pd={} ps={}",
         device.name,
         device.model,
         um(device.w / units),
         um(device.l),
-        units,
         um2(device.ad / units),
         um2(device.as_ / units),
         um(device.pd / units),
