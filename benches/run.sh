@@ -32,9 +32,13 @@ run="$SIGNOFF_DIR/run.sp"
     echo ".end"
 } > "$run"
 
+# ngspice 45 starts two OpenMP threads unless num_threads is set, and OMP_NUM_THREADS does not
+# override it. signoff runs one simulation a core, so each run gets one thread.
+printf 'set num_threads=1\n' > "$SIGNOFF_DIR/.spiceinit"
+
 cd "$SIGNOFF_DIR"
 status=0
-ngspice -b run.sp > run.log 2>&1 || status=$?
+SPICE_USERINIT_DIR="$PWD" ngspice -b run.sp > run.log 2>&1 || status=$?
 cat run.log
 if [ $status -ne 0 ]; then
     echo "run.sh: ngspice exited with $status" >&2

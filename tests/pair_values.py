@@ -63,8 +63,8 @@ def compare(name, measured, hand):
     return error
 
 
-def run(command, cwd, env=None):
-    result = subprocess.run(command, cwd=cwd, env=env, capture_output=True, text=True)
+def run(command, cwd):
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
     if result.returncode != 0:
         raise Failure(f"{' '.join(command)} exited {result.returncode}:\n{result.stdout}{result.stderr}")
     return result.stdout + result.stderr
@@ -77,14 +77,13 @@ def main():
     wanted = [f"{cell}.{name}" for cell, (_, names) in BENCHES.items() for name in names]
     hand = parse(hand_text, wanted, "rxbuild hand")
 
-    env = dict(os.environ, OMP_NUM_THREADS="1")
     failures = 0
     print(f"{'figure':<20} {'extracted':>12} {'hand':>12} {'error':>8}")
     for cell, (deck, names) in BENCHES.items():
         netlist = ROOT / "build/extracted" / f"{cell}.spice"
         if not netlist.is_file():
             raise Failure(f"{netlist} is missing; run signoff extract first")
-        measured = parse(run(["ngspice", "-b", deck], ROOT, env), names, deck)
+        measured = parse(run(["ngspice", "-b", deck], ROOT), names, deck)
         for name in names:
             figure = f"{cell}.{name}"
             try:

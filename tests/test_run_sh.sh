@@ -1,6 +1,7 @@
 #!/bin/bash
 # benches/run.sh must refuse a corner or amplitude that its table lacks, a table that is missing
 # or names a corner twice or leaves out its IF start, a missing deck, and a deck that ngspice cannot run.
+# Every run it starts must use one thread.
 set -u
 cd "$(dirname "$0")/.."
 work=$(mktemp -d)
@@ -46,8 +47,54 @@ expect_failure "a missing table" "no VG start table" "${base[@]}" STARTS="$work/
 deck="$work/none.sp" expect_failure "a missing deck" "no deck" "${base[@]}" SIGNOFF_CORNER=tt
 deck=tests/cases/bench/broken.sp expect_failure "a deck that ngspice cannot run" "ngspice" "${base[@]}" SIGNOFF_CORNER=tt
 
+# THREADS
+# ngspice's thread count as the deck prints it; none, two or a word is no count
+thread_count() {
+    local counts
+    counts=$(awk '$1 == "Threads:" { print $2 }' "$1")
+    [ "$(wc -l <<< "$counts")" -eq 1 ] && [[ $counts =~ ^[0-9]+$ ]] || return 1
+    echo "$counts"
+}
+
+expect_threads() {
+    local label=$1 script=$2 wanted=$3 count folder
+    folder=$(mktemp -d -p "$work")
+    if ! env "${base[@]}" SIGNOFF_DIR="$folder" SIGNOFF_CORNER=tt bash "$script" tests/cases/bench/threads.sp > "$work/out" 2>&1; then
+        echo "test_run_sh: $label: the run failed: $(tail -3 "$work/out")"
+        failures=$((failures + 1))
+    elif ! count=$(thread_count "$work/out"); then
+        echo "test_run_sh: $label: no thread count in the run's output"
+        failures=$((failures + 1))
+    elif [ "$wanted" = one ] && [ "$count" -ne 1 ]; then
+        echo "test_run_sh: $label: ngspice ran $count threads"
+        failures=$((failures + 1))
+    elif [ "$wanted" = more ] && [ "$count" -le 1 ]; then
+        echo "test_run_sh: $label: ngspice ran $count thread, so the check cannot tell"
+        failures=$((failures + 1))
+    fi
+}
+
+expect_no_count() {
+    local label=$1
+    printf '%b' "$2" > "$work/out"
+    if thread_count "$work/out" > /dev/null; then
+        echo "test_run_sh: $label: read as a thread count"
+        failures=$((failures + 1))
+    fi
+}
+
+mkdir -p "$work/planted/benches"
+cp benches/run.sh "$work/planted/benches/run.sh"
+(cd "$work/planted" && patch -p1 -s) < tests/faults/run_sh_two_threads.patch
+
+expect_threads "a bench run" benches/run.sh one
+expect_threads "the planted run.sh without num_threads" "$work/planted/benches/run.sh" more
+expect_no_count "output with no thread count" 'vg_start_v = 0.1\n'
+expect_no_count "two thread counts" 'Threads:\t1\nThreads:\t1\n'
+expect_no_count "a garbled thread count" 'Threads:\tone\n'
+
 if [ $failures -ne 0 ]; then
     echo "test_run_sh: $failures failures"
     exit 1
 fi
-echo "test_run_sh: 10 cases passed"
+echo "test_run_sh: 15 cases passed"

@@ -1,7 +1,7 @@
 Extracted rx_pair_cap at tt 27 C, small-signal capacitance of each side
 
 * From the repository root after `signoff extract signoff/qpmixer.toml rx_pair_cap`:
-*   OMP_NUM_THREADS=1 ngspice -b benches/prims/pair_cap.sp
+*   ngspice -b benches/prims/pair_cap.sp
 * Both plates sit 1.0 V above the body, in strong inversion, where the gate capacitance is
 * the oxide's. c_a_vg is side A at 0.2 V, near the replica's gate voltage, for the record.
 
@@ -16,6 +16,7 @@ vpb pb 0 dc {bias} ac 0
 vbody b 0 0
 
 .control
+set num_threads=1
 ac lin 1 1meg 1meg
 let c_a = -imag(i(vpa)) / (2 * pi * 1e6)
 echo "c_a = $&c_a"

@@ -1,7 +1,7 @@
 Extracted rx_quad_tub at tt 27 C, CPU cost of one transient step with a 2.4 GHz LO
 
 * Run from the repository root after `signoff extract signoff/qpmixer.toml rx_quad_tub`:
-*   OMP_NUM_THREADS=1 ngspice -b benches/probes/quad_step_cost.sp
+*   ngspice -b benches/probes/quad_step_cost.sp
 * For the schematic, point the .include and the netlist echo at views/rx_quad_tub.spice.
 * ngspice keeps its timers in rusage, which prints but cannot be read into a vector,
 * so steps per second is accepted timepoints over transient analysis time:
@@ -35,6 +35,7 @@ clp ifp 0 200f
 cln ifn 0 200f
 
 .control
+set num_threads=1
 set num_threads=1
 set rndseed=1
 option method=gear noinit

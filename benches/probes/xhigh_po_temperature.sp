@@ -1,7 +1,7 @@
 Extracted rx_pair_res at tt, side A against temperature
 
 * From the repository root after `signoff extract signoff/qpmixer.toml rx_pair_res`:
-*   OMP_NUM_THREADS=1 ngspice -b benches/probes/xhigh_po_temperature.sp
+*   ngspice -b benches/probes/xhigh_po_temperature.sp
 * r_model_* applies the body's tc1 and tc2 from the kit's resbody card by hand, for comparison.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -15,6 +15,7 @@ vnb nb 0 0
 vbody b 0 0
 
 .control
+set num_threads=1
 let temps = vector(5)
 let temps[0] = -40
 let temps[1] = -20
