@@ -125,8 +125,10 @@ fn unclosed_solves_fail() {
     assert!(assemble(&folder, &candidate()).is_err());
     fs::write(folder.join("printed.txt"), &text).unwrap();
     assert!(assemble(&folder, &candidate()).is_ok());
-    // an IBIAS 1% off the one that the replica was solved for
-    let other = Candidate { ibias: 20.5e-6 * 1.01, ..candidate() };
-    assert!(assemble(&folder, &other).is_err());
+    // IBIAS just past and just inside the replica's 0.1% closure, in both directions
+    for (factor, closes) in [(1.0011, false), (0.9989, false), (1.0009, true), (0.9991, true)] {
+        let other = Candidate { ibias: candidate().ibias * factor, ..candidate() };
+        assert_eq!(assemble(&folder, &other).is_ok(), closes, "IBIAS x {factor}");
+    }
     fs::remove_dir_all(&folder).unwrap();
 }
