@@ -32,9 +32,16 @@ run="$SIGNOFF_DIR/run.sp"
     echo ".end"
 } > "$run"
 
+# START-UP FILE
 # ngspice 45 starts two OpenMP threads unless num_threads is set, and OMP_NUM_THREADS does not
-# override it. signoff runs one simulation a core, so each run gets one thread.
-printf 'set num_threads=1\n' > "$SIGNOFF_DIR/.spiceinit"
+# override it. Each run gets one thread, after the lines of signoff's own start-up file (the kit's
+# HSPICE behaviour among them), which must be kept.
+init=""
+if [ -n "${SPICE_USERINIT_DIR:-}" ]; then
+    [ -f "$SPICE_USERINIT_DIR/.spiceinit" ] || { echo "run.sh: SPICE_USERINIT_DIR has no .spiceinit" >&2; exit 1; }
+    init=$(cat "$SPICE_USERINIT_DIR/.spiceinit")
+fi
+printf '%s\nset num_threads=1\n' "$init" > "$SIGNOFF_DIR/.spiceinit"
 
 cd "$SIGNOFF_DIR"
 status=0

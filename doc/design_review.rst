@@ -718,9 +718,9 @@ named in each row.
        only within one bench, so the bw bench repeats the 0.40 V gain run at
        five corners.
      - low
-     - None. Five more runs of about 55 s of CPU on the schematic.
-     - doc/ci_budget.md
-     - open
+     - The locked row now reads gain.if_bw_mhz, and the bw bench is gone.
+     - The if_bandwidth row, judged from the gain bench's runs.
+     - closed
    * - 6
      - The half-width patch (tests/faults/half_switch_width.patch) fails the
        8 dB row at ff_hot only. With the patch the schematic gives 5.78 dB at
@@ -862,4 +862,44 @@ Defects found in the library's own output after it was signed off.
        a copy with the semicolon put back. The view tests read every test
        cell's LEF back through lef21's reader and compare its size, pins and
        obstructions with the cell.
+     - closed
+   * - 2
+     - A device line with m and no mult gives every unit of the device the
+       threshold spread of one unit, because the kit's subcircuits scale
+       their mismatch by 1/sqrt(l w mult) and never see m. Under the kit's
+       tt_mm section, 100 copies of the quad's line (24 units of 12.25/0.25 um)
+       spread by 3.315 mV with m alone, against 3.615 mV for one unit, a ratio
+       of 0.917 where 1/sqrt(24) is 0.204. The offset samples would read the
+       quad's share about 4.9 times too large (3.315 against 0.677 mV).
+     - high
+     - The SPICE writer and the sizing's instance lines write mult equal to
+       m. The same check then gives 0.677 mV against 3.615 mV, a ratio of
+       0.187 (-8.3%). Nominal runs do not see mult.
+     - ``rxbuild check-mult`` in ``make test`` holds the ratio to 1/sqrt(m)
+       within 30%, and tests/test_mult_spread.sh fails a copy of the netlist
+       without mult.
+     - closed
+   * - 3
+     - benches/run.sh set no thread count. Under signoff its runs read
+       signoff's own start-up file, which sets one thread (a copy of the
+       old run.sh printed ``Threads: 1`` for tests/cases/bench/threads.sp
+       under ``signoff sim``), but a run outside signoff started ngspice's
+       default two OpenMP threads. The gain bench at tt and 0.40 V took
+       50.5 s of user CPU in 25.6 s of wall time that way, and 21.8 s in
+       21.9 s with one thread. A first repair pointed SPICE_USERINIT_DIR
+       at the run folder and so dropped signoff's lines (the kit's HSPICE
+       behaviour and ten printed digits among them). In the signoff run that
+       followed, the gain moved by up to +0.04 dB at ff_hot and -0.14 dB at
+       ss_cold, and VG by -3.9 and +2.7 mV there, while tt, sf and fs agreed
+       to the seven digits printed.
+     - medium
+     - run.sh writes the run folder's .spiceinit from the lines of
+       signoff's start-up file and adds ``set num_threads=1`` after them.
+       The decks that are run by hand set the thread count in their
+       control section.
+     - tests/test_run_sh.sh reads ngspice's own thread count from /proc
+       through a deck, and fails a copy of run.sh with the thread line
+       removed (tests/faults/run_sh_two_threads.patch). It also runs a
+       start-up file that sets a marker and two threads, and holds the
+       marker kept and one thread used.
      - closed

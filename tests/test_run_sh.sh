@@ -1,7 +1,7 @@
 #!/bin/bash
 # benches/run.sh must refuse a corner or amplitude that its table lacks, a table that is missing
 # or names a corner twice or leaves out its IF start, a missing deck, and a deck that ngspice cannot run.
-# Every run it starts must use one thread.
+# Every run it starts must use one thread, and must keep the lines of signoff's own start-up file.
 set -u
 cd "$(dirname "$0")/.."
 work=$(mktemp -d)
@@ -56,10 +56,11 @@ thread_count() {
     echo "$counts"
 }
 
+# a fresh run folder each, so that no start-up file is left from another case
 expect_threads() {
     local label=$1 script=$2 wanted=$3 count folder
     folder=$(mktemp -d -p "$work")
-    if ! env "${base[@]}" SIGNOFF_DIR="$folder" SIGNOFF_CORNER=tt bash "$script" tests/cases/bench/threads.sp > "$work/out" 2>&1; then
+    if ! env -u SPICE_USERINIT_DIR "${base[@]}" SIGNOFF_DIR="$folder" SIGNOFF_CORNER=tt bash "$script" tests/cases/bench/threads.sp > "$work/out" 2>&1; then
         echo "test_run_sh: $label: the run failed: $(tail -3 "$work/out")"
         failures=$((failures + 1))
     elif ! count=$(thread_count "$work/out"); then
@@ -93,8 +94,25 @@ expect_no_count "output with no thread count" 'vg_start_v = 0.1\n'
 expect_no_count "two thread counts" 'Threads:\t1\nThreads:\t1\n'
 expect_no_count "a garbled thread count" 'Threads:\tone\n'
 
+# signoff's start-up file, here with two threads, keeps its lines under run.sh's one thread
+signoff_init=$(mktemp -d -p "$work")
+printf 'set start_up_marker=7\nset num_threads=2\n' > "$signoff_init/.spiceinit"
+folder=$(mktemp -d -p "$work")
+if ! env "${base[@]}" SIGNOFF_DIR="$folder" SPICE_USERINIT_DIR="$signoff_init" SIGNOFF_CORNER=tt bash benches/run.sh tests/cases/bench/start_up.sp > "$work/out" 2>&1; then
+    echo "test_run_sh: signoff's start-up file: the run failed: $(tail -3 "$work/out")"
+    failures=$((failures + 1))
+elif ! grep -qE '^start_up_marker = 7(\.0+e\+00)?$' "$work/out"; then
+    echo "test_run_sh: signoff's start-up file: its variable was lost: $(grep start_up "$work/out")"
+    failures=$((failures + 1))
+elif [ "$(thread_count "$work/out")" != 1 ]; then
+    echo "test_run_sh: signoff's start-up file: ngspice ran $(thread_count "$work/out") threads"
+    failures=$((failures + 1))
+fi
+folder=$(mktemp -d -p "$work")
+expect_failure "a start-up folder with no start-up file" "has no .spiceinit" "${base[@]}" SIGNOFF_DIR="$folder" SPICE_USERINIT_DIR="$work/none" SIGNOFF_CORNER=tt
+
 if [ $failures -ne 0 ]; then
     echo "test_run_sh: $failures failures"
     exit 1
 fi
-echo "test_run_sh: 15 cases passed"
+echo "test_run_sh: 17 cases passed"

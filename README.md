@@ -2,6 +2,8 @@
 
 SKY130 layout primitives in Rust for 2.4 GHz receivers that run from a 0.3 to 0.4 V harvester rail, and the quasi-passive mixer drawn from them. Each primitive (switch quad, guard ring, deep n-well tub, current mirror, and common-centroid pair of transistors, xhigh_po resistors or native MOS capacitors) is one description that writes its SPICE subcircuit, its GDS cell and its LEF macro. doc/primitives.md describes them and their test cells. The views are written with gds21 3.0.0-pre.2 and lef21 3.0.0-pre.2 from crates.io, pinned in Cargo.lock. lef21 3.0.0-pre.2 writes a semicolon after the MACRO name, which the LEF grammar does not allow, so our LEF writer writes that line again without it; the tests read every LEF back through lef21's own reader, and `make test` loads every committed LEF in OpenROAD after the kit's technology LEF.
 
+Each device line of a SPICE view carries mult equal to m. The kit's mismatch terms scale with 1/sqrt(l w mult) and never see m, so a line with m alone would give every finger of a device the threshold spread of one finger. `rxbuild check-mult` simulates 100 copies of the quad's device line as written and 100 single fingers of it under the kit's tt_mm section, and `make test` holds the ratio of the two spreads to 1/sqrt(m) within 30%.
+
 The sizing code (doc/sizing.md) fits the inversion-coefficient relations of the thesis and the body-effect threshold shift for each flavour in `rxcells::sizing`, and sizes the block in `qpmixer::sizing` by running the kit's devices in ngspice 45 over one LO period at every corner. `rxbuild size` prints the block's figures, `rxbuild fit` writes the fitted table under tests/cases/sizing/, and `make test` holds both to fresh ngspice runs.
 
 The block `qpmixer` is described in crates/qpmixer from four framed primitives: the switch quad and the LO-driven replica pair, each in a deep n-well tub, the xhigh_po load pair and the native MOS-capacitor pair on VG. Its layout is the next step, so it has a schematic only (build/spice/qpmixer.spice, committed as views/qpmixer.spice).
@@ -15,14 +17,15 @@ The block `qpmixer` is described in crates/qpmixer from four framed primitives: 
 | VDD | supply | 0.40 V |
 | VSS | supply | ground and substrate |
 
-benches/gain.sp measures the conversion gain at 2 MHz IF, the supply current, the IF bandwidth from tones at 2, 10 and 16 MHz, the IF common mode and VG with their drift. signoff runs it through benches/run.sh, which starts VG and the IF nodes from the sizing code's values in benches/vg_start.tsv for the corner and LO amplitude. `rxbuild bench CORNER LO` runs it outside signoff.
+benches/gain.sp measures the conversion gain at 2 MHz IF, the supply current, the IF bandwidth from tones at 2, 10 and 16 MHz, the IF common mode and VG with their drift. signoff runs it through benches/run.sh, which starts VG and the IF nodes from the sizing code's values in benches/vg_start.tsv for the corner and LO amplitude. run.sh writes the run folder's .spiceinit from the lines of signoff's own start-up file (the kit's HSPICE behaviour among them) and one more line for a single ngspice thread, so that a run outside signoff is single-threaded as well. ngspice 45 starts two OpenMP threads otherwise. The locked if_bandwidth row reads the bandwidth that the gain bench prints. `rxbuild bench CORNER LO` runs the bench outside signoff.
 
 The project needs the sign-off command `signoff` on the PATH, with the sky130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout and ngspice 45, and its tests need OpenROAD. Only a last line of `SIGNOFF PASS` is signed off. Open items are listed in `signoff/pending`.
 
 ```
 make        # every view into build/, then signoff run signoff/qpmixer.toml
-make test   # the library's tests, the committed LEF views loaded in OpenROAD, the
-            # extracted resistor and capacitor pairs against their hand values, and the
+make test   # the library's tests, the committed LEF views loaded in OpenROAD, run.sh's
+            # refusals and its one thread, the quad line's mismatch spread, the
+            # extracted resistor and capacitor pairs against their hand values, the
             # sizing code against ngspice 45, and the gain bench at tt against
             # the sizing and the hand IF pole
 ```
