@@ -36,7 +36,6 @@ cln ifn 0 200f
 
 .control
 set num_threads=1
-set num_threads=1
 set rndseed=1
 option method=gear noinit
 
