@@ -101,4 +101,19 @@ At 16 ps an LO period has 26 points. The gain moves by less than the 1 dB of the
 
 ### What the extracted runs will need
 
-At 24 fingers a quad device, with the decoupling pair's dummies left out, the block has about 168 transistors after extraction (quad 100, replica 24, decoupling 44), against the plan's 50. At the first layout's 1.6 s of CPU per transistor per simulated us, a 0.6 us run costs about 160 s, and the 30 gain, bw and fault runs alone about 4,800 s, 40 minutes on two cores, before the iip3 and offset runs. The step to the layout needs a netlist with each device's fingers merged into one line (signoff's `extracted`, which must match the schematic and hold at least half of Magic's capacitance), and then the 16 ps step where its accuracy allows.
+At 24 fingers a quad device, with the decoupling pair's dummies left out, the block has about 168 transistors after extraction (quad 100, replica 24, decoupling 44), against the plan's 50. At the first layout's 1.6 s of CPU per transistor per simulated us, a 0.6 us run costs about 160 s, and the 25 gain and fault runs alone about 4,000 s, 33 minutes on two cores, before the iip3 and offset runs. The step to the layout needs a netlist with each device's fingers merged into one line (signoff's `extracted`, which must match the schematic and hold at least half of Magic's capacitance), and then the 16 ps step where its accuracy allows.
+
+## One gain run for the bandwidth, and one thread a run
+
+The locked if_bandwidth row now reads the bandwidth that the gain bench prints, so the bw bench and its five runs are gone. benches/run.sh now adds a single-thread line to the start-up file of every run. Under signoff this changes nothing, because signoff's own start-up file, which run.sh read before as well, already sets one thread (a copy of the old run.sh printed `Threads: 1` for tests/cases/bench/threads.sp under `signoff sim`). The runs that had two threads were those of run.sh outside signoff. At tt and 0.40 V such a gain run took 50.5 s of user CPU in 25.6 s of wall time with the old run.sh, and 21.8 s in 21.9 s with one thread (`/usr/bin/time` around run.sh on two cores, with signoff's tt header and the block's schematic).
+
+`.ci/run` on a clean clone with an empty HOME and two cores (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash -c 'time bash .ci/run'`), before and after this change, on the same machine:
+
+| part | before (fd7fb89) | after (7cc0d8a) | what changed |
+|---|---|---|---|
+| views | 66 s | 44 s | nothing; both runs fetch the crates into an empty cargo home, so this part varies with the download |
+| test | 96 s | 86 s | `tests/test_mult_spread.sh` (three ngspice runs of 200 instances) and the thread cases of `tests/test_run_sh.sh` added |
+| signoff | 347 s | 297 s | spec 242 s against 191 s (20 gain runs against 15), faults 105 s against 106 s |
+| total | 510 s, 848 s of user CPU | 427 s, 692 s of user CPU | |
+
+The run before the change ended SIGNOFF FAIL, because the lock had changed and its copy was not yet made. A second thread under signoff does not explain the 1,049 s recorded above for the first schematic, because the same run.sh had one thread under this signoff. On this machine the gain run at tt costs about 22 s of CPU, where the table above gives 59 s.
