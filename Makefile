@@ -1,7 +1,7 @@
 CARGO ?= cargo
 RXBUILD := target/release/rxbuild
 
-.PHONY: all views test signoff clean
+.PHONY: all views test signoff check-offset clean
 
 all: signoff
 
@@ -12,8 +12,13 @@ views:
 signoff: views
 	signoff run signoff/qpmixer.toml
 
+# after a signoff run, which leaves the offset samples and the gain runs in build/signoff/qpmixer
+check-offset:
+	$(RXBUILD) check-offset build/signoff/qpmixer
+
 test: views
 	$(CARGO) test --release --locked
+	tests/test_rxmeas.sh
 	tests/test_lef_openroad.sh
 	python3 tests/test_pair_values.py
 	tests/test_run_sh.sh

@@ -161,6 +161,7 @@ mod tests {
             hot: solve.clone(),
             mismatch: solve,
             offset: 0.01,
+            offset_sim: 0.01,
             offset_direct: 0.01,
         }
     }

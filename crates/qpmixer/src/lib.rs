@@ -1,5 +1,6 @@
 pub mod bench;
 pub mod sizing;
+pub mod offset;
 
 use std::fs;
 use std::path::Path;

@@ -382,6 +382,7 @@ pub struct Point {
     pub hot: QuadSolve,      // resistance at temperature
     pub mismatch: QuadSolve, // at temperature, VG low by the replica's 3 sigma
     pub offset: f64,         // 3 sigma, V, at temperature, by the budget's formula
+    pub offset_sim: f64,     // 3 sigma, V, by the budget's formula at the benches' resistance
     pub offset_direct: f64,  // 3 sigma, V, at temperature, from the quad's own gm(t)
 }
 
@@ -472,7 +473,8 @@ pub fn assemble(
     let v_rl = corner.vdd - hot.v_if;
     let sigma_r = matching.sigma_r(&candidate.load, candidate.load_units, sheet);
     let sigma_vt = matching.sigma_vt(&candidate.quad);
-    let offset = 3.0 * gain * ((OFFSET_VT_FACTOR * sigma_vt).powi(2) + (v_rl / 2.0 * sigma_r).powi(2)).sqrt();
+    let offset = budget_offset(gain, v_rl, sigma_vt, sigma_r);
+    let offset_sim = budget_offset(sim.gain(corner.vdd), corner.vdd - sim.v_if, sigma_vt, sigma_r);
     let offset_direct = 3.0 * ((gain * hot.vt_factor() * sigma_vt).powi(2) + (2f64.sqrt() * v_rl * sigma_r).powi(2)).sqrt();
     Ok(Point {
         corner: corner.name.clone(),
@@ -490,8 +492,14 @@ pub fn assemble(
         hot,
         mismatch,
         offset,
+        offset_sim,
         offset_direct,
     })
+}
+
+/// 3 sigma of the IF offset, 3 G sqrt((1.07 sigma_VT)^2 + (V_RL / 2 sigma_R / R)^2)
+pub fn budget_offset(gain: f64, v_rl: f64, sigma_vt: f64, sigma_r: f64) -> f64 {
+    3.0 * gain * ((OFFSET_VT_FACTOR * sigma_vt).powi(2) + (v_rl / 2.0 * sigma_r).powi(2)).sqrt()
 }
 
 // JUDGEMENT
@@ -614,11 +622,11 @@ pub fn report(candidate: &Candidate, points: &[Point], area: f64) -> String {
         .unwrap();
     }
     out.push_str("\nResistance as ngspice 45 gives it (what the benches see):\n\n");
-    out.push_str("| corner | LO a side (V) | R_L (ohm) | IF CM (V) | supply (uA) | g1/I_avg (/V) | G, budget formula (dB) | G (dB) | quad edge VDS (mV) |\n|---|---|---|---|---|---|---|---|---|\n");
+    out.push_str("| corner | LO a side (V) | R_L (ohm) | IF CM (V) | supply (uA) | g1/I_avg (/V) | G, budget formula (dB) | G (dB) | offset 3 sigma, budget (mV) | quad edge VDS (mV) |\n|---|---|---|---|---|---|---|---|---|---|\n");
     for p in points {
         writeln!(
             out,
-            "| {} | {} | {:.0} | {:.3} | {:.1} | {:.2} | {:.2} | {:.2} | {:.0} |",
+            "| {} | {} | {:.0} | {:.3} | {:.1} | {:.2} | {:.2} | {:.2} | {:.1} | {:.0} |",
             p.corner,
             p.amplitude,
             p.r_sim,
@@ -627,6 +635,7 @@ pub fn report(candidate: &Candidate, points: &[Point], area: f64) -> String {
             p.sim.g1_over_i(),
             db(p.sim.budget_gain(p.vdd)),
             db(p.sim.gain(p.vdd)),
+            p.offset_sim * 1e3,
             p.sim.edge_vds * 1e3
         )
         .unwrap();
@@ -694,6 +703,7 @@ mod tests {
             hot: solve(v_if, edge),
             mismatch: solve(v_if, edge),
             offset: 0.01,
+            offset_sim: 0.01,
             offset_direct: 0.01,
         }
     }

@@ -57,6 +57,9 @@ fn committed_run_assembles() {
     let v_rl = 0.4 - point.hot.v_if;
     let hand = 3.0 * gain * ((1.07 * sigma_vt).powi(2) + (v_rl / 2.0 * sigma_r).powi(2)).sqrt();
     assert!((point.offset / hand - 1.0).abs() < 1e-9);
+    let v_rl = 0.4 - point.sim.v_if;
+    let hand = 3.0 * point.sim.gain(0.4) * ((1.07 * sigma_vt).powi(2) + (v_rl / 2.0 * sigma_r).powi(2)).sqrt();
+    assert!((point.offset_sim / hand - 1.0).abs() < 1e-9);
 
     // the load side against the card's hand value of four units in parallel
     assert!((point.r_sim / (candidate().load.hand_ohms() / 4.0) - 1.0).abs() < 0.01, "{}", point.r_sim);

@@ -11,6 +11,7 @@ use rxcells::geom::from_um;
 use rxcells::prims::XhighPo;
 use qpmixer::bench;
 use qpmixer::sizing::{self, Candidate};
+use qpmixer::offset::{self, Comparison, Samples};
 
 fn usage() -> ExitCode {
     eprintln!("usage: rxbuild views [OUT]    write GDS, SPICE and LEF of every cell (OUT defaults to build)");
@@ -26,6 +27,8 @@ fn usage() -> ExitCode {
     eprintln!("                              bench's gain and bandwidth to the sizing and the hand IF pole");
     eprintln!("       rxbuild check-mult NETLIST   hold the threshold spread of the quad's device line in NETLIST");
     eprintln!("                              to 1/sqrt(m) of one unit's, under the kit's mismatch section");
+    eprintln!("       rxbuild check-offset OUT   compare the offset samples of a signoff run in OUT with the sizing's");
+    eprintln!("                              offset and replica budgets, and the offset bench's nominal gain with the gain bench's");
     ExitCode::from(2)
 }
 
@@ -72,6 +75,7 @@ fn main() -> ExitCode {
         Some("check-fit") if args.len() == 3 => report(check_fit(Path::new(&args[1]), Path::new(&args[2]))),
         Some("check-gain") if args.len() == 1 => report(check_gain(&qpmixer::candidate())),
         Some("check-mult") if args.len() == 2 => report(check_mult(Path::new(&args[1]))),
+        Some("check-offset") if args.len() == 2 => report(check_offset(&qpmixer::candidate(), Path::new(&args[1]))),
         Some("bench") if (3..=5).contains(&args.len()) => match args[2].parse::<f64>() {
             Ok(lo) => report(run_one_bench(
                 &args[1],
@@ -246,6 +250,53 @@ fn run_one_bench(corner: &str, lo: f64, extra: &str, netlist: &Path) -> rxcells:
     let printed = bench::run_bench(bench::GAIN_DECK, &corner, lo, &extra, netlist, &folder)?;
     for (name, value) in printed {
         println!("{name} = {value:.6e}");
+    }
+    Ok(())
+}
+
+fn check_offset(candidate: &Candidate, out: &Path) -> rxcells::Result<()> {
+    let samples: Vec<Samples> = offset::CORNERS.iter().map(|corner| Samples::read(out, corner)).collect::<rxcells::Result<_>>()?;
+    let bench_gains: Vec<f64> = offset::CORNERS.iter().map(|corner| offset::bench_gain(out, corner)).collect::<rxcells::Result<_>>()?;
+    let corners: Vec<Corner> = offset::CORNERS.iter().map(|name| corner_named(name)).collect::<rxcells::Result<_>>()?;
+    let matching = Matching::from_kit()?;
+    let folder = Path::new(RUNS).join("check_offset");
+    let netlist = Path::new("build/spice/qpmixer.spice");
+
+    // the sizing's estimates and the nominal offset bench, at 0.40 V of LO
+    let points = in_parallel(&corners, |corner| sizing::solve(corner, 0.40, candidate, &matching, &folder.join(format!("{}_bias", corner.name))))?;
+    let nominal = in_parallel(&corners, |corner| {
+        let run = folder.join(format!("{}_offset", corner.name));
+        bench::run_bench(offset::OFFSET_DECK, corner, 0.40, "", netlist, &run)?;
+        let measured = |error: rxmeas::Error| rxcells::Error::sizing(format!("{}: {error}", run.display()));
+        let setup = rxmeas::setup::Setup::read(&run.join("offset_setup.txt")).map_err(measured)?;
+        let wave = rxmeas::wave::Wave::read(&run.join("offset.txt")).map_err(measured)?;
+        rxmeas::offset::Offset::measure(&wave, &setup).map_err(measured)
+    })?;
+
+    let mut rows = Vec::new();
+    for (index, corner) in corners.iter().enumerate() {
+        let point = &points[index];
+        rows.push(Comparison {
+            corner: corner.name.clone(),
+            offset_mv: offset::three_sigma(&samples[index].offsets_mv)?,
+            estimate_mv: point.offset_sim * 1e3,
+            direct_mv: point.offset_direct * 1e3,
+            gain_spread_db: offset::three_sigma(&samples[index].gains_db)?,
+            replica_loss_db: sizing::db(point.hot.gain(point.vdd)) - sizing::db(point.mismatch.gain(point.vdd)),
+            nominal_gain_db: nominal[index].gain_db(),
+            bench_gain_db: bench_gains[index],
+            least_gain_db: samples[index].gains_db.iter().copied().fold(f64::INFINITY, f64::min),
+        });
+    }
+    print!("{}", offset::table(&rows));
+    let misses: Vec<String> = rows.iter().flat_map(Comparison::misses).collect();
+    if misses.is_empty() {
+        println!("\nrxbuild: every offset, gain spread and nominal gain is within its bound");
+    } else {
+        println!("\nListed misses, which do not fail the check:");
+        for miss in misses {
+            println!("- {miss}");
+        }
     }
     Ok(())
 }

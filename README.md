@@ -19,13 +19,25 @@ The block `qpmixer` is described in crates/qpmixer from four framed primitives: 
 
 benches/gain.sp measures the conversion gain at 2 MHz IF, the supply current, the IF bandwidth from tones at 2, 10 and 16 MHz, the IF common mode and VG with their drift. signoff runs it through benches/run.sh, which starts VG and the IF nodes from the sizing code's values in benches/vg_start.tsv for the corner and LO amplitude. run.sh writes the run folder's .spiceinit from the lines of signoff's own start-up file (the kit's HSPICE behaviour among them) and one more line for a single ngspice thread, so that a run outside signoff is single-threaded as well. ngspice 45 starts two OpenMP threads otherwise. The locked if_bandwidth row reads the bandwidth that the gain bench prints. `rxbuild bench CORNER LO` runs the bench outside signoff.
 
+benches/iip3.sp drives two tones at 4 and 6 MHz IF, -35 dBm each and then 5 dB higher, and writes the differential IF and RF of both runs. benches/offset.sp runs one mismatch sample with a -60 dBm tone at 10 MHz IF over a 0.1 us window, one cycle of the tone and 240 of the LO, and writes the same two signals. Both decks run through run.sh like the gain bench, and their commands then call `rxmeas` (crates/rxmeas), which takes the coherent DFT bins on the simulator's own time points.
+
+| figure | bench | what rxmeas takes |
+|---|---|---|
+| iip3_dbm | iip3 | P_in + (P_1 - P_3)/2 of the worse side and the worse level, given only when the two levels agree within 1 dB |
+| if_peak_mv_high | iip3 | the greatest swing of IFP or IFN about its mean in the louder run |
+| if_offset_mv | offset | the DC bin of the differential IF |
+| conv_gain_db | offset | the 10 MHz bin of the differential IF over the RF tone's bin at the gates |
+
+rxmeas refuses a window that is not a whole number of cycles of every tone, a missing, truncated or garbled waveform, and an IM3 bin less than 10 dB above the simulator's noise floor. The floor is the greatest bin up to 50 MHz that holds neither a tone nor a third-order product. The iip3 deck runs at reltol 1e-5, because ngspice's default leaves Newton error of the size of the IM3 bins. `tests/test_rxmeas.sh` holds rxmeas to a behavioural cubic behind an ideal multiplier (IIP3 within 0.5 dB of the hand value) and to an ideal multiplier with a fixed offset (gain within 0.1 dB). After a sign-off run, `make check-offset` compares the 3-sigma offset of the samples with the sizing's budget formula (within 20%), the gain spread with the replica budget (0.5 dB at 3 sigma), and a nominal offset run's gain with the gain bench's 10 MHz tone (within 0.3 dB), and lists each miss with both figures.
+
 The project needs the sign-off command `signoff` on the PATH, with the sky130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout and ngspice 45, and its tests need OpenROAD. Only a last line of `SIGNOFF PASS` is signed off. Open items are listed in `signoff/pending`.
 
 ```
 make        # every view into build/, then signoff run signoff/qpmixer.toml
-make test   # the library's tests, the committed LEF views loaded in OpenROAD, run.sh's
-            # refusals and its one thread, the quad line's mismatch spread, the
-            # extracted resistor and capacitor pairs against their hand values, the
-            # sizing code against ngspice 45, and the gain bench at tt against
-            # the sizing and the hand IF pole
+make test   # the library's tests, rxmeas against behavioural decks, the committed LEF
+            # views loaded in OpenROAD, run.sh's refusals and its one thread, the
+            # quad line's mismatch spread, the extracted resistor and capacitor
+            # pairs against their hand values, the sizing code against ngspice 45,
+            # and the gain bench at tt against the sizing and the hand IF pole
+make check-offset   # after `make`: the offset samples against the sizing's estimates
 ```
