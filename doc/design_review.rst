@@ -49,8 +49,11 @@ exists in part, as its status says.
        G = (g1/I_avg) V_RL/2.
      - gain and iip3 benches at five corners, with the peak swing of each IF
        node printed.
-     - open: the gain bench gives 11.07 to 15.22 dB at five corners on the
-       schematic. The iip3 bench and its swing figure are not built yet.
+     - closed on the schematic: the gain bench gives 11.07 to 15.22 dB at
+       five corners. The iip3 bench prints the peak swing of each IF node, 97
+       to 139 mV in the -30 dBm run, past the plan's 80 mV because the gain is
+       above the plan's 3.5 (findings from the IIP3 and offset benches,
+       row 3). IIP3 is -0.42 dBm at worst.
    * - 3
      - A 20/0.35 um pFET load carries 1.75 uA at VSG = 0.4 V at ss_cold, even
        with its n-well forward-biased. 100 uA then needs 1,140 um at the full
@@ -76,8 +79,11 @@ exists in part, as its status says.
        the offset is budgeted as
        3 G sqrt((1.07 sigma_VT)^2 + (V_RL/2 sigma_R/R)^2).
      - 40-sample schematic run at tt, within 20% of the sizing code's estimate.
-     - open: the sizing code gives 10.2 mV at tt and 14.7 mV at ss_cold for
-       WL = 73.5 um2 (doc/sizing.md). The 40-sample run does not exist yet.
+     - closed on the schematic: the 40 samples give a 3-sigma offset of
+       10.39, 12.81 and 8.02 mV at tt, ss_cold and ff_hot, against 10.29,
+       12.99 and 7.74 mV by the formula at the resistance that the benches
+       see (+1.0%, -1.4% and +3.6%). ``make check-offset`` reads them from
+       the sign-off run.
    * - 5
      - An lvt diode needs about 0.54 V for 2 uA at W = 10 um at ss_cold. The
        ideal IBIAS source lifts its pin above the 0.4 V rail and no run fails.
@@ -223,8 +229,10 @@ The first deck finds VG by bisection for a mean current of 110 uA a load at
        corner with the lowest nominal gain.
      - The gain bench over the 40 fixed-seed mismatch samples at the corner
        with the lowest nominal gain.
-     - open: a replica offset of 12 mV costs 1.44 dB at ff_hot (third review,
-       finding 12). The 40-sample runs are not built yet.
+     - closed on the schematic: the project's offset_gain row holds every
+       sample at 8 dB, and the least are 13.10, 14.93 and 10.82 dB at tt,
+       ss_cold and ff_hot. The gain's 3 sigma over the samples is 0.391,
+       0.411 and 0.364 dB against the 0.5 dB budget (``make check-offset``).
 
 Findings from the primitives
 ----------------------------
@@ -471,8 +479,9 @@ of the second review.
        0.1 us window and 240 LO cycles, so the DC bin is untouched and the
        tone's bin is the sample's gain.
      - The offset bench's gain at 10 MHz against the gain bench's 10 MHz tone.
-     - open: the gain bench prints conv_gain_10_db (10.97 dB at ff_hot and
-       0.35 V); the offset bench is not built yet.
+     - closed on the schematic: a nominal offset run gives 13.339, 15.185
+       and 11.048 dB at tt, ss_cold and ff_hot, against the gain bench's
+       10 MHz tone of 13.342, 15.186 and 11.047 dB (``make check-offset``).
    * - 14
      - VG balances only while the LO runs, so the DC point starts it at 0.44
        to 0.58 V. With 20 pF on VG the settling takes 36 to 105 ns, and a
@@ -496,7 +505,10 @@ of the second review.
      - A timed ``.ci/run`` on two cores at each bench and at the first layout.
      - open: the quad now has 24 fingers of 12.25 um and the decoupling pair
        no dummies, about 168 transistors after extraction against the plan's
-       50 (review of the schematic and gain bench, row 1).
+       50 (review of the schematic and gain bench, row 1). With the gain,
+       iip3 and offset benches on the schematic, ``.ci/run`` took 1,203 s on
+       two cores, and the three benches cost about 1,830 s of CPU against the
+       plan's 2,680 s on the extraction (doc/ci_budget.md).
    * - 16
      - The offset grows with the gain, which is highest at ss_cold, so an
        offset of 17 to 18 mV at tt reaches 20 to 21 mV there.
@@ -504,8 +516,8 @@ of the second review.
      - The locked if_offset row runs its 40 samples at tt, ss_cold and
        ff_hot, and the quad is sized at the corner of highest gain.
      - The locked row.
-     - open: the sizing gives 14.7 mV at ss_cold; the offset bench is not
-       built yet.
+     - closed on the schematic: mean plus or minus 3 sigma reaches -13.05 mV
+       at ss_cold, -10.61 mV at tt and -8.21 mV at ff_hot.
    * - 17
      - A transformer with a coupling factor of 0.8 delivers 0.32 V a side from
        an 800 mV VCO, and VG rises almost one for one as the LO falls.
@@ -832,6 +844,75 @@ sound, and showed six faults.
      - As row 7 of the findings from the gain bench.
      - ``rxbuild check-gain``.
      - open, a listed miss
+
+Findings from the IIP3 and offset benches
+-----------------------------------------
+
+Cases found while the iip3 and offset benches and rxmeas were built, on the
+block's schematic. The runs are ``signoff sim signoff/qpmixer.toml iip3
+--schematic`` and copies of benches/iip3.sp with other tolerances, read by
+rxmeas.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 20 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 1
+     - At ngspice's default reltol of 1e-3 the Newton error is of the size
+       of the IM3 bins, 60 to 70 dB under the tones. At ff_hot the lower IM3
+       at -35 dBm read 23.1 uV where tighter runs agree on 13.2 to 13.8 uV,
+       and the worse side's IIP3 at the two levels came out 3.4 dB apart
+       (-2.73 and +0.66 dBm). At tt the 2 MHz IM3 of the -35 dBm run stood
+       only 3.3 dB over the floor, which the 10 MHz bin set.
+     - medium
+     - The iip3 deck sets reltol to 1e-5. At ff_hot the worse side then
+       reads -0.42 and -0.29 dBm at the two levels, against -0.52 and
+       -0.28 dBm at 1e-6 and -0.37 and -0.26 dBm at 1e-5 with a 4 ps step.
+       The least IM3 height over the floor is then 10.5 dB (ss_cold) to
+       18.9 dB (tt). A corner's two runs cost about 71 s of CPU against
+       51 s.
+     - rxmeas refuses an IM3 bin less than 10 dB over the floor and two
+       levels more than 1 dB apart, on every iip3 run.
+     - closed on the schematic
+   * - 2
+     - With tones at 4 and 6 MHz, f2 - f1 falls on the lower IM3 bin (2 MHz)
+       and 2 f1 on the upper (8 MHz). A balanced output cancels both, so the
+       schematic shows none, but an imbalance after extraction or under
+       mismatch would add second-order products to the IM3 bins.
+     - low
+     - The tones are the plan's and stay. The noise floor includes the
+       10 MHz bin, f1 + f2, which carries the same imbalance, so an IM3 bin
+       that such a product could move is refused.
+     - The floor check of every iip3 run, on the extracted block as well.
+     - open until the block's extraction
+   * - 3
+     - The plan budgets at most 80 mV of peak swing on each IF node in the
+       -30 dBm run, for a gain of 3.5. The sized gain is 4.7 at tt and 5.8
+       at ss_cold, and the swing about the mean, LO ripple included, is 97 to
+       139 mV (greatest at ss_cold, where the IF common mode is 0.089 V).
+     - low
+     - None. The IIP3 is -0.42 dBm at worst against the -20 dBm limit and
+       the -12 dBm stretch row, and the two levels agree within 0.3 dB at
+       every corner, so the swing does not compress the tones.
+     - The iip3_if_swing stretch row, printed at every corner.
+     - open, a listed miss
+   * - 4
+     - At ss_cold the lower third-order term is near a null, and its bin
+       stands 10.5 dB over the floor in the -35 dBm run, 0.5 dB from
+       refusal. After extraction that bin may be refused, although the other
+       side sets the figure (0.97 dBm against 3.12 dBm on the lower side).
+     - low
+     - None yet. rxmeas prints each run's least height over the floor
+       (im3_margin_db_low and im3_margin_db_high), and a refusal there is a
+       limit of the measurement, to be treated when it happens.
+     - The floor check of every iip3 run.
+     - open
 
 Repairs
 -------

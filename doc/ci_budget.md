@@ -117,3 +117,40 @@ The locked if_bandwidth row now reads the bandwidth that the gain bench prints, 
 | total | 510 s, 848 s of user CPU | 427 s, 692 s of user CPU | |
 
 The run before the change ended SIGNOFF FAIL, because the lock had changed and its copy was not yet made. A second thread under signoff does not explain the 1,049 s recorded above for the first schematic, because the same run.sh had one thread under this signoff. On this machine the gain run at tt costs about 22 s of CPU, where the table above gives 59 s.
+
+## The iip3 and offset benches on the block's schematic
+
+Each iip3 run is one ngspice process with two 0.6 us transients (-35 and -30 dBm a tone) at an 8 ps step and reltol 1e-5, which the IM3 bins need (design review, findings from the IIP3 and offset benches, row 1). Each offset run is one mismatch sample of 0.2 us, a 100 ns lead-in and the 0.1 us window, at ngspice's default tolerances. The CPU per run comes from `signoff sim` of each bench alone on six cores, with the user time of the whole command divided by its runs, signoff's own work included:
+
+| bench | command | runs | CPU | CPU a run |
+|---|---|---|---|---|
+| iip3 | `signoff sim signoff/qpmixer.toml iip3 --schematic -j 5` | 5 corners | 379 s | 76 s, two transients |
+| offset | `signoff sim signoff/qpmixer.toml offset --schematic -j 6` | 40 samples x 3 corners | 1,124 s | 9.4 s |
+| gain | (above) | 5 corners x 3 LO amplitudes | about 330 s | about 22 s |
+
+At the default reltol a corner's two iip3 runs cost about 51 s of CPU (tt), so the tighter tolerance costs about 40%.
+
+`.ci/run` on a clean clone with an empty HOME and two cores (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash -c 'time bash .ci/run'`), before and after the two benches:
+
+| part | before (7cc0d8a) | after (8965031) | what changed |
+|---|---|---|---|
+| views | 44 s | 53 s | the rxmeas crate; the cargo home is empty in both |
+| test | 86 s | 92 s | `tests/test_rxmeas.sh`: three behavioural ngspice runs of about 1 s each |
+| signoff | 297 s | 1,037 s | spec 191 s against 921 s (the 5 iip3 and 120 offset runs added), faults 106 s against 115 s |
+| check-offset | | 21 s | three bias decks and three nominal offset runs |
+| total | 427 s, 692 s of user CPU | 1,203 s, 2,212 s of user CPU | |
+
+The run ended SIGNOFF OPEN with every failing item on its pending row, and exit status 0. That leaves about 25 of the 45 budgeted minutes.
+
+### Against the plan's table
+
+The plan's table (Build and CI) counts the bench rows on the block's merged extraction, at a 16 ps step. The schematic at 8 ps already costs:
+
+| work | plan, extracted at 16 ps | schematic at 8 ps, measured |
+|---|---|---|
+| gain, 15 runs | 600 s | about 330 s |
+| iip3, 10 transients in 5 runs | 400 s | 379 s, at reltol 1e-5 |
+| offset and gain over mismatch, 120 runs | 1,680 s | 1,124 s |
+| together | 2,680 s | about 1,830 s |
+
+The third review's recount put the bench rows at 4,020 s in all; the plan's present table adds the fault copies, the block's own checks and one noise run a corner, and counts 4,750 s. The merged extraction has the schematic's instances and adds Magic's wiring capacitors. If that costs 1.5 times the schematic, the three benches need about 2,750 s of CPU at 8 ps, and CI about 3,100 s before the noise bench, the block's DRC, LVS and extraction and the rebuild in the half-width fault's copy, which is over half of the 45 minutes on two cores already. The 16 ps step saved 47% on the gain run (above), so the next step measures the extracted runs first and moves to 16 ps only where the gain agrees within 0.1 dB and the IIP3 within 0.5 dB at tt. The iip3 runs at 16 ps must also keep their IM3 bins 10 dB over the floor, as they do at 8 ps.

@@ -68,7 +68,9 @@ the fundamental of gm(t) and the mean gds from it.
 * The offset is 3 G sqrt((1.07 sigma_VT)^2 + (V_RL/2 sigma_R/R)^2) from the budget, with
   sigma_VT = 5.456 mV um / sqrt(WL) and the xhigh_po body and head coefficients of the
   kit's matching model. It is also given with the factor 2 gm_avg / g1 of the quad's own
-  gm(t) in place of 1.07 and the load term as sqrt(2) V_RL sigma_R/R.
+  gm(t) in place of 1.07 and the load term as sqrt(2) V_RL sigma_R/R. The offset bench's
+  40 samples at tt, ss_cold and ff_hot give 10.39, 12.81 and 8.02 mV, within 4% of the
+  formula at the resistance that the benches see (`make check-offset` after a sign-off run).
 * The replica loss is the gain lost when VG sits 3 sigma_VT / sqrt(2) of a replica device low.
 * A path's edge VDS is the least drain-source voltage while the device carries at least
   a tenth of its peak current.
@@ -127,23 +129,23 @@ Resistance at temperature:
 
 Resistance as ngspice 45 gives it (what the benches see):
 
-| corner | LO a side (V) | R_L (ohm) | IF CM (V) | supply (uA) | g1/I_avg (/V) | G, budget formula (dB) | G (dB) | quad edge VDS (mV) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.35 | 2211 | 0.133 | 261.5 | 38.99 | 14.33 | 13.32 | 388 |
-| tt | 0.4 | 2211 | 0.127 | 266.6 | 38.57 | 14.42 | 13.44 | 431 |
-| tt | 0.45 | 2211 | 0.122 | 271.6 | 38.04 | 14.47 | 13.52 | 473 |
-| ss_cold | 0.35 | 2542 | 0.102 | 254.5 | 44.33 | 16.40 | 15.18 | 368 |
-| ss_cold | 0.4 | 2542 | 0.095 | 260.2 | 43.85 | 16.51 | 15.32 | 407 |
-| ss_cold | 0.45 | 2542 | 0.088 | 265.7 | 43.27 | 16.60 | 15.44 | 448 |
-| ff_hot | 0.35 | 1879 | 0.167 | 268.3 | 33.41 | 11.82 | 11.01 | 408 |
-| ff_hot | 0.4 | 1879 | 0.163 | 272.7 | 33.09 | 11.88 | 11.10 | 451 |
-| ff_hot | 0.45 | 1879 | 0.159 | 276.9 | 32.65 | 11.91 | 11.15 | 495 |
-| sf | 0.35 | 2211 | 0.133 | 261.2 | 38.96 | 14.31 | 13.31 | 390 |
-| sf | 0.4 | 2211 | 0.128 | 266.3 | 38.54 | 14.40 | 13.43 | 433 |
-| sf | 0.45 | 2211 | 0.122 | 271.3 | 38.01 | 14.45 | 13.51 | 475 |
-| fs | 0.35 | 2211 | 0.132 | 262.0 | 39.00 | 14.35 | 13.34 | 389 |
-| fs | 0.4 | 2211 | 0.127 | 267.1 | 38.59 | 14.44 | 13.45 | 429 |
-| fs | 0.45 | 2211 | 0.121 | 272.0 | 38.06 | 14.49 | 13.53 | 472 |
+| corner | LO a side (V) | R_L (ohm) | IF CM (V) | supply (uA) | g1/I_avg (/V) | G, budget formula (dB) | G (dB) | offset 3 sigma, budget (mV) | quad edge VDS (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.35 | 2211 | 0.133 | 261.5 | 38.99 | 14.33 | 13.32 | 10.1 | 388 |
+| tt | 0.4 | 2211 | 0.127 | 266.6 | 38.57 | 14.42 | 13.44 | 10.3 | 431 |
+| tt | 0.45 | 2211 | 0.122 | 271.6 | 38.04 | 14.47 | 13.52 | 10.4 | 473 |
+| ss_cold | 0.35 | 2542 | 0.102 | 254.5 | 44.33 | 16.40 | 15.18 | 12.7 | 368 |
+| ss_cold | 0.4 | 2542 | 0.095 | 260.2 | 43.85 | 16.51 | 15.32 | 13.0 | 407 |
+| ss_cold | 0.45 | 2542 | 0.088 | 265.7 | 43.27 | 16.60 | 15.44 | 13.2 | 448 |
+| ff_hot | 0.35 | 1879 | 0.167 | 268.3 | 33.41 | 11.82 | 11.01 | 7.6 | 408 |
+| ff_hot | 0.4 | 1879 | 0.163 | 272.7 | 33.09 | 11.88 | 11.10 | 7.7 | 451 |
+| ff_hot | 0.45 | 1879 | 0.159 | 276.9 | 32.65 | 11.91 | 11.15 | 7.8 | 495 |
+| sf | 0.35 | 2211 | 0.133 | 261.2 | 38.96 | 14.31 | 13.31 | 10.1 | 390 |
+| sf | 0.4 | 2211 | 0.128 | 266.3 | 38.54 | 14.40 | 13.43 | 10.3 | 433 |
+| sf | 0.45 | 2211 | 0.122 | 271.3 | 38.01 | 14.45 | 13.51 | 10.4 | 475 |
+| fs | 0.35 | 2211 | 0.132 | 262.0 | 39.00 | 14.35 | 13.34 | 10.1 | 389 |
+| fs | 0.4 | 2211 | 0.127 | 267.1 | 38.59 | 14.44 | 13.45 | 10.3 | 429 |
+| fs | 0.45 | 2211 | 0.121 | 272.0 | 38.06 | 14.49 | 13.53 | 10.4 | 472 |
 
 Worst points:
 
