@@ -11,8 +11,8 @@ Two-tone IIP3 of qpmixer, at two input levels 5 dB apart
 .param lead=100n window=0.5u tmax=8p
 
 * ngspice's default reltol of 1e-3 leaves Newton error of the size of the IM3 bins, 60 to 70 dB
-* under the tones: at ff_hot it read IM3 4.6 dB high at -35 dBm, and the two levels' IIP3 then
-* differed by 3.5 dB. At 1e-5 the figures move by less than 0.2 dB to 1e-6 or a 4 ps step.
+* under the tones: at ff_hot it read IM3 4.7 dB high at -35 dBm, and the two levels' IIP3 then
+* differed by 3.4 dB. At 1e-5 the figures move by less than 0.2 dB to 1e-6 or a 4 ps step.
 .option reltol=1e-5
 .csparam flo={flo}
 .csparam f1={f1}

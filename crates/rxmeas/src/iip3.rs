@@ -10,7 +10,6 @@ pub const FLOOR_MARGIN_DB: f64 = 10.0; // least height of an IM3 bin over the no
 pub const FLOOR_TOP: f64 = 50e6; // the noise floor is read on the IF bins up to here
 pub const FLOOR_ORDER: i32 = 3; // bins of odd products up to this order are not floor
 pub const STEPS_PER_CYCLE: f64 = 20.0; // of the highest RF tone, at least
-const SOURCE_OHMS: f64 = 50.0;
 
 /// The LO, the two IF tones and the window of a two-tone run
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -144,11 +143,6 @@ impl Level {
     /// IF over RF at the gates, at the first tone
     pub fn gain_db(&self) -> f64 {
         db(self.fundamental[0] / self.rf[0])
-    }
-
-    /// The tone's power available from the source, from its amplitude at the gates
-    pub fn gate_power_dbm(&self) -> f64 {
-        10.0 * (self.rf[0].powi(2) / (8.0 * SOURCE_OHMS) / 1e-3).log10()
     }
 }
 
