@@ -245,6 +245,38 @@ mod tests {
         assert!(worse_high.iip3() < low.iip3());
     }
 
+    // IF tones, two products and two floor components, with a ripple of `ripple` on IFP and IFN
+    fn wave(floor: [f64; 2], ripple: [f64; 2]) -> Wave {
+        use std::f64::consts::PI;
+        let mut text = String::from("time vif vrf v(ifp) v(ifn)\n");
+        let (start, step) = (TONES.t0 - 1e-9, 10e-12);
+        let cos = |frequency: f64, t: f64| (2.0 * PI * frequency * t).cos();
+        for index in 0..=((TONES.t1 - start) / step).ceil() as usize + 1 {
+            let t = start + index as f64 * step;
+            let vif = 0.05 * (cos(4e6, t) + cos(6e6, t)) + 1e-4 * (cos(2e6, t) + cos(8e6, t)) + floor[0] * cos(20e6, t) + floor[1] * cos(30e6, t);
+            let vrf = 0.01 * (cos(TONES.flo + 4e6, t) + cos(TONES.flo + 6e6, t));
+            let ifp = 0.12 + vif / 2.0 + ripple[0] * cos(4.8e9, t);
+            let ifn = 0.12 - vif / 2.0 + ripple[1] * cos(4.8e9, t);
+            text.push_str(&format!("{t:e} {vif:e} {vrf:e} {ifp:e} {ifn:e}\n"));
+        }
+        Wave::parse(&text, "w").unwrap()
+    }
+
+    #[test]
+    fn floor_and_swing_take_the_greater_in_both_orders() {
+        let first = Level::measure(&wave([3e-6, 1e-6], [0.02, 0.01]), &TONES, -35.0).unwrap();
+        let second = Level::measure(&wave([1e-6, 3e-6], [0.01, 0.02]), &TONES, -35.0).unwrap();
+        assert!((first.floor / 3e-6 - 1.0).abs() < 0.01 && first.floor_at == 20e6, "{first:?}");
+        assert!((second.floor / 3e-6 - 1.0).abs() < 0.01 && second.floor_at == 30e6, "{second:?}");
+        assert!(first.peak[0] > first.peak[1] && second.peak[1] > second.peak[0]);
+        for level in [&first, &second] {
+            let greater = level.peak[0].max(level.peak[1]);
+            assert!((greater - 0.0701).abs() < 2e-4, "{level:?}");
+            assert!(report(level, level).contains(&format!("if_peak_mv_low = {:.4}", greater * 1e3)));
+            assert!((level.im3[0] / 1e-4 - 1.0).abs() < 0.01 && (level.gain_db() - db(5.0)).abs() < 0.01, "{level:?}");
+        }
+    }
+
     #[test]
     fn floor_margin_just_inside_and_just_past() {
         let mut run = level(-35.0, [0.05, 0.05], [1e-6 * 10f64.powf(10.01 / 20.0), 1e-3]);
