@@ -43,6 +43,10 @@ pub fn mean(values: &[f64]) -> f64 {
     values.iter().sum::<f64>() / values.len() as f64
 }
 
+pub fn least(values: &[f64]) -> f64 {
+    values.iter().copied().fold(f64::INFINITY, f64::min)
+}
+
 /// Three times the sample standard deviation, as signoff takes it
 pub fn three_sigma(values: &[f64]) -> Result<f64> {
     if values.len() < 2 {
@@ -153,6 +157,13 @@ mod tests {
         // deviations of -1, 0 and 1 about 2: sample variance 1
         assert!((three_sigma(&[1.0, 2.0, 3.0]).unwrap() - 3.0).abs() < 1e-12);
         assert!(three_sigma(&[1.0]).is_err());
+    }
+
+    #[test]
+    fn least_in_both_orders() {
+        assert_eq!(least(&[13.2, 12.9, 13.4]), 12.9);
+        assert_eq!(least(&[12.9, 13.4, 13.2]), 12.9);
+        assert_eq!(least(&[13.4, 13.2, 12.9]), 12.9);
     }
 
     #[test]

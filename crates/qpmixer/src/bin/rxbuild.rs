@@ -285,7 +285,7 @@ fn check_offset(candidate: &Candidate, out: &Path) -> rxcells::Result<()> {
             replica_loss_db: sizing::db(point.hot.gain(point.vdd)) - sizing::db(point.mismatch.gain(point.vdd)),
             nominal_gain_db: nominal[index].gain_db(),
             bench_gain_db: bench_gains[index],
-            least_gain_db: samples[index].gains_db.iter().copied().fold(f64::INFINITY, f64::min),
+            least_gain_db: offset::least(&samples[index].gains_db),
         });
     }
     print!("{}", offset::table(&rows));
