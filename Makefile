@@ -1,7 +1,7 @@
 CARGO ?= cargo
 RXBUILD := target/release/rxbuild
 
-.PHONY: all views test signoff check-offset clean
+.PHONY: all views extracted test signoff check-offset clean
 
 all: signoff
 
@@ -9,14 +9,19 @@ views:
 	$(CARGO) build --release --locked
 	$(RXBUILD) views build
 
-signoff: views
+# Magic's flat extraction of the block, and the same with parallel fingers merged, which signoff judges
+extracted: views
+	signoff extract signoff/qpmixer.toml qpmixer
+	$(RXBUILD) merge build/extracted/qpmixer.spice build/extracted/qpmixer_merged.spice
+
+signoff: extracted
 	signoff run signoff/qpmixer.toml
 
 # after a signoff run, which leaves the offset samples and the gain runs in build/signoff/qpmixer
 check-offset:
 	$(RXBUILD) check-offset build/signoff/qpmixer
 
-test: views
+test: extracted
 	$(CARGO) test --release --locked
 	tests/test_rxmeas.sh
 	tests/test_lef_openroad.sh

@@ -1,23 +1,23 @@
 * qpmixer schematic, written by rxbuild from its rxcells description
 
-.subckt rx_quad_nfet_01v8_lvt_w12250_l250_f24 RFP RFN LOP LON IFP IFN B
-XM1 IFP RFP LOP B sky130_fd_pr__nfet_01v8_lvt w=12.25 l=0.25 nf=1 m=24 mult=24 ad=2.14375 as=2.14375 pd=0.35 ps=0.35
-XM2 IFN RFN LOP B sky130_fd_pr__nfet_01v8_lvt w=12.25 l=0.25 nf=1 m=24 mult=24 ad=2.14375 as=2.14375 pd=0.35 ps=0.35
-XM3 IFN RFP LON B sky130_fd_pr__nfet_01v8_lvt w=12.25 l=0.25 nf=1 m=24 mult=24 ad=2.14375 as=2.14375 pd=0.35 ps=0.35
-XM4 IFP RFN LON B sky130_fd_pr__nfet_01v8_lvt w=12.25 l=0.25 nf=1 m=24 mult=24 ad=2.14375 as=2.14375 pd=0.35 ps=0.35
-XMD1 LOP LOP LOP B sky130_fd_pr__nfet_01v8_lvt w=12.25 l=0.25 nf=1 m=1 mult=1 ad=6.43125 as=0 pd=13.3 ps=0
-XMD2 LOP LOP LOP B sky130_fd_pr__nfet_01v8_lvt w=12.25 l=0.25 nf=1 m=1 mult=1 ad=6.43125 as=0 pd=13.3 ps=0
-XMD3 LON LON LON B sky130_fd_pr__nfet_01v8_lvt w=12.25 l=0.25 nf=1 m=1 mult=1 ad=6.43125 as=0 pd=13.3 ps=0
-XMD4 LON LON LON B sky130_fd_pr__nfet_01v8_lvt w=12.25 l=0.25 nf=1 m=1 mult=1 ad=6.43125 as=0 pd=13.3 ps=0
-.ends rx_quad_nfet_01v8_lvt_w12250_l250_f24
+.subckt rx_mos_nfet_03v3_nvt_w11000_l900_nf26 D G S B
+XM0 D G S B sky130_fd_pr__nfet_03v3_nvt w=11 l=0.9 nf=1 m=26 mult=26 ad=1.925 as=2.073076 pd=0.35 ps=1.223
+.ends rx_mos_nfet_03v3_nvt_w11000_l900_nf26
 
-.subckt qpmixer_quad_core RFP RFN LOP LON IFP IFN B NW
-Xcontents RFP RFN LOP LON IFP IFN B rx_quad_nfet_01v8_lvt_w12250_l250_f24
-.ends qpmixer_quad_core
+.subckt rx_moscap_w11000_l900_nf26 P B
+Xgate B P B B rx_mos_nfet_03v3_nvt_w11000_l900_nf26
+.ends rx_moscap_w11000_l900_nf26
 
-.subckt qpmixer_quad RFP RFN LOP LON IFP IFN B NW SUB
-Xtub RFP RFN LOP LON IFP IFN B NW qpmixer_quad_core
-.ends qpmixer_quad
+.subckt qpmixer_cvg_pair PA PB B
+XA0_0 PA B rx_moscap_w11000_l900_nf26
+XB0_1 PB B rx_moscap_w11000_l900_nf26
+XB1_0 PB B rx_moscap_w11000_l900_nf26
+XA1_1 PA B rx_moscap_w11000_l900_nf26
+.ends qpmixer_cvg_pair
+
+.subckt qpmixer_cvg PA PB B
+Xcontents PA PB B qpmixer_cvg_pair
+.ends qpmixer_cvg
 
 .subckt rx_mos_nfet_01v8_lvt_w6125_l250_nf4 D G S B
 XM0 D G S B sky130_fd_pr__nfet_01v8_lvt w=6.125 l=0.25 nf=1 m=4 mult=4 ad=1.071875 as=1.607812 pd=0.35 ps=3.587
@@ -40,6 +40,25 @@ Xcontents DA GA SA DB GB SB B qpmixer_replica_pair
 Xtub DA GA SA DB GB SB B NW qpmixer_replica_core
 .ends qpmixer_replica
 
+.subckt rx_quad_nfet_01v8_lvt_w7350_l250_f40 RFP RFN LOP LON IFP IFN B
+XM1 IFP RFP LOP B sky130_fd_pr__nfet_01v8_lvt w=7.35 l=0.25 nf=1 m=40 mult=40 ad=1.28625 as=1.28625 pd=0.35 ps=0.35
+XM2 IFN RFN LOP B sky130_fd_pr__nfet_01v8_lvt w=7.35 l=0.25 nf=1 m=40 mult=40 ad=1.28625 as=1.28625 pd=0.35 ps=0.35
+XM3 IFN RFP LON B sky130_fd_pr__nfet_01v8_lvt w=7.35 l=0.25 nf=1 m=40 mult=40 ad=1.28625 as=1.28625 pd=0.35 ps=0.35
+XM4 IFP RFN LON B sky130_fd_pr__nfet_01v8_lvt w=7.35 l=0.25 nf=1 m=40 mult=40 ad=1.28625 as=1.28625 pd=0.35 ps=0.35
+XMD1 LOP LOP LOP B sky130_fd_pr__nfet_01v8_lvt w=7.35 l=0.25 nf=1 m=1 mult=1 ad=3.85875 as=0 pd=8.4 ps=0
+XMD2 LOP LOP LOP B sky130_fd_pr__nfet_01v8_lvt w=7.35 l=0.25 nf=1 m=1 mult=1 ad=3.85875 as=0 pd=8.4 ps=0
+XMD3 LON LON LON B sky130_fd_pr__nfet_01v8_lvt w=7.35 l=0.25 nf=1 m=1 mult=1 ad=3.85875 as=0 pd=8.4 ps=0
+XMD4 LON LON LON B sky130_fd_pr__nfet_01v8_lvt w=7.35 l=0.25 nf=1 m=1 mult=1 ad=3.85875 as=0 pd=8.4 ps=0
+.ends rx_quad_nfet_01v8_lvt_w7350_l250_f40
+
+.subckt qpmixer_quad_core RFP RFN LOP LON IFP IFN B NW
+Xcontents RFP RFN LOP LON IFP IFN B rx_quad_nfet_01v8_lvt_w7350_l250_f40
+.ends qpmixer_quad_core
+
+.subckt qpmixer_quad RFP RFN LOP LON IFP IFN B NW SUB
+Xtub RFP RFN LOP LON IFP IFN B NW qpmixer_quad_core
+.ends qpmixer_quad
+
 .subckt rx_res_xhigh_po_w5730_l25000 P N B
 XR0 P N B sky130_fd_pr__res_xhigh_po_5p73 l=25
 .ends rx_res_xhigh_po_w5730_l25000
@@ -61,28 +80,9 @@ XD0_9 B B B rx_res_xhigh_po_w5730_l25000
 Xcontents PA NA PB NB B qpmixer_load_pair
 .ends qpmixer_load
 
-.subckt rx_mos_nfet_03v3_nvt_w26000_l900_nf11 D G S B
-XM0 D G S B sky130_fd_pr__nfet_03v3_nvt w=26 l=0.9 nf=1 m=11 mult=11 ad=4.963636 as=4.963636 pd=2.745 ps=2.745
-.ends rx_mos_nfet_03v3_nvt_w26000_l900_nf11
-
-.subckt rx_moscap_w26000_l900_nf11 P B
-Xgate B P B B rx_mos_nfet_03v3_nvt_w26000_l900_nf11
-.ends rx_moscap_w26000_l900_nf11
-
-.subckt qpmixer_cvg_pair PA PB B
-XA0_0 PA B rx_moscap_w26000_l900_nf11
-XB0_1 PB B rx_moscap_w26000_l900_nf11
-XB0_2 PB B rx_moscap_w26000_l900_nf11
-XA0_3 PA B rx_moscap_w26000_l900_nf11
-.ends qpmixer_cvg_pair
-
-.subckt qpmixer_cvg PA PB B
-Xcontents PA PB B qpmixer_cvg_pair
-.ends qpmixer_cvg
-
 .subckt qpmixer RFP RFN VG LOP LON IFP IFN VDD VSS
-Xquad RFP RFN LOP LON IFP IFN VSS VDD VSS qpmixer_quad
-Xreplica VG VG LOP VG VG LON VSS VDD VSS qpmixer_replica
-Xload VDD IFP VDD IFN VSS qpmixer_load
 Xcvg VG VG VSS qpmixer_cvg
+Xreplica VG VG LOP VG VG LON VSS VDD VSS qpmixer_replica
+Xquad RFP RFN LOP LON IFP IFN VSS VDD VSS qpmixer_quad
+Xload VDD IFP VDD IFN VSS qpmixer_load
 .ends qpmixer

@@ -1,4 +1,5 @@
 pub mod bench;
+pub mod layout;
 pub mod sizing;
 pub mod offset;
 
@@ -10,8 +11,6 @@ use rxcells::prims::mos::MosCap;
 use rxcells::prims::{Flavour, XhighPo};
 use rxcells::sizing::fit::Geometry;
 use rxcells::views::{gds, lef, spice};
-use rxcells::cell::Direction;
-use rxcells::geom::Transform;
 use rxcells::{Cell, Error, Result};
 
 use crate::sizing::{Candidate, Point};
@@ -28,55 +27,26 @@ pub fn write_views(cell: &Rc<Cell>, out: &Path) -> Result<()> {
     Ok(())
 }
 
-/// Write only the SPICE of a cell that has no layout yet
-pub fn write_schematic(cell: &Rc<Cell>, out: &Path) -> Result<()> {
-    let io = |error: std::io::Error| Error::View(format!("{}: {error}", out.display()));
-    fs::create_dir_all(out.join("spice")).map_err(io)?;
-    fs::write(out.join("spice").join(format!("{}.spice", cell.name)), spice::write(cell)).map_err(io)
-}
-
-/// The mixer from its four framed primitives. Its layout is the next step, so the parts are
-/// connected but not yet placed.
+/// The mixer from its four framed primitives, placed and wired
 pub fn block(candidate: &Candidate) -> Result<Cell> {
     let parts = candidate.parts("qpmixer")?;
     let mut cell = Cell::new("qpmixer");
-    for (name, direction) in [
-        ("RFP", Direction::Input),
-        ("RFN", Direction::Input),
-        ("VG", Direction::Inout),
-        ("LOP", Direction::Input),
-        ("LON", Direction::Input),
-        ("IFP", Direction::Output),
-        ("IFN", Direction::Output),
-        ("VDD", Direction::Power),
-        ("VSS", Direction::Ground),
-    ] {
+    for (name, direction) in layout::PORTS {
         cell.port(name, direction);
     }
-
-    // QUAD AND REPLICA, tub bodies on VSS and deep n-wells on VDD
-    let tub = [("B", "VSS"), ("NW", "VDD"), ("SUB", "VSS")];
-    let quad = [("RFP", "RFP"), ("RFN", "RFN"), ("LOP", "LOP"), ("LON", "LON"), ("IFP", "IFP"), ("IFN", "IFN")];
-    cell.place("quad", Rc::new(parts.quad), Transform::IDENTITY, &[&quad[..], &tub[..]].concat());
-    let replica = [("DA", "VG"), ("GA", "VG"), ("SA", "LOP"), ("DB", "VG"), ("GB", "VG"), ("SB", "LON")];
-    cell.place("replica", Rc::new(parts.replica), Transform::IDENTITY, &[&replica[..], &tub[..]].concat());
-
-    // LOADS AND VG DECOUPLING
-    let load = [("PA", "VDD"), ("NA", "IFP"), ("PB", "VDD"), ("NB", "IFN"), ("B", "VSS")];
-    cell.place("load", Rc::new(parts.load), Transform::IDENTITY, &load);
-    cell.place("cvg", Rc::new(parts.decoupling), Transform::IDENTITY, &[("PA", "VG"), ("PB", "VG"), ("B", "VSS")]);
+    layout::draw(&mut cell, parts)?;
     Ok(cell)
 }
 
 /// The block's sizes, as doc/sizing.md reports them
 pub fn candidate() -> Candidate {
     Candidate {
-        quad: Geometry { flavour: Flavour::NfetLvt, finger_w_um: 12.25, l_um: 0.25, fingers: 24 },
+        quad: Geometry { flavour: Flavour::NfetLvt, finger_w_um: 7.35, l_um: 0.25, fingers: 40 },
         replica: Geometry { flavour: Flavour::NfetLvt, finger_w_um: 6.125, l_um: 0.25, fingers: 8 },
         load: XhighPo { w: 5730, l: 25_000 },
         load_units: 4,
         ibias: 20.0e-6,
-        decoupling: MosCap { finger_w: 26_000, l: 900, nf: 11 },
+        decoupling: MosCap { finger_w: 11_000, l: 900, nf: 26 },
         decoupling_units: 2,
     }
 }

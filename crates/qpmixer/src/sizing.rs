@@ -85,7 +85,7 @@ impl Candidate {
             decoupling: framed_pair(
                 &format!("{prefix}_cvg"),
                 self.decoupling.clone(),
-                Arrangement::Abba,
+                Arrangement::CrossTwo,
                 self.decoupling_units,
                 false,
                 Bulk::Substrate,

@@ -77,6 +77,7 @@ pub struct Cell {
     pub devices: Vec<Device>,
     pub resistors: Vec<Resistor>,
     pub instances: Vec<Instance>,
+    pub own_pins_only: bool, // a block shows only its edge pins, not those of its parts
 }
 
 impl Cell {
@@ -120,6 +121,9 @@ impl Cell {
     /// Pins of the hierarchy in this cell's coordinates, on this cell's nets
     pub fn flat_pins(&self) -> Vec<Pin> {
         let mut out = self.pins.clone();
+        if self.own_pins_only {
+            return out;
+        }
         for instance in &self.instances {
             for pin in instance.cell.flat_pins() {
                 out.push(Pin {

@@ -95,6 +95,8 @@ impl Layer {
 pub const DNWELL_2_WIDTH: Nm = 3000; // dnwell.2, Magic (dnwell.1 in sky130A_mr.drc)
 pub const NWELL_1_WIDTH: Nm = 840; // nwell.1
 pub const NWELL_5A_OUTSIDE_DNWELL: Nm = 400; // nwell.5a, n-well overlap of deep n-well outside
+pub const DNWELL_3_SPACE: Nm = 6300; // dnwell.3, Magic (dnwell.2 in sky130A_mr.drc)
+pub const NWELL_7_TO_DNWELL: Nm = 4500; // nwell.7, Magic, n-well to another tub's deep n-well
 pub const NWELL_6_INSIDE_DNWELL: Nm = 1030; // nwell.6 and nwell.5a, deep n-well enclosure of the n-well hole
 
 // DIFFUSION AND TAP
@@ -165,6 +167,8 @@ pub const VIA_1A_SIZE: Nm = 150; // via.1a
 pub const VIA_4A_MET1_ENCLOSURE: Nm = 55; // via.4a
 pub const MET2_2_SPACE: Nm = 140; // m2.2
 pub const MET2_5_VIA_ENCLOSURE_ONE_DIR: Nm = 85; // m2.5
+pub const VIA_2_SPACE: Nm = 170; // via.2
+pub const MET2_3_HUGE_SPACE: Nm = 280; // m2.3ab, next to metal wider than HUGE_METAL_WIDTH
 
 // VIA2 AND MET3
 
@@ -172,6 +176,10 @@ pub const VIA2_1A_SIZE: Nm = 200; // via2.1a
 pub const VIA2_5_ENCLOSURE_ONE_DIR: Nm = 85; // via2.5, met2 and met3
 pub const MET3_1_WIDTH: Nm = 300; // m3.1
 pub const MET3_4_VIA2_ENCLOSURE: Nm = 65; // m3.4
+pub const VIA2_2_SPACE: Nm = 200; // via2.2
+pub const MET3_2_SPACE: Nm = 300; // m3.2
+pub const MET3_3_HUGE_SPACE: Nm = 400; // m3.3cd, next to metal wider than HUGE_METAL_WIDTH
+pub const HUGE_METAL_WIDTH: Nm = 3000; // the decks' huge_m2 and huge_m3 survive a 1.5 um shrink
 
 // LATCH-UP
 

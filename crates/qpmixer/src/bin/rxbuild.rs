@@ -58,11 +58,11 @@ fn main() -> ExitCode {
                     return ExitCode::FAILURE;
                 }
             };
-            if let Err(error) = qpmixer::write_schematic(&block, &out) {
+            if let Err(error) = qpmixer::write_views(&block, &out) {
                 eprintln!("rxbuild: qpmixer: {error}");
                 return ExitCode::FAILURE;
             }
-            println!("rxbuild: qpmixer schematic written to {}", out.display());
+            println!("rxbuild: qpmixer written to {}", out.display());
             ExitCode::SUCCESS
         }
         Some("hand") if args.len() == 1 => {
