@@ -7,6 +7,7 @@ pub enum Error {
     UnknownFlavour(String),
     View(String),
     Sizing(String),
+    Netlist(String),
 }
 
 impl Error {
@@ -36,6 +37,7 @@ impl fmt::Display for Error {
             }
             Error::View(detail) => write!(f, "view: {detail}"),
             Error::Sizing(detail) => write!(f, "sizing: {detail}"),
+            Error::Netlist(detail) => write!(f, "netlist: {detail}"),
         }
     }
 }
