@@ -1,4 +1,5 @@
 pub mod bench;
+pub mod merge;
 pub mod sizing;
 pub mod offset;
 

@@ -10,6 +10,7 @@ use rxcells::sizing::{check, fit, in_parallel, spread, tone};
 use rxcells::geom::from_um;
 use rxcells::prims::XhighPo;
 use qpmixer::bench;
+use qpmixer::merge;
 use qpmixer::sizing::{self, Candidate};
 use qpmixer::offset::{self, Comparison, Samples};
 
@@ -29,6 +30,9 @@ fn usage() -> ExitCode {
     eprintln!("                              to 1/sqrt(m) of one unit's, under the kit's mismatch section");
     eprintln!("       rxbuild check-offset OUT   compare the offset samples of a signoff run in OUT with the sizing's");
     eprintln!("                              offset and replica budgets, and the offset bench's nominal gain with the gain bench's");
+    eprintln!("       rxbuild merge [--check] [FLAT [MERGED]]   merge the parallel fingers of Magic's flat netlist FLAT");
+    eprintln!("                              (build/extracted/qpmixer.spice) into MERGED (build/extracted/qpmixer_merged.spice),");
+    eprintln!("                              or with --check hold MERGED's devices, wiring capacitance and junctions to FLAT");
     ExitCode::from(2)
 }
 
@@ -84,6 +88,10 @@ fn main() -> ExitCode {
                 Path::new(args.get(4).map(String::as_str).unwrap_or("build/spice/qpmixer.spice")),
             )),
             Err(_) => usage(),
+        },
+        Some("merge") => match merge_options(&args[1..]) {
+            Some((check, flat, merged)) => report(merge(check, &flat, &merged)),
+            None => usage(),
         },
         Some("size") => match size_options(&args[1..]) {
             Some((candidate, only, starts)) => report(size(&candidate, only.as_deref(), starts.as_deref())),
@@ -199,6 +207,23 @@ fn size_options(args: &[String]) -> Option<(Candidate, Option<String>, Option<Pa
         }
     }
     Some((candidate, only, starts))
+}
+
+fn merge_options(args: &[String]) -> Option<(bool, PathBuf, PathBuf)> {
+    let check = args.first().is_some_and(|flag| flag == "--check");
+    let paths = &args[usize::from(check)..];
+    if paths.len() > 2 || paths.iter().any(|path| path.starts_with("--")) {
+        return None;
+    }
+    let flat = PathBuf::from(paths.first().map(String::as_str).unwrap_or(merge::FLAT));
+    let merged = PathBuf::from(paths.get(1).map(String::as_str).unwrap_or(merge::MERGED));
+    Some((check, flat, merged))
+}
+
+fn merge(check: bool, flat: &Path, merged: &Path) -> rxcells::Result<()> {
+    let line = if check { merge::check_files(flat, merged)? } else { merge::merge_file(flat, merged)? };
+    println!("rxbuild: {line}");
+    Ok(())
 }
 
 fn size(candidate: &Candidate, only: Option<&str>, starts: Option<&Path>) -> rxcells::Result<()> {
