@@ -129,51 +129,46 @@ pub fn number(text: &str) -> Option<f64> {
         end += 1;
     }
     let digits_start = end;
-    while end < bytes.len() && bytes[end].is_ascii_digit() {
+    while end < bytes.len() && (bytes[end].is_ascii_digit() || bytes[end] == b'.') {
         end += 1;
     }
-    let mut digits = end - digits_start;
-    if end < bytes.len() && bytes[end] == b'.' {
-        end += 1;
-        let fraction_start = end;
-        while end < bytes.len() && bytes[end].is_ascii_digit() {
-            end += 1;
-        }
-        digits += end - fraction_start;
-    }
-    if digits == 0 {
+    let mantissa = &lower[..end];
+    if !lower[digits_start..end].bytes().any(|byte| byte.is_ascii_digit()) || mantissa.matches('.').count() > 1 {
         return None;
     }
 
-    // an exponent needs a digit, so "1e" is not one
+    // an exponent needs a digit, so the e of "1e" is no exponent
+    let mut exponent = 0;
     if end < bytes.len() && bytes[end] == b'e' {
-        let mut exponent = end + 1;
-        if exponent < bytes.len() && (bytes[exponent] == b'+' || bytes[exponent] == b'-') {
-            exponent += 1;
+        let mut after = end + 1;
+        if after < bytes.len() && (bytes[after] == b'+' || bytes[after] == b'-') {
+            after += 1;
         }
-        if exponent < bytes.len() && bytes[exponent].is_ascii_digit() {
-            while exponent < bytes.len() && bytes[exponent].is_ascii_digit() {
-                exponent += 1;
-            }
-            end = exponent;
+        let digits = after;
+        while after < bytes.len() && bytes[after].is_ascii_digit() {
+            after += 1;
+        }
+        if after > digits {
+            exponent = lower[end + 1..after].parse::<i32>().ok()?;
+            end = after;
         }
     }
 
-    let scale = match &lower[end..] {
-        "" => 1.0,
-        "t" => 1e12,
-        "g" => 1e9,
-        "meg" => 1e6,
-        "k" => 1e3,
-        "m" => 1e-3,
-        "u" => 1e-6,
-        "n" => 1e-9,
-        "p" => 1e-12,
-        "f" => 1e-15,
+    // the suffix moves the exponent, so 4.7196k reads exactly as 4.7196e3 would
+    let shift = match &lower[end..] {
+        "" => 0,
+        "t" => 12,
+        "g" => 9,
+        "meg" => 6,
+        "k" => 3,
+        "m" => -3,
+        "u" => -6,
+        "n" => -9,
+        "p" => -12,
+        "f" => -15,
         _ => return None,
     };
-    let value: f64 = lower[..end].parse().ok()?;
-    let value = if scale == 1.0 { value } else { value * scale };
+    let value: f64 = format!("{mantissa}e{}", exponent + shift).parse().ok()?;
     value.is_finite().then_some(value)
 }
 
@@ -196,6 +191,9 @@ fn instance(words: &[&str]) -> std::result::Result<Element, String> {
     let model = head[head.len() - 1];
     let nets = &head[1..head.len() - 1];
     let mos = is_mos_model(model);
+    if !mos && !is_resistor_model(model) && tail.is_empty() && !model.starts_with("sky130_") {
+        return Err(format!("truncated or garbled, {name} has no parameters and its last word {model} is no kit model"));
+    }
     if !mos && !is_resistor_model(model) {
         return Err(format!(
             "unknown element {name}, its model {model} is neither a sky130_fd_pr nfet or pfet nor an xhigh_po resistor"
@@ -614,4 +612,249 @@ pub fn check_files(flat: &Path, merged: &Path) -> Result<String> {
         summary.fingers,
         summary.nets
     ))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const NFET: &str = "sky130_fd_pr__nfet_01v8_lvt";
+
+    fn deck(devices: &str) -> String {
+        format!(
+            "* rx_test, extracted by Magic\n.subckt rx_test A B G S\n{devices}X9 A B S sky130_fd_pr__res_xhigh_po_2p85 l=5.52\nCw0 A B 1.5e-15\nCw1 A S 2.25e-15\n.ends rx_test\n"
+        )
+    }
+
+    fn finger(name: &str, drain: &str, gate: &str, source: &str, junctions: [f64; 4], w: &str, l: &str) -> String {
+        let [ad, pd, area_s, ps] = junctions;
+        format!("{name} {drain} {gate} {source} S {NFET} ad={ad} pd={pd} as={area_s} ps={ps} w={w} l={l}\n")
+    }
+
+    fn merged(text: &str) -> (Netlist, Netlist) {
+        let flat = Netlist::parse(text, "flat.spice").unwrap();
+        let (out, _, _) = merge(&flat, "* merged").unwrap();
+        (flat, Netlist::parse(&out, "merged.spice").unwrap())
+    }
+
+    fn devices(netlist: &Netlist) -> Vec<Mos> {
+        netlist.devices().map(|(_, mos)| mos.clone()).collect()
+    }
+
+    #[test]
+    fn reversed_fingers_keep_their_junctions_on_their_nets() {
+        let text = deck(&[
+            finger("X0", "A", "G", "B", [1.0, 4.0, 3.0, 8.0], "6.25", "0.15"),
+            finger("X1", "B", "G", "A", [5.0, 12.0, 9.0, 20.0], "6.25", "0.15"),
+            finger("X2", "A", "G", "B", [0.0, 0.0, 4.0, 10.0], "6.25", "0.15"),
+        ]
+        .concat());
+        let (flat, merged) = merged(&text);
+        let devices = devices(&merged);
+        assert_eq!(devices.len(), 1);
+        let device = &devices[0];
+        assert_eq!((device.name.as_str(), device.drain.as_str(), device.source.as_str()), ("X0", "A", "B"));
+        assert_eq!((device.m, device.mult), (Some(3), Some(3)));
+
+        // A carries 1 + 9 + 0 of area and B 3 + 5 + 4
+        assert!((3.0 * device.drain_area - 10.0).abs() < 1e-12, "{device:?}");
+        assert!((3.0 * device.source_area - 12.0).abs() < 1e-12, "{device:?}");
+        assert!((3.0 * device.drain_perimeter - 24.0).abs() < 1e-12, "{device:?}");
+        assert!((3.0 * device.source_perimeter - 30.0).abs() < 1e-12, "{device:?}");
+        assert_eq!(misses(&flat, &merged).unwrap().1, Vec::<String>::new());
+    }
+
+    #[test]
+    fn a_dummy_with_drain_gate_and_source_tied_merges() {
+        let text = deck(&[
+            finger("X0", "A", "A", "A", [1.09375, 6.6, 41.5625, 250.8], "6.25", "0.15"),
+            finger("X1", "A", "A", "A", [2.1875, 13.2, 0.0, 0.0], "6.25", "0.15"),
+        ]
+        .concat());
+        let (flat, merged) = merged(&text);
+        let device = &devices(&merged)[0];
+        assert_eq!(device.m, Some(2));
+        assert_eq!((device.drain_area, device.source_area), (1.640625, 20.78125));
+        assert!(misses(&flat, &merged).unwrap().1.is_empty());
+    }
+
+    #[test]
+    fn one_grid_step_of_w_or_l_is_not_merged() {
+        let text = deck(&[
+            finger("X0", "A", "G", "B", [1.0; 4], "6.25", "0.15"),
+            finger("X1", "A", "G", "B", [1.0; 4], "6.255", "0.15"),
+            finger("X2", "A", "G", "B", [1.0; 4], "6.25", "0.155"),
+            finger("X3", "A", "G", "B", [1.0; 4], "6.250", "0.150"),
+        ]
+        .concat());
+        let (flat, merged) = merged(&text);
+        let names: Vec<(String, Option<u64>)> = devices(&merged).into_iter().map(|mos| (mos.name, mos.m)).collect();
+        assert_eq!(names, [("X0".into(), Some(2)), ("X1".into(), Some(1)), ("X2".into(), Some(1))]);
+        assert!(misses(&flat, &merged).unwrap().1.is_empty());
+    }
+
+    #[test]
+    fn fingers_on_other_nets_are_not_merged() {
+        let text = deck(&[
+            finger("X0", "A", "G", "B", [1.0; 4], "6.25", "0.15"),
+            finger("X1", "A", "B", "B", [1.0; 4], "6.25", "0.15"),
+            finger("X2", "A", "G", "S", [1.0; 4], "6.25", "0.15"),
+            finger("X3", "A", "G", "B", [1.0; 4], "6.25", "0.15").replace(" S sky130", " A sky130"),
+            finger("X4", "A", "G", "B", [1.0; 4], "6.25", "0.15").replace("nfet_01v8_lvt", "nfet_01v8"),
+        ]
+        .concat());
+        let (_, merged) = merged(&text);
+        assert!(devices(&merged).iter().all(|mos| mos.m == Some(1)));
+        assert_eq!(devices(&merged).len(), 5);
+    }
+
+    #[test]
+    fn unequal_groups_in_both_orders() {
+        let big = |name: &str| finger(name, "A", "G", "B", [1.0; 4], "6.25", "0.15");
+        let small = |name: &str| finger(name, "B", "A", "S", [2.0; 4], "3", "0.15");
+        for (order, expected) in [
+            ([big("X0"), small("X1"), big("X2"), big("X3")], [("X0", 3), ("X1", 1)]),
+            ([small("X0"), big("X1"), small("X2"), big("X3")], [("X0", 2), ("X1", 2)]),
+            ([small("X0"), small("X1"), small("X2"), big("X3")], [("X0", 3), ("X3", 1)]),
+        ] {
+            let (flat, merged) = merged(&deck(&order.concat()));
+            let found: Vec<(String, u64)> = devices(&merged).into_iter().map(|mos| (mos.name, mos.m.unwrap())).collect();
+            let expected: Vec<(String, u64)> = expected.iter().map(|(name, m)| (name.to_string(), *m)).collect();
+            assert_eq!(found, expected);
+            assert!(misses(&flat, &merged).unwrap().1.is_empty());
+        }
+    }
+
+    #[test]
+    fn other_lines_stay_as_written_in_order() {
+        let text = deck(&[
+            finger("X0", "A", "G", "B", [1.0; 4], "6.25", "0.15"),
+            "Cw7 G S 1f\n".to_string(),
+            finger("X1", "B", "G", "A", [1.0; 4], "6.25", "0.15"),
+            "X5 A\n+ G B S sky130_fd_pr__nfet_01v8_lvt ad=1 pd=1\n+ as=1 ps=1 w=1 l=0.15\n".to_string(),
+        ]
+        .concat());
+        let flat = Netlist::parse(&text, "flat.spice").unwrap();
+        let (out, fingers, count) = merge(&flat, "* merged").unwrap();
+        assert_eq!((fingers, count), (3, 2));
+        let lines: Vec<&str> = out.lines().collect();
+        assert_eq!(lines[0], "* merged");
+        assert_eq!(&lines[1..3], &text.lines().take(2).collect::<Vec<_>>()[..]);
+        assert!(lines[3].starts_with("X0 A G B S ") && lines[3].ends_with(" m=2 mult=2"), "{out}");
+        assert_eq!(lines[4], "Cw7 G S 1f");
+        assert!(lines[5].starts_with("X5 A G B S ") && lines[5].ends_with(" w=1 l=0.15 m=1 mult=1"), "{out}");
+        assert_eq!(&lines[6..], &text.lines().skip(8).collect::<Vec<_>>()[..]);
+    }
+
+    #[test]
+    fn continued_port_lines_stay_as_written() {
+        let text = deck(&finger("X0", "A", "G", "B", [1.0; 4], "6.25", "0.15")).replace(".subckt rx_test A B", ".subckt rx_test A\n+ B");
+        let (flat, merged) = merged(&text);
+        assert!(merged.lines.iter().any(|line| line.text == ".subckt rx_test A\n+ B G S"));
+        assert!(misses(&flat, &merged).unwrap().1.is_empty());
+    }
+
+    #[test]
+    fn means_read_back_exactly() {
+        let text = deck(&[
+            finger("X0", "A", "G", "B", [0.1, 0.7, 1.0 / 3.0, 4719.6], "6.25", "0.15"),
+            finger("X1", "A", "G", "B", [0.2, 0.3, 2.0 / 3.0, 1e-3], "6.25", "0.15"),
+            finger("X2", "A", "G", "B", [0.3, 0.11, 0.0, 798.0], "6.25", "0.15"),
+        ]
+        .concat());
+        let (flat, merged) = merged(&text);
+        assert!(misses(&flat, &merged).unwrap().1.is_empty());
+        let device = &devices(&merged)[0];
+        let (_, written) = device.parameters.iter().find(|(key, _)| key == "ps").unwrap();
+        assert_eq!(written.parse::<f64>().unwrap(), device.source_perimeter);
+        assert!((device.source_perimeter * 3.0 - (4719.6 + 1e-3 + 798.0)).abs() < 1e-9);
+    }
+
+    #[test]
+    fn numbers_with_scale_suffixes() {
+        assert_eq!(number("4.7196k"), Some(4719.6));
+        assert_eq!(number("4.7196K"), Some(4719.6));
+        assert_eq!(number("1.94734e-15"), Some(1.94734e-15));
+        assert_eq!(number("1.5f"), Some(1.5e-15));
+        assert_eq!(number("2meg"), Some(2e6));
+        assert_eq!(number("2m"), Some(2e-3));
+        assert_eq!(number("3u"), Some(3e-6));
+        assert_eq!(number("0.15"), Some(0.15));
+        assert_eq!(number("1e3k"), Some(1e6));
+        assert_eq!(number("-.5n"), Some(-0.5e-9));
+        for garbled in ["", "k", "1.2.3", "1e", "6.2x", "inf", "nan", "1,5", "."] {
+            assert_eq!(number(garbled), None, "{garbled}");
+        }
+    }
+
+    fn refusal(text: &str) -> String {
+        Netlist::parse(text, "flat.spice").unwrap_err().to_string()
+    }
+
+    #[test]
+    fn errors_name_what_failed() {
+        let good = finger("X0", "A", "G", "B", [1.0; 4], "6.25", "0.15");
+        for (label, line, says) in [
+            ("cut in the nets", "X4 A G B".to_string(), "line 3: truncated or garbled"),
+            ("cut in a value", "X4 A G B S sky130_fd_pr__nfet_01v8_lvt ad=1 pd=4 as=1 ps=4 w=6.25 l=".to_string(), "l=, which is not a number"),
+            ("no w", good.replace(" w=6.25", ""), "X0 has no w"),
+            ("no l", good.replace(" l=0.15", ""), "X0 has no l"),
+            ("a resistor element", "R1 A B 1k".to_string(), "unknown element R1"),
+            ("a diode", "D1 A B sky130_fd_pr__diode_pw2nd_05v5 area=1".to_string(), "unknown element D1"),
+            ("a source", "V1 A 0 0.4".to_string(), "unknown element V1"),
+            ("another model", "X7 A B S sky130_fd_pr__res_high_po_0p35 l=3".to_string(), "unknown element X7"),
+            ("an unknown parameter", good.replace(" w=", " nf=2 w="), "unknown parameter nf"),
+            ("a lone continuation", "* note\n+ w=1".to_string(), "continuation line"),
+        ] {
+            let error = refusal(&deck(&format!("{line}\n")));
+            assert!(error.contains(says) && error.contains("flat.spice, line"), "{label}: {error}");
+        }
+        assert!(refusal(&deck("X4 A G B\n")).contains("X4 A G B"));
+        assert!(refusal(".subckt rx_test A B\nCw0 A B 1f\n").contains("no .ends"));
+        let missing = Netlist::read(Path::new("/nonexistent/flat.spice")).unwrap_err().to_string();
+        assert!(missing.contains("/nonexistent/flat.spice"), "{missing}");
+        let flat = Netlist::parse(&deck(&good.replace("l=0.15", "l=0.15 m=2 mult=3")), "flat.spice").unwrap();
+        assert!(merge(&flat, "*").unwrap_err().to_string().contains("X0 has m=2 and mult=3"));
+    }
+
+    #[test]
+    fn check_lists_each_miss_with_both_figures() {
+        let text = deck(&[
+            finger("X0", "A", "G", "B", [1.0, 4.0, 3.0, 8.0], "6.25", "0.15"),
+            finger("X1", "B", "G", "A", [5.0, 12.0, 9.0, 20.0], "6.25", "0.15"),
+            finger("X2", "S", "G", "S", [1.0; 4], "6.25", "0.15"),
+        ]
+        .concat());
+        let flat = Netlist::parse(&text, "flat.spice").unwrap();
+        let (out, _, _) = merge(&flat, "* merged").unwrap();
+        let check = |out: &str| misses(&flat, &Netlist::parse(out, "merged.spice").unwrap()).unwrap().1.join("\n");
+        assert_eq!(check(&out), "");
+
+        // the merged line reversed without exchanging its junctions
+        let reversed = out.replace("X0 A G B S", "X0 B G A S");
+        let said = check(&reversed);
+        assert!(said.contains("net A in rx_test: junction area 10 flat against 8 merged"), "{said}");
+        assert!(said.contains("net B in rx_test: junction area 8 flat against 10 merged"), "{said}");
+
+        let dropped = out.replace("Cw1 A S 2.25e-15\n", "");
+        let said = check(&dropped);
+        assert!(said.contains("net A in rx_test: wiring capacitance 0.00000000000000375 flat against 0.0000000000000015 merged"), "{said}");
+        assert!(said.contains("net S in rx_test: wiring capacitance"), "{said}");
+
+        let said = check(&out.replace("m=2 mult=2", "m=2 mult=1"));
+        assert!(said.contains("X0 (sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.15 gate G body S between A and B in rx_test): m=2 mult=1 merged against 2 flat fingers"), "{said}");
+        let said = check(&out.replace(" m=2 mult=2", ""));
+        assert!(said.contains("m=absent mult=absent merged against 2 flat fingers"), "{said}");
+
+        let said = check(&out.replace("X2 S G S S", "X2 S B S S"));
+        assert!(said.contains("1 flat fingers of sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.15 gate G body S between S and S in rx_test (first X2) against none merged"), "{said}");
+        assert!(said.contains("X2 (sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.15 gate B body S between S and S in rx_test): m=1 merged against no flat fingers"), "{said}");
+
+        let said = check(&out.replace("l=5.52", "l=5.5"));
+        assert!(said.contains("resistor 'X9 A B S sky130_fd_pr__res_xhigh_po_2p85 l=5.52' in rx_test: 1 flat against 0 merged"), "{said}");
+        let said = check(&out.replace(".subckt rx_test A B G S", ".subckt rx_test A B S G"));
+        assert!(said.contains("subckt lines: flat '.subckt rx_test A B G S' against merged '.subckt rx_test A B S G'"), "{said}");
+        let split = out.replace(" m=2 mult=2\n", " m=1 mult=1\nX1 B G A S sky130_fd_pr__nfet_01v8_lvt ad=9 pd=20 as=5 ps=12 w=6.25 l=0.15 m=1 mult=1\n");
+        assert!(check(&split).contains("2 merged lines (X0, X1) against one"), "{}", check(&split));
+    }
 }
