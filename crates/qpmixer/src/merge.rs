@@ -191,8 +191,8 @@ fn instance(words: &[&str]) -> std::result::Result<Element, String> {
     let model = head[head.len() - 1];
     let nets = &head[1..head.len() - 1];
     let mos = is_mos_model(model);
-    if !mos && !is_resistor_model(model) && tail.is_empty() && !model.starts_with("sky130_") {
-        return Err(format!("truncated or garbled, {name} has no parameters and its last word {model} is no kit model"));
+    if !mos && !is_resistor_model(model) && tail.is_empty() {
+        return Err(format!("truncated or garbled, {name} ends at {model} with no parameters and no kit model"));
     }
     if !mos && !is_resistor_model(model) {
         return Err(format!(
@@ -573,9 +573,15 @@ pub fn misses(flat: &Netlist, merged: &Netlist) -> Result<(Summary, Vec<String>)
             ("junction area", flat_figures.area, merged_figures.area),
             ("junction perimeter", flat_figures.perimeter, merged_figures.perimeter),
         ] {
-            if !agree(flat_value, merged_value) {
-                misses.push(format!("net {} in {}: {label} {flat_value} flat against {merged_value} merged", name.1, name.0));
+            if agree(flat_value, merged_value) {
+                continue;
             }
+            let (flat_value, merged_value) = if label == "wiring capacitance" {
+                (format!("{flat_value:e} F"), format!("{merged_value:e} F"))
+            } else {
+                (flat_value.to_string(), merged_value.to_string())
+            };
+            misses.push(format!("net {} in {}: {label} {flat_value} flat against {merged_value} merged", name.1, name.0));
         }
     }
 
@@ -803,6 +809,7 @@ mod tests {
             ("a diode", "D1 A B sky130_fd_pr__diode_pw2nd_05v5 area=1".to_string(), "unknown element D1"),
             ("a source", "V1 A 0 0.4".to_string(), "unknown element V1"),
             ("another model", "X7 A B S sky130_fd_pr__res_high_po_0p35 l=3".to_string(), "unknown element X7"),
+            ("cut in the model", "X7 A B S sky".to_string(), "line 3: truncated or garbled, X7 ends at sky"),
             ("an unknown parameter", good.replace(" w=", " nf=2 w="), "unknown parameter nf"),
             ("a lone continuation", "* note\n+ w=1".to_string(), "continuation line"),
         ] {
@@ -838,7 +845,7 @@ mod tests {
 
         let dropped = out.replace("Cw1 A S 2.25e-15\n", "");
         let said = check(&dropped);
-        assert!(said.contains("net A in rx_test: wiring capacitance 0.00000000000000375 flat against 0.0000000000000015 merged"), "{said}");
+        assert!(said.contains("net A in rx_test: wiring capacitance 3.75e-15 F flat against 1.5e-15 F merged"), "{said}");
         assert!(said.contains("net S in rx_test: wiring capacitance"), "{said}");
 
         let said = check(&out.replace("m=2 mult=2", "m=2 mult=1"));
