@@ -68,7 +68,7 @@ impl Mos {
 struct Group {
     subckt: String,
     model: String,
-    w: u64, // f64 bits, so only values written alike compare equal
+    w: u64, // bits of the f64, compared exactly
     l: u64,
     gate: String,
     body: String,

@@ -30,6 +30,8 @@ benches/iip3.sp drives two tones at 4 and 6 MHz IF, -35 dBm each and then 5 dB h
 
 rxmeas refuses a window that is not a whole number of cycles of every tone, a missing, truncated or garbled waveform, and an IM3 bin less than 10 dB above the simulator's noise floor. The floor is the greatest bin up to 50 MHz that holds neither a tone nor a third-order product. The iip3 deck runs at reltol 1e-5, because ngspice's default leaves Newton error of the size of the IM3 bins. `tests/test_rxmeas.sh` holds rxmeas to a behavioural cubic behind an ideal multiplier (IIP3 within 0.5 dB of the hand value) and to an ideal multiplier with a fixed offset (gain within 0.1 dB). After a sign-off run, `make check-offset` compares the 3-sigma offset of the samples with the sizing's budget formula (within 20%), the gain spread with the replica budget (0.5 dB at 3 sigma), and a nominal offset run's gain with the gain bench's 10 MHz tone (within 0.3 dB), and lists each miss with both figures.
 
+Magic writes one transistor line a finger, and ngspice's run time grows with the number of instances. `rxbuild merge` reads Magic's flat netlist (build/extracted/qpmixer.spice) and writes build/extracted/qpmixer_merged.spice with the parallel fingers of each device on one line. Fingers are merged when their model, w, l, gate and body agree and their drain and source nets agree in either order. The merged line carries m and mult equal to the finger count and the means of ad, as, pd and ps. A finger written with drain and source the other way round has its drain and source figures exchanged first, so the junction area and perimeter of every net are kept. Resistors, wiring capacitors and comments are copied as Magic wrote them. `rxbuild merge --check` holds the merged file to the flat one: the finger count of every device, the resistor and port lines, and the wiring capacitance, junction area and junction perimeter of every net, each within 1e-9 relative. `tests/test_merge.sh` runs both on the cases in tests/cases/merge, and expects the check to name the net when a merged line is reversed without its junctions or a wiring capacitor is dropped.
+
 The project needs the sign-off command `signoff` on the PATH, with the sky130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout and ngspice 45, and its tests need OpenROAD. Only a last line of `SIGNOFF PASS` is signed off. Open items are listed in `signoff/pending`.
 
 ```
