@@ -1,5 +1,6 @@
 pub mod bench;
 pub mod layout;
+pub mod merge;
 pub mod sizing;
 pub mod offset;
 
