@@ -30,6 +30,8 @@ benches/iip3.sp drives two tones at 4 and 6 MHz IF, -35 dBm each and then 5 dB h
 
 rxmeas refuses a window that is not a whole number of cycles of every tone, a missing, truncated or garbled waveform, and an IM3 bin less than 10 dB above the simulator's noise floor. The floor is the greatest bin up to 50 MHz that holds neither a tone nor a third-order product. The iip3 deck runs at reltol 1e-5, because ngspice's default leaves Newton error of the size of the IM3 bins. `tests/test_rxmeas.sh` holds rxmeas to a behavioural cubic behind an ideal multiplier (IIP3 within 0.5 dB of the hand value) and to an ideal multiplier with a fixed offset (gain within 0.1 dB). After a sign-off run, `make check-offset` compares the 3-sigma offset of the samples with the sizing's budget formula (within 20%), the gain spread with the replica budget (0.5 dB at 3 sigma), and a nominal offset run's gain with the gain bench's 10 MHz tone (within 0.3 dB), and lists each miss with both figures.
 
+benches/merge_tran.sp shows that the merge of Magic's parallel fingers changes no circuit. `tests/test_merge_tran.sh` runs it on two netlists, by default the flat extraction (build/extracted/qpmixer.spice) and the merged one (build/extracted/qpmixer_merged.spice), each in its own folder under build/merge_tran with one ngspice thread. A run is 30 ns at tt with the LO running and a -30 dBm tone at 2.402 GHz, started from the tt VG and IF values of benches/vg_start.tsv. The differential IF and VG of the two runs are interpolated onto a 10 ps grid over the whole 30 ns, and the check fails if either differs by more than 0.1 mV. The deck runs at reltol 1e-4, where the 8 ps step limit sets the steps and both runs share their time points. At 1e-5 the step control chose different points for the schematic and a copy of it unfolded to one line a finger, and the two then differed by 0.37 mV of IF although the circuits are the same.
+
 The project needs the sign-off command `signoff` on the PATH, with the sky130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout and ngspice 45, and its tests need OpenROAD. Only a last line of `SIGNOFF PASS` is signed off. Open items are listed in `signoff/pending`.
 
 ```
