@@ -32,6 +32,8 @@ rxmeas refuses a window that is not a whole number of cycles of every tone, a mi
 
 Magic writes one transistor line a finger, and ngspice's run time grows with the number of instances. `rxbuild merge` reads Magic's flat netlist (build/extracted/qpmixer.spice) and writes build/extracted/qpmixer_merged.spice with the parallel fingers of each device on one line. Fingers are merged when their model, w, l, gate and body agree and their drain and source nets agree in either order. The merged line carries m and mult equal to the finger count and the means of ad, as, pd and ps. A finger written with drain and source the other way round has its drain and source figures exchanged first, so the junction area and perimeter of every net are kept. Resistors, wiring capacitors and comments are copied as Magic wrote them. `rxbuild merge --check` holds the merged file to the flat one: the finger count of every device, the resistor and port lines, and the wiring capacitance, junction area and junction perimeter of every net, each within 1e-9 relative. `tests/test_merge.sh` runs both on the cases in tests/cases/merge, and expects the check to name the net when a merged line is reversed without its junctions or a wiring capacitor is dropped.
 
+benches/merge_tran.sp shows that the merge of Magic's parallel fingers changes no circuit. `tests/test_merge_tran.sh` runs it on two netlists, by default the flat extraction (build/extracted/qpmixer.spice) and the merged one (build/extracted/qpmixer_merged.spice), each in its own folder under build/merge_tran with one ngspice thread. A run is 30 ns at tt with the LO running and a -30 dBm tone at 2.402 GHz, started from the tt VG and IF values of benches/vg_start.tsv. The differential IF and VG of the two runs are interpolated onto a 10 ps grid over the whole 30 ns, and the check fails if either differs by more than 0.1 mV. The deck runs at reltol 1e-4, where the 8 ps step limit sets the steps and both runs share their time points. At 1e-5 the step control chose different points for the schematic and a copy of it unfolded to one line a finger, and the two then differed by 0.37 mV of IF although the circuits are the same.
+
 The project needs the sign-off command `signoff` on the PATH, with the sky130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout and ngspice 45, and its tests need OpenROAD. Only a last line of `SIGNOFF PASS` is signed off. Open items are listed in `signoff/pending`.
 
 ```
