@@ -11,7 +11,7 @@ MACRO rx_quad_tub
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 3.845 4.445 4.245 22.685 ; 
+                RECT 3.845 3.745 4.245 22.685 ; 
         END 
     END RFP 
     PIN RFN 
@@ -19,7 +19,7 @@ MACRO rx_quad_tub
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 22.395 3.745 22.795 23.385 ; 
+                RECT 22.395 4.445 22.795 23.385 ; 
         END 
     END RFN 
     PIN LOP 
@@ -253,7 +253,7 @@ MACRO rx_quad_tub
             RECT 5.190 5.865 5.450 12.715 ; 
             RECT 5.190 14.415 5.450 21.265 ; 
             RECT 5.190 15.215 5.450 21.265 ; 
-            RECT 5.440 3.745 5.700 5.525 ; 
+            RECT 5.440 4.445 5.700 5.525 ; 
             RECT 5.440 5.235 5.700 5.525 ; 
             RECT 5.440 21.605 5.700 21.895 ; 
             RECT 5.440 21.605 5.700 22.685 ; 
@@ -261,7 +261,7 @@ MACRO rx_quad_tub
             RECT 5.690 5.865 5.950 14.115 ; 
             RECT 5.690 13.715 5.950 21.265 ; 
             RECT 5.690 15.215 5.950 21.265 ; 
-            RECT 5.940 3.745 6.200 5.525 ; 
+            RECT 5.940 4.445 6.200 5.525 ; 
             RECT 5.940 5.235 6.200 5.525 ; 
             RECT 5.940 21.605 6.200 21.895 ; 
             RECT 5.940 21.605 6.200 22.685 ; 
@@ -269,7 +269,7 @@ MACRO rx_quad_tub
             RECT 6.190 5.865 6.450 12.715 ; 
             RECT 6.190 14.415 6.450 21.265 ; 
             RECT 6.190 15.215 6.450 21.265 ; 
-            RECT 6.440 4.445 6.700 5.525 ; 
+            RECT 6.440 3.745 6.700 5.525 ; 
             RECT 6.440 5.235 6.700 5.525 ; 
             RECT 6.440 21.605 6.700 21.895 ; 
             RECT 6.440 21.605 6.700 23.385 ; 
@@ -277,7 +277,7 @@ MACRO rx_quad_tub
             RECT 6.690 5.865 6.950 13.415 ; 
             RECT 6.690 13.015 6.950 21.265 ; 
             RECT 6.690 15.215 6.950 21.265 ; 
-            RECT 6.940 4.445 7.200 5.525 ; 
+            RECT 6.940 3.745 7.200 5.525 ; 
             RECT 6.940 5.235 7.200 5.525 ; 
             RECT 6.940 21.605 7.200 21.895 ; 
             RECT 6.940 21.605 7.200 23.385 ; 
@@ -285,7 +285,7 @@ MACRO rx_quad_tub
             RECT 7.190 5.865 7.450 12.715 ; 
             RECT 7.190 14.415 7.450 21.265 ; 
             RECT 7.190 15.215 7.450 21.265 ; 
-            RECT 7.440 4.445 7.700 5.525 ; 
+            RECT 7.440 3.745 7.700 5.525 ; 
             RECT 7.440 5.235 7.700 5.525 ; 
             RECT 7.440 21.605 7.700 21.895 ; 
             RECT 7.440 21.605 7.700 23.385 ; 
@@ -293,7 +293,7 @@ MACRO rx_quad_tub
             RECT 7.690 5.865 7.950 13.415 ; 
             RECT 7.690 13.015 7.950 21.265 ; 
             RECT 7.690 15.215 7.950 21.265 ; 
-            RECT 7.940 4.445 8.200 5.525 ; 
+            RECT 7.940 3.745 8.200 5.525 ; 
             RECT 7.940 5.235 8.200 5.525 ; 
             RECT 7.940 21.605 8.200 21.895 ; 
             RECT 7.940 21.605 8.200 23.385 ; 
@@ -301,7 +301,7 @@ MACRO rx_quad_tub
             RECT 8.190 5.865 8.450 12.715 ; 
             RECT 8.190 14.415 8.450 21.265 ; 
             RECT 8.190 15.215 8.450 21.265 ; 
-            RECT 8.440 3.745 8.700 5.525 ; 
+            RECT 8.440 4.445 8.700 5.525 ; 
             RECT 8.440 5.235 8.700 5.525 ; 
             RECT 8.440 21.605 8.700 21.895 ; 
             RECT 8.440 21.605 8.700 22.685 ; 
@@ -309,7 +309,7 @@ MACRO rx_quad_tub
             RECT 8.690 5.865 8.950 14.115 ; 
             RECT 8.690 13.715 8.950 21.265 ; 
             RECT 8.690 15.215 8.950 21.265 ; 
-            RECT 8.940 3.745 9.200 5.525 ; 
+            RECT 8.940 4.445 9.200 5.525 ; 
             RECT 8.940 5.235 9.200 5.525 ; 
             RECT 8.940 21.605 9.200 21.895 ; 
             RECT 8.940 21.605 9.200 22.685 ; 
@@ -317,7 +317,7 @@ MACRO rx_quad_tub
             RECT 9.190 5.865 9.450 12.715 ; 
             RECT 9.190 14.415 9.450 21.265 ; 
             RECT 9.190 15.215 9.450 21.265 ; 
-            RECT 9.440 3.745 9.700 5.525 ; 
+            RECT 9.440 4.445 9.700 5.525 ; 
             RECT 9.440 5.235 9.700 5.525 ; 
             RECT 9.440 21.605 9.700 21.895 ; 
             RECT 9.440 21.605 9.700 22.685 ; 
@@ -325,7 +325,7 @@ MACRO rx_quad_tub
             RECT 9.690 5.865 9.950 14.115 ; 
             RECT 9.690 13.715 9.950 21.265 ; 
             RECT 9.690 15.215 9.950 21.265 ; 
-            RECT 9.940 3.745 10.200 5.525 ; 
+            RECT 9.940 4.445 10.200 5.525 ; 
             RECT 9.940 5.235 10.200 5.525 ; 
             RECT 9.940 21.605 10.200 21.895 ; 
             RECT 9.940 21.605 10.200 22.685 ; 
@@ -333,7 +333,7 @@ MACRO rx_quad_tub
             RECT 10.190 5.865 10.450 12.715 ; 
             RECT 10.190 14.415 10.450 21.265 ; 
             RECT 10.190 15.215 10.450 21.265 ; 
-            RECT 10.440 4.445 10.700 5.525 ; 
+            RECT 10.440 3.745 10.700 5.525 ; 
             RECT 10.440 5.235 10.700 5.525 ; 
             RECT 10.440 21.605 10.700 21.895 ; 
             RECT 10.440 21.605 10.700 23.385 ; 
@@ -341,7 +341,7 @@ MACRO rx_quad_tub
             RECT 10.690 5.865 10.950 13.415 ; 
             RECT 10.690 13.015 10.950 21.265 ; 
             RECT 10.690 15.215 10.950 21.265 ; 
-            RECT 10.940 4.445 11.200 5.525 ; 
+            RECT 10.940 3.745 11.200 5.525 ; 
             RECT 10.940 5.235 11.200 5.525 ; 
             RECT 10.940 21.605 11.200 21.895 ; 
             RECT 10.940 21.605 11.200 23.385 ; 
@@ -349,7 +349,7 @@ MACRO rx_quad_tub
             RECT 11.190 5.865 11.450 12.715 ; 
             RECT 11.190 14.415 11.450 21.265 ; 
             RECT 11.190 15.215 11.450 21.265 ; 
-            RECT 11.440 4.445 11.700 5.525 ; 
+            RECT 11.440 3.745 11.700 5.525 ; 
             RECT 11.440 5.235 11.700 5.525 ; 
             RECT 11.440 21.605 11.700 21.895 ; 
             RECT 11.440 21.605 11.700 23.385 ; 
@@ -357,7 +357,7 @@ MACRO rx_quad_tub
             RECT 11.690 5.865 11.950 13.415 ; 
             RECT 11.690 13.015 11.950 21.265 ; 
             RECT 11.690 15.215 11.950 21.265 ; 
-            RECT 11.940 4.445 12.200 5.525 ; 
+            RECT 11.940 3.745 12.200 5.525 ; 
             RECT 11.940 5.235 12.200 5.525 ; 
             RECT 11.940 21.605 12.200 21.895 ; 
             RECT 11.940 21.605 12.200 23.385 ; 
@@ -365,7 +365,7 @@ MACRO rx_quad_tub
             RECT 12.190 5.865 12.450 12.715 ; 
             RECT 12.190 14.415 12.450 21.265 ; 
             RECT 12.190 15.215 12.450 21.265 ; 
-            RECT 12.440 3.745 12.700 5.525 ; 
+            RECT 12.440 4.445 12.700 5.525 ; 
             RECT 12.440 5.235 12.700 5.525 ; 
             RECT 12.440 21.605 12.700 21.895 ; 
             RECT 12.440 21.605 12.700 22.685 ; 
@@ -373,7 +373,7 @@ MACRO rx_quad_tub
             RECT 12.690 5.865 12.950 14.115 ; 
             RECT 12.690 13.715 12.950 21.265 ; 
             RECT 12.690 15.215 12.950 21.265 ; 
-            RECT 12.940 3.745 13.200 5.525 ; 
+            RECT 12.940 4.445 13.200 5.525 ; 
             RECT 12.940 5.235 13.200 5.525 ; 
             RECT 12.940 21.605 13.200 21.895 ; 
             RECT 12.940 21.605 13.200 22.685 ; 
@@ -381,7 +381,7 @@ MACRO rx_quad_tub
             RECT 13.190 5.865 13.450 12.715 ; 
             RECT 13.190 14.415 13.450 21.265 ; 
             RECT 13.190 15.215 13.450 21.265 ; 
-            RECT 13.440 3.745 13.700 5.525 ; 
+            RECT 13.440 4.445 13.700 5.525 ; 
             RECT 13.440 5.235 13.700 5.525 ; 
             RECT 13.440 21.605 13.700 21.895 ; 
             RECT 13.440 21.605 13.700 22.685 ; 
@@ -389,7 +389,7 @@ MACRO rx_quad_tub
             RECT 13.690 5.865 13.950 14.115 ; 
             RECT 13.690 13.715 13.950 21.265 ; 
             RECT 13.690 15.215 13.950 21.265 ; 
-            RECT 13.940 3.745 14.200 5.525 ; 
+            RECT 13.940 4.445 14.200 5.525 ; 
             RECT 13.940 5.235 14.200 5.525 ; 
             RECT 13.940 21.605 14.200 21.895 ; 
             RECT 13.940 21.605 14.200 22.685 ; 
@@ -397,7 +397,7 @@ MACRO rx_quad_tub
             RECT 14.190 5.865 14.450 12.715 ; 
             RECT 14.190 14.415 14.450 21.265 ; 
             RECT 14.190 15.215 14.450 21.265 ; 
-            RECT 14.440 4.445 14.700 5.525 ; 
+            RECT 14.440 3.745 14.700 5.525 ; 
             RECT 14.440 5.235 14.700 5.525 ; 
             RECT 14.440 21.605 14.700 21.895 ; 
             RECT 14.440 21.605 14.700 23.385 ; 
@@ -405,7 +405,7 @@ MACRO rx_quad_tub
             RECT 14.690 5.865 14.950 13.415 ; 
             RECT 14.690 13.015 14.950 21.265 ; 
             RECT 14.690 15.215 14.950 21.265 ; 
-            RECT 14.940 4.445 15.200 5.525 ; 
+            RECT 14.940 3.745 15.200 5.525 ; 
             RECT 14.940 5.235 15.200 5.525 ; 
             RECT 14.940 21.605 15.200 21.895 ; 
             RECT 14.940 21.605 15.200 23.385 ; 
@@ -413,7 +413,7 @@ MACRO rx_quad_tub
             RECT 15.190 5.865 15.450 12.715 ; 
             RECT 15.190 14.415 15.450 21.265 ; 
             RECT 15.190 15.215 15.450 21.265 ; 
-            RECT 15.440 4.445 15.700 5.525 ; 
+            RECT 15.440 3.745 15.700 5.525 ; 
             RECT 15.440 5.235 15.700 5.525 ; 
             RECT 15.440 21.605 15.700 21.895 ; 
             RECT 15.440 21.605 15.700 23.385 ; 
@@ -421,7 +421,7 @@ MACRO rx_quad_tub
             RECT 15.690 5.865 15.950 13.415 ; 
             RECT 15.690 13.015 15.950 21.265 ; 
             RECT 15.690 15.215 15.950 21.265 ; 
-            RECT 15.940 4.445 16.200 5.525 ; 
+            RECT 15.940 3.745 16.200 5.525 ; 
             RECT 15.940 5.235 16.200 5.525 ; 
             RECT 15.940 21.605 16.200 21.895 ; 
             RECT 15.940 21.605 16.200 23.385 ; 
@@ -429,7 +429,7 @@ MACRO rx_quad_tub
             RECT 16.190 5.865 16.450 12.715 ; 
             RECT 16.190 14.415 16.450 21.265 ; 
             RECT 16.190 15.215 16.450 21.265 ; 
-            RECT 16.440 3.745 16.700 5.525 ; 
+            RECT 16.440 4.445 16.700 5.525 ; 
             RECT 16.440 5.235 16.700 5.525 ; 
             RECT 16.440 21.605 16.700 21.895 ; 
             RECT 16.440 21.605 16.700 22.685 ; 
@@ -437,7 +437,7 @@ MACRO rx_quad_tub
             RECT 16.690 5.865 16.950 14.115 ; 
             RECT 16.690 13.715 16.950 21.265 ; 
             RECT 16.690 15.215 16.950 21.265 ; 
-            RECT 16.940 3.745 17.200 5.525 ; 
+            RECT 16.940 4.445 17.200 5.525 ; 
             RECT 16.940 5.235 17.200 5.525 ; 
             RECT 16.940 21.605 17.200 21.895 ; 
             RECT 16.940 21.605 17.200 22.685 ; 
@@ -445,7 +445,7 @@ MACRO rx_quad_tub
             RECT 17.190 5.865 17.450 12.715 ; 
             RECT 17.190 14.415 17.450 21.265 ; 
             RECT 17.190 15.215 17.450 21.265 ; 
-            RECT 17.440 3.745 17.700 5.525 ; 
+            RECT 17.440 4.445 17.700 5.525 ; 
             RECT 17.440 5.235 17.700 5.525 ; 
             RECT 17.440 21.605 17.700 21.895 ; 
             RECT 17.440 21.605 17.700 22.685 ; 
@@ -453,7 +453,7 @@ MACRO rx_quad_tub
             RECT 17.690 5.865 17.950 14.115 ; 
             RECT 17.690 13.715 17.950 21.265 ; 
             RECT 17.690 15.215 17.950 21.265 ; 
-            RECT 17.940 3.745 18.200 5.525 ; 
+            RECT 17.940 4.445 18.200 5.525 ; 
             RECT 17.940 5.235 18.200 5.525 ; 
             RECT 17.940 21.605 18.200 21.895 ; 
             RECT 17.940 21.605 18.200 22.685 ; 
@@ -461,7 +461,7 @@ MACRO rx_quad_tub
             RECT 18.190 5.865 18.450 12.715 ; 
             RECT 18.190 14.415 18.450 21.265 ; 
             RECT 18.190 15.215 18.450 21.265 ; 
-            RECT 18.440 4.445 18.700 5.525 ; 
+            RECT 18.440 3.745 18.700 5.525 ; 
             RECT 18.440 5.235 18.700 5.525 ; 
             RECT 18.440 21.605 18.700 21.895 ; 
             RECT 18.440 21.605 18.700 23.385 ; 
@@ -469,7 +469,7 @@ MACRO rx_quad_tub
             RECT 18.690 5.865 18.950 13.415 ; 
             RECT 18.690 13.015 18.950 21.265 ; 
             RECT 18.690 15.215 18.950 21.265 ; 
-            RECT 18.940 4.445 19.200 5.525 ; 
+            RECT 18.940 3.745 19.200 5.525 ; 
             RECT 18.940 5.235 19.200 5.525 ; 
             RECT 18.940 21.605 19.200 21.895 ; 
             RECT 18.940 21.605 19.200 23.385 ; 
@@ -477,7 +477,7 @@ MACRO rx_quad_tub
             RECT 19.190 5.865 19.450 12.715 ; 
             RECT 19.190 14.415 19.450 21.265 ; 
             RECT 19.190 15.215 19.450 21.265 ; 
-            RECT 19.440 4.445 19.700 5.525 ; 
+            RECT 19.440 3.745 19.700 5.525 ; 
             RECT 19.440 5.235 19.700 5.525 ; 
             RECT 19.440 21.605 19.700 21.895 ; 
             RECT 19.440 21.605 19.700 23.385 ; 
@@ -485,7 +485,7 @@ MACRO rx_quad_tub
             RECT 19.690 5.865 19.950 13.415 ; 
             RECT 19.690 13.015 19.950 21.265 ; 
             RECT 19.690 15.215 19.950 21.265 ; 
-            RECT 19.940 4.445 20.200 5.525 ; 
+            RECT 19.940 3.745 20.200 5.525 ; 
             RECT 19.940 5.235 20.200 5.525 ; 
             RECT 19.940 21.605 20.200 21.895 ; 
             RECT 19.940 21.605 20.200 23.385 ; 
@@ -493,7 +493,7 @@ MACRO rx_quad_tub
             RECT 20.190 5.865 20.450 12.715 ; 
             RECT 20.190 14.415 20.450 21.265 ; 
             RECT 20.190 15.215 20.450 21.265 ; 
-            RECT 20.440 3.745 20.700 5.525 ; 
+            RECT 20.440 4.445 20.700 5.525 ; 
             RECT 20.440 5.235 20.700 5.525 ; 
             RECT 20.440 21.605 20.700 21.895 ; 
             RECT 20.440 21.605 20.700 22.685 ; 
@@ -501,7 +501,7 @@ MACRO rx_quad_tub
             RECT 20.690 5.865 20.950 14.115 ; 
             RECT 20.690 13.715 20.950 21.265 ; 
             RECT 20.690 15.215 20.950 21.265 ; 
-            RECT 20.940 3.745 21.200 5.525 ; 
+            RECT 20.940 4.445 21.200 5.525 ; 
             RECT 20.940 5.235 21.200 5.525 ; 
             RECT 20.940 21.605 21.200 21.895 ; 
             RECT 20.940 21.605 21.200 22.685 ; 

@@ -140,10 +140,12 @@ impl SwitchQuad {
         let channel_bus = |net: &str| channel.iter().find(|(n, _)| *n == net).map(|(_, r)| *r).unwrap();
 
         // ROWS
+        // RFP takes the inner bus of the top row and the outer one of the bottom row, so that both
+        // gate nets see the same wiring to the rows and to the body ring.
         let mut gate_buses = Vec::new();
-        for (row, place) in [
-            (&top, Transform::shift(0, ROW_OFFSET)),
-            (&bottom, Transform { mirror_x: true, dx: 0, dy: -ROW_OFFSET }),
+        for (row, place, rfp_inner) in [
+            (&top, Transform::shift(0, ROW_OFFSET), true),
+            (&bottom, Transform { mirror_x: true, dx: 0, dy: -ROW_OFFSET }, false),
         ] {
             let drawn = row.layout(&gate_nets);
             for shape in &drawn.shapes {
@@ -157,13 +159,14 @@ impl SwitchQuad {
                 length + BUS_OVERHANG,
                 inner_y0 + 2 * BUS_WIDTH + BUS_SPACE,
             ));
-            cell.rect(Layer::Met2, inner, Some("RFP"));
-            cell.rect(Layer::Met2, outer, Some("RFN"));
-            gate_buses.push((inner, outer));
+            let (rfp_bus, rfn_bus) = if rfp_inner { (inner, outer) } else { (outer, inner) };
+            cell.rect(Layer::Met2, rfp_bus, Some("RFP"));
+            cell.rect(Layer::Met2, rfn_bus, Some("RFN"));
+            gate_buses.push((rfp_bus, rfn_bus));
             for (index, gate) in row.gates.iter().enumerate() {
                 let Some(met1) = drawn.head_met1[index] else { continue };
                 let net = &gate_nets[gate.device];
-                let target = if net == "RFP" { inner } else { outer };
+                let target = if net == "RFP" { rfp_bus } else { rfn_bus };
                 strap_to_bus(&mut cell, place.apply(&met1), target, net);
             }
             for (index, net) in row.strips.iter().enumerate() {
