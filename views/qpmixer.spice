@@ -1,18 +1,18 @@
 * qpmixer schematic, written by rxbuild from its rxcells description
 
-.subckt rx_mos_nfet_03v3_nvt_w11000_l900_nf26 D G S B
-XM0 D G S B sky130_fd_pr__nfet_03v3_nvt w=11 l=0.9 nf=1 m=26 mult=26 ad=1.925 as=2.073076 pd=0.35 ps=1.223
-.ends rx_mos_nfet_03v3_nvt_w11000_l900_nf26
+.subckt rx_mos_nfet_03v3_nvt_w11000_l900_nf20 D G S B
+XM0 D G S B sky130_fd_pr__nfet_03v3_nvt w=11 l=0.9 nf=1 m=20 mult=20 ad=1.925 as=2.1175 pd=0.35 ps=1.485
+.ends rx_mos_nfet_03v3_nvt_w11000_l900_nf20
 
-.subckt rx_moscap_w11000_l900_nf26 P B
-Xgate B P B B rx_mos_nfet_03v3_nvt_w11000_l900_nf26
-.ends rx_moscap_w11000_l900_nf26
+.subckt rx_moscap_w11000_l900_nf20 P B
+Xgate B P B B rx_mos_nfet_03v3_nvt_w11000_l900_nf20
+.ends rx_moscap_w11000_l900_nf20
 
 .subckt qpmixer_cvg_pair PA PB B
-XA0_0 PA B rx_moscap_w11000_l900_nf26
-XB0_1 PB B rx_moscap_w11000_l900_nf26
-XB1_0 PB B rx_moscap_w11000_l900_nf26
-XA1_1 PA B rx_moscap_w11000_l900_nf26
+XA0_0 PA B rx_moscap_w11000_l900_nf20
+XB0_1 PB B rx_moscap_w11000_l900_nf20
+XB1_0 PB B rx_moscap_w11000_l900_nf20
+XA1_1 PA B rx_moscap_w11000_l900_nf20
 .ends qpmixer_cvg_pair
 
 .subckt qpmixer_cvg PA PB B

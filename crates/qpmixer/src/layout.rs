@@ -23,6 +23,7 @@ const PIN_LENGTH: Nm = 1000;
 const TAP_OVERLAP: Nm = 1000; // a spine tap runs this far along its track
 const LO_STRAP_INSET: Nm = 100; // LO strap ends inside the rows
 const LO_PLATE_REACH: Nm = 1200; // LO plate into the rows, under its strap
+const LO_STUB_PAST: Nm = 1000; // balancing LO plate past the far RF strap
 
 const _: () = assert!(LO_SPINE_WIDTH < HUGE_METAL_WIDTH && SPINE_SPACE >= MET3_3_HUGE_SPACE);
 const _: () = assert!(BUS_SPACE >= MET2_3_HUGE_SPACE);
@@ -184,11 +185,13 @@ pub fn draw(cell: &mut Cell, parts: Parts) -> Result<()> {
     if rfp.x1 + MET3_3_HUGE_SPACE > strap_x.0 || strap_x.1 + MET3_3_HUGE_SPACE > rfn.x0 {
         return Err(Error::rule("m3.3cd", "qpmixer: the LO straps come too close to the quad's RF straps"));
     }
+    // A strap reaches half way across its row, to keep off the row's gate buses, which would
+    // couple each LO net to one RF net more than to the other.
     let lo_strap = |net: &str, bus: Rect, cell: &mut Cell| -> Result<Rect> {
         let strap = if net == "LOP" {
-            Rect::new(strap_x.0, bus.y0, strap_x.1, rows.y1)
+            Rect::new(strap_x.0, bus.y0, strap_x.1, (bus.y0 + (rows.y1 - bus.y0) / 2).div_euclid(GRID) * GRID)
         } else {
-            Rect::new(strap_x.0, rows.y0, strap_x.1, bus.y1)
+            Rect::new(strap_x.0, snap_up(bus.y1 - (bus.y1 - rows.y0) / 2), strap_x.1, bus.y1)
         };
         cell.rect(Layer::Met3, strap, Some(net));
         via2_cuts(cell, Rect::new(strap_x.0, bus.y0, strap_x.1, bus.y1), net)?;
@@ -198,9 +201,19 @@ pub fn draw(cell: &mut Cell, parts: Parts) -> Result<()> {
     let lon_strap = lo_strap("LON", lon, cell)?;
     let lop_plate = Rect::new(-x_edge, lop.y0, rows.x0 + LO_PLATE_REACH, lop_strap.y1);
     let lon_plate = Rect::new(rows.x1 - LO_PLATE_REACH, lon_strap.y0, x_edge, lon.y1);
+    // Each LO net also has a short plate under the far RF strap, so that both RF straps cross
+    // LOP and LON alike. Without it the RF nets take LO on one side only, and the differential
+    // IF shows 1 mV of offset and the f1 + f2 product.
+    let lop_stub = Rect::new(rows.x1 - LO_PLATE_REACH, lop.y0, rfn.x1 + LO_STUB_PAST, lop_strap.y1);
+    let lon_stub = Rect::new(rfp.x0 - LO_STUB_PAST, lon_strap.y0, rows.x0 + LO_PLATE_REACH, lon.y1);
     // The landing's cuts keep via2.2 from the row of cuts along the bus.
     let clear = VIA2_2_SPACE - VIA2_5_ENCLOSURE_ONE_DIR - (BUS_WIDTH - VIA2_1A_SIZE) / 2;
-    for (net, plate, strap, bus) in [("LOP", lop_plate, lop_strap, lop), ("LON", lon_plate, lon_strap, lon)] {
+    for (net, plate, strap, bus) in [
+        ("LOP", lop_plate, lop_strap, lop),
+        ("LOP", lop_stub, lop_strap, lop),
+        ("LON", lon_plate, lon_strap, lon),
+        ("LON", lon_stub, lon_strap, lon),
+    ] {
         cell.rect(Layer::Met2, plate, Some(net));
         let (y0, y1) = if net == "LOP" { (bus.y1 + clear, plate.y1) } else { (plate.y0, bus.y0 - clear) };
         via2_cuts(cell, Rect::new(plate.x0.max(strap.x0), y0, plate.x1.min(strap.x1), y1), net)?;

@@ -47,7 +47,7 @@ pub fn candidate() -> Candidate {
         load: XhighPo { w: 5730, l: 25_000 },
         load_units: 4,
         ibias: 20.0e-6,
-        decoupling: MosCap { finger_w: 11_000, l: 900, nf: 26 },
+        decoupling: MosCap { finger_w: 11_000, l: 900, nf: 20 },
         decoupling_units: 2,
     }
 }

@@ -16,7 +16,7 @@ fn every_device_sits_in_a_primitive() {
     let block = qpmixer::block(&qpmixer::candidate()).unwrap();
     assert!(block.devices.is_empty() && block.resistors.is_empty());
     let names: Vec<&str> = block.instances.iter().map(|instance| instance.name.as_str()).collect();
-    assert_eq!(names, ["quad", "replica", "load", "cvg"]);
+    assert_eq!(names, ["cvg", "replica", "quad", "load"]);
     // the quad's four devices and the replica's two sides on the nets of the plan
     let devices = block.flat_devices();
     let on = |drain: &str, gate: &str, source: &str| {
