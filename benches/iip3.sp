@@ -8,11 +8,13 @@ Two-tone IIP3 of qpmixer, at two input levels 5 dB apart
 .param flo=2.4g f1=4meg f2=6meg
 .param prf=-35 step=5 level=0
 .param emf={sqrt(8 * 50 * 1e-3 * pwr(10, (prf + level * step) / 10))}
-.param lead=100n window=0.5u tmax=8p
+.param lead=100n window=0.5u tmax=4p
 
 * ngspice's default reltol of 1e-3 leaves Newton error of the size of the IM3 bins, 60 to 70 dB
 * under the tones: at ff_hot it read IM3 4.7 dB high at -35 dBm, and the two levels' IIP3 then
 * differed by 3.4 dB. At 1e-5 the figures move by less than 0.2 dB to 1e-6 or a 4 ps step.
+* On the merged extraction an 8 ps step left a discretization product at 24 MHz 8.5 dB under the
+* ss_cold lower IM3 bin, which rxmeas refuses. At 4 ps it falls by 9 dB and the IIP3 moves 0.1 dB.
 .option reltol=1e-5
 .csparam flo={flo}
 .csparam f1={f1}
