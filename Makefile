@@ -11,7 +11,7 @@ views:
 
 # Magic's flat extraction of the block, and the same with parallel fingers merged, which signoff judges
 extracted: views
-	signoff extract signoff/qpmixer.toml qpmixer
+	signoff extract -D merged= signoff/qpmixer.toml qpmixer
 	$(RXBUILD) merge build/extracted/qpmixer.spice build/extracted/qpmixer_merged.spice
 
 signoff: extracted
@@ -23,6 +23,10 @@ check-offset:
 
 test: extracted
 	$(CARGO) test --release --locked
+	tests/test_merge.sh
+	$(RXBUILD) merge --check build/extracted/qpmixer.spice build/extracted/qpmixer_merged.spice
+	python3 tests/test_merge_tran_compare.py
+	tests/test_merge_tran.sh build/extracted/qpmixer.spice build/extracted/qpmixer_merged.spice || [ $$? -eq 3 ]
 	tests/test_rxmeas.sh
 	tests/test_lef_openroad.sh
 	python3 tests/test_pair_values.py

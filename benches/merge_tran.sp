@@ -7,10 +7,9 @@ Flat against merged extraction of qpmixer, a 30 ns transient at tt with the LO r
 .param emf={sqrt(8 * 50 * 1e-3 * pwr(10, prf / 10))}
 .param stop=30n tmax=8p
 
-* At reltol 1e-4 the 8 ps cap sets the steps, so the flat and merged runs share their time points
-* and the integration error, about 0.5 mV of IF against a run at 1e-7, is common to both and cancels.
-* At 1e-5 and 1e-6 the step control picks different points for a netlist with one line a finger,
-* and the schematic against its own copy unfolded to m=1 then differed by 0.37 and 0.11 mV of IF.
+* At reltol 1e-4 the 8 ps cap sets most steps. The schematic against its own copy unfolded to
+* m=1 agreed exactly there, and differed by 0.37 and 0.11 mV of IF at 1e-5 and 1e-6, where the
+* step control picks different points for the two.
 .option reltol=1e-4
 
 xdut rfp rfn vg lop lon ifp ifn vdd 0 qpmixer

@@ -16,6 +16,11 @@ class Failure(Exception):
     pass
 
 
+class Disagreement(Failure):
+    """Both waveforms were read, and they differ by more than the limit"""
+
+
+
 def read(path):
     """Time and signal columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
@@ -98,7 +103,7 @@ def check(result, limit=LIMIT):
     misses = [f"{SIGNALS[name]} differs by {result[name][0] * 1e3:.4f} mV at {result[name][1] * 1e9:.3f} ns"
               for name in SIGNALS if result[name][0] > limit]
     if misses:
-        raise Failure(f"{' and '.join(misses)}, over {limit * 1e3:.1f} mV")
+        raise Disagreement(f"{' and '.join(misses)}, over {limit * 1e3:.1f} mV")
 
 
 def main():
@@ -128,4 +133,4 @@ if __name__ == "__main__":
     except Failure as failure:
         sys.stdout.flush()
         print(f"merge_tran_compare: {failure}", file=sys.stderr)
-        sys.exit(1)
+        sys.exit(3 if isinstance(failure, Disagreement) else 1)

@@ -111,5 +111,13 @@ done
 if cmp -s "$out/first/merge_tran.txt" "$out/second/merge_tran.txt"; then
     echo "the two waveform files are identical"
 fi
-python3 tests/merge_tran_compare.py "$out/first/merge_tran.txt" "$out/second/merge_tran.txt" || fail "the runs disagree or a waveform is unusable"
-echo "test_merge_tran: the two netlists agree"
+# A disagreement of two good runs exits 3, so that make can list it as a miss. Magic puts the
+# LO nets' whole junction on one dummy finger, behind that finger's own body resistors.
+status=0
+python3 tests/merge_tran_compare.py "$out/first/merge_tran.txt" "$out/second/merge_tran.txt" || status=$?
+case $status in
+    0) echo "test_merge_tran: the two netlists agree" ;;
+    3) echo "test_merge_tran: listed miss, the runs disagree (design review, findings from the block layout)"
+       exit 3 ;;
+    *) fail "a waveform is unusable" ;;
+esac

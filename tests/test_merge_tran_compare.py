@@ -4,7 +4,7 @@ import unittest
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from merge_tran_compare import Failure, check, compare, grid, read  # noqa: E402
+from merge_tran_compare import Disagreement, Failure, check, compare, grid, read  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "merge_tran"
 
@@ -37,7 +37,7 @@ class Compare(unittest.TestCase):
             for first, second in (("reference", other), (other, "reference")):
                 result = compare(case(first), case(second))
                 self.assertAlmostEqual(max(result["if_diff"][0], result["v(vg)"][0]), 0.101e-3, delta=1e-9)
-                with self.assertRaises(Failure):
+                with self.assertRaises(Disagreement):
                     check(result)
 
     def test_greatest_difference_whichever_is_higher(self):
@@ -68,8 +68,9 @@ class Read(unittest.TestCase):
     def test_unusable_file_fails_the_comparison_in_both_orders(self):
         for name in ("missing", "garbled", "truncated"):
             for first, second in (("reference", name), (name, "reference")):
-                with self.subTest(first=first, second=second), self.assertRaises(Failure):
+                with self.subTest(first=first, second=second), self.assertRaises(Failure) as caught:
                     compare(case(first), case(second))
+                self.assertNotIsInstance(caught.exception, Disagreement)
 
 
 if __name__ == "__main__":

@@ -882,4 +882,20 @@ mod tests {
         let split = out.replace(" m=2 mult=2\n", " m=1 mult=1\nX1 B G A S sky130_fd_pr__nfet_01v8_lvt ad=9 pd=20 as=5 ps=12 w=6.25 l=0.15 m=1 mult=1\n");
         assert!(check(&split).contains("2 merged lines (X0, X1) against one"), "{}", check(&split));
     }
+
+    #[test]
+    fn a_merged_file_is_no_flat_extraction() {
+        let dir = std::env::temp_dir().join(format!("rx_merge_twice_{}", std::process::id()));
+        fs::create_dir_all(&dir).unwrap();
+        let (flat, once, twice) = (dir.join("flat.spice"), dir.join("once.spice"), dir.join("twice.spice"));
+        let fingers = finger("X0", "A", "G", "B", [4.0, 10.0, 6.0, 12.0], "6.25", "0.15")
+            + &finger("X1", "B", "G", "A", [5.0, 12.0, 9.0, 20.0], "6.25", "0.15");
+        fs::write(&flat, deck(&fingers)).unwrap();
+        merge_file(&flat, &once).unwrap();
+        let said = merge_file(&once, &twice).unwrap_err().to_string();
+        assert!(said.contains("X0 carries mult, which Magic never writes"), "{said}");
+        let said = check_files(&once, &once).unwrap_err().to_string();
+        assert!(said.contains("so this is no flat extraction"), "{said}");
+        fs::remove_dir_all(&dir).unwrap();
+    }
 }
