@@ -890,7 +890,10 @@ rxmeas.
        10 MHz bin, f1 + f2, which carries the same imbalance, so an IM3 bin
        that such a product could move is refused.
      - The floor check of every iip3 run, on the extracted block as well.
-     - open until the block's extraction
+     - closed: on the first extraction the f1 + f2 bin rose 10 dB and the
+       ss_cold run was refused, which found the LO to RF coupling of the
+       block layout's findings, row 5. After that fix the least height is
+       15.3 dB.
    * - 3
      - The plan budgets at most 80 mV of peak swing on each IF node in the
        -30 dBm run, for a gain of 3.5. The sized gain is 4.7 at tt and 5.8
@@ -912,7 +915,195 @@ rxmeas.
        (im3_margin_db_low and im3_margin_db_high), and a refusal there is a
        limit of the measurement, to be treated when it happens.
      - The floor check of every iip3 run.
+     - closed: the refusal happened on the extraction and was mended by
+       the 4 ps step (block layout's findings, row 6).
+
+Fourth review
+-------------
+
+The revision that signs the block off on its merged extraction was read against the
+requirements alone, by hand calculation, and five faults were shown. Rows 20 to 22 are covered
+at the block's layout. Rows 18 and 19, the resistor temperature and the LO and gate
+resistance, are covered by checks of the drawn block that are not built yet, and are entered
+with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 20 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 20
+     - The CI budget left out the fault copies, the block's own DRC, LVS and
+       extraction, and the noise runs. Each fault rebuilds and extracts in a
+       copy, and two 10 us noise runs a corner cost about 1,340 s a corner,
+       which takes CI to about 85 minutes on two cores.
+     - medium
+     - Rows for both faults, the block's checks and one 2 us noise run a
+       corner, a recount at 4,750 s, and the levers named.
+     - A timed ``.ci/run`` on two cores at the block's layout
+       (doc/ci_budget.md).
+     - CI_STATUS
+   * - 21
+     - The time constant of VG is about 8 ns of C_VG over the replica's gm
+       plus 9 ns of Miller effect, so 4 pF needs about 120 ns of lead-in,
+       and the offset window opens at about 4.1 time constants with nothing
+       judging its drift.
+     - low
+     - C_VG of 2 to 2.5 pF, a lead-in of five time constants, and a project
+       row that holds each offset sample's VG drift to 0.2 mV.
+     - The offset_vg_drift row over the 120 offset samples, and the gain
+       bench's vg_drift rows, on the merged extraction.
+     - closed on the merged extraction: C_VG is 2.05 to 2.47 pF by an AC
+       analysis (findings from the block layout, row 3), and the greatest
+       VG drift is 0.069 mV over the 120 offset samples and 0.020 mV in the
+       gain bench (``signoff run signoff/qpmixer.toml``).
+   * - 22
+     - Magic writes alternate fingers with drain and source exchanged, so a
+       mean of ad and as as written moves junction area between nets. LVS
+       compares only w, l and count, and signoff's test of the file needs
+       only half of Magic's capacitance.
+     - low
+     - ``rxbuild merge`` exchanges ad with as and pd with ps along with the
+       terminals, and ``rxbuild merge --check`` holds the merged file to
+       Magic's flat one: the finger count of each merged device, the
+       resistor and port lines, and each net's wiring capacitance, junction
+       area and junction perimeter. ``make`` and CI merge before
+       ``signoff run``.
+     - ``make test``: the check on the block's own extraction (10 devices
+       from 268 fingers, 9 nets), 12 unit tests of the merge and
+       tests/test_merge.sh, whose planted cases (a merged line reversed
+       without its junctions, a dropped wiring capacitor) fail the check by
+       name.
+     - closed
+
+Findings from the block layout
+------------------------------
+
+Cases found while the block was laid out and its rows run on the merged extraction. Runs are
+``signoff sim signoff/qpmixer.toml BENCH`` on the extraction of the time, and copies of their
+run folders with one element changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 20 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 1
+     - The quad's gates were 24 fingers of 12.25 um, contacted at one end.
+       By hand each RF net then has about 21 ohm of gate resistance against
+       1.5 pF, 0.9 dB of loss at 2.4 GHz, over the plan's 0.5 dB.
+     - medium
+     - 40 fingers of 7.35 um at the same width and length, 8.5 ohm and
+       0.16 dB by hand. The sizing and the VG starts were run again.
+     - Hand figures in doc/layout.md. The geometry check of the drawn
+       block is not built yet.
      - open
+   * - 2
+     - The decoupling pair's fingers of 26 um put diffusion more than
+       15 um from its ring, which Magic's LU.2 rule refuses (26 places in
+       one row, 48 with two rows of 13 um fingers).
+     - high
+     - Units of 11 um fingers in two rows.
+     - The block's drc item.
+     - closed
+   * - 3
+     - C_VG was budgeted from BSIM4's cgg averaged over an LO period, 2.1 pF
+       at tt. An AC analysis of the decoupling line at the operating point
+       gives 2.76 pF, and the extraction adds 0.24 pF of wiring, so VG
+       carried 3.0 pF, over the 2.5 pF of row 21.
+     - low
+     - 20 fingers a unit in place of 26. The AC analysis then gives 1.85 to
+       2.27 pF over VG of 0 to 0.2 V, and 2.05 to 2.47 pF with the wiring.
+     - The AC figures in doc/layout.md, and row 21.
+     - closed
+   * - 4
+     - RFN took the outer gate bus of both quad rows, nearer the body ring,
+       and carried 73.4 fF of wiring against 68.8 fF on RFP (6.6%).
+     - medium
+     - RFP takes the inner bus of the top row and the outer bus of the
+       bottom row. The two then carry 70.5 and 71.7 fF (1.7%).
+     - The merged extraction's wiring capacitors. The 5% pair check of the
+       drawn block is not built yet.
+     - closed
+   * - 5
+     - Each LO plate passed under the RF strap at its own end of the quad,
+       and each LO strap covered its row up to the gate buses. LOP then
+       coupled 11.1 fF to RFP and 8.6 fF to RFN. At ss_cold the differential
+       IF carried 1 mV of offset and an f1 + f2 product 10 dB above the
+       schematic's, and a copy with only the LO to RF capacitors averaged
+       removed both.
+     - medium
+     - A short plate of each LO net under the far RF strap, and LO straps
+       that stop half way across their rows. LOP then couples 8.68 fF to
+       RFP and 8.10 fF to RFN.
+     - The iip3 bench's f1 + f2 bin, which rxmeas counts in the floor, at
+       every corner on the extraction.
+     - closed
+   * - 6
+     - At ss_cold the -35 dBm run's lower IM3 bin stood 8.5 dB over a bin at
+       24 MHz, so rxmeas refused the run and the iip3 row had no figure. At
+       a 4 ps step the 24 MHz bin fell by 9 dB while the IIP3 moved by
+       0.1 dB at tt, so it was discretization error of the 8 ps step.
+     - high
+     - The iip3 deck steps at 4 ps, which costs about 45% more CPU (85 s
+       against 59 s a corner).
+     - The iip3 row and rxmeas's floor check at every corner.
+     - closed: the least IM3 height over the floor is 15.3 dB (ss_cold,
+       -35 dBm), and the iip3 row reads -0.37 to +0.47 dBm over the five
+       corners (``signoff run signoff/qpmixer.toml``).
+   * - 7
+     - With a cell's ``extracted`` set, ``signoff extract`` writes that file
+       in place of Magic's, so the merge read its own output and its check
+       compared the merged file with itself.
+     - high
+     - ``make extracted`` clears the configuration's ``merged`` variable
+       for the extraction, and ``rxbuild merge`` and its check refuse a
+       flat file that holds mult, which Magic never writes.
+     - A unit test merges a merged file and checks it against itself, and
+       both are refused.
+     - closed
+   * - 8
+     - The half-width fault's copy rebuilt the layout but kept the committed
+       schematic view, so its extraction failed LVS and signoff counted the
+       fault as a build that failed, not as a catch.
+     - high
+     - The fault's build copies the rebuilt schematic view into views/
+       before ``make extracted``.
+     - The faults group of ``signoff run``.
+     - closed: the fault is caught by conv_gain on the extraction, at
+       7.40, 9.12, 5.24, 7.71 and 7.09 dB (tt, ss_cold, ff_hot, sf, fs).
+       ss_cold stays above 8 dB, a listed miss.
+   * - 9
+     - The 30 ns transient on Magic's flat extraction and on the merged
+       netlist differ by 0.53 mV of differential IF (92 mV peak) and 0.64 mV
+       of VG, over the 0.1 mV bound, at reltol 1e-4, 1e-5 and 1e-6, with
+       gear integration and at a 4 ps step. The merged netlist unfolded to
+       one line a finger agrees with it exactly, and merging only the quad's
+       four dummy fingers reproduces the whole difference. Magic writes
+       123.5 um2 and 740 um of junction on one dummy finger of each LO net,
+       which puts 243 um2 on LON where 110.6 um2 is drawn, and every finger
+       has its own body resistor network in the kit's cards (rbodymod = 1,
+       50 ohm). The flat file holds that junction behind one finger's
+       network and the merged file spreads it over two. A copy of the kit's
+       cards with rbodymod = 0 left 0.26 mV and 0.17 mV, the size of the
+       error between runs on different time points.
+     - low
+     - None. The merge keeps every net's junction area and perimeter as
+       the plan asks, and its even share is nearer the drawn diffusion than
+       Magic's lump.
+     - tests/test_merge_tran.sh in ``make test``, which lists the miss
+       (exit 3) and fails on a run that cannot be read.
+     - open, a listed miss
 
 Repairs
 -------

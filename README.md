@@ -6,7 +6,9 @@ Each device line of a SPICE view carries mult equal to m. The kit's mismatch ter
 
 The sizing code (doc/sizing.md) fits the inversion-coefficient relations of the thesis and the body-effect threshold shift for each flavour in `rxcells::sizing`, and sizes the block in `qpmixer::sizing` by running the kit's devices in ngspice 45 over one LO period at every corner. `rxbuild size` prints the block's figures, `rxbuild fit` writes the fitted table under tests/cases/sizing/, and `make test` holds both to fresh ngspice runs.
 
-The block `qpmixer` is described in crates/qpmixer from four framed primitives: the switch quad and the LO-driven replica pair, each in a deep n-well tub, the xhigh_po load pair and the native MOS-capacitor pair on VG. Its layout is the next step, so it has a schematic only (build/spice/qpmixer.spice, committed as views/qpmixer.spice).
+The block `qpmixer` is described in crates/qpmixer from four framed primitives: the switch quad and the LO-driven replica pair, each in a deep n-well tub, the xhigh_po load pair and the native MOS-capacitor pair on VG. crates/qpmixer/src/layout.rs stacks them on one vertical axis, the decoupling pair at the bottom and the loads at the top, and wires them on met1 to met3 (doc/layout.md). Its views are committed as views/qpmixer.spice and views/qpmixer.lef, and the block measures 12,968 um2 against the 15,000 um2 design target.
+
+signoff judges the block on Magic's extraction with the parallel fingers of each device merged. `make extracted` has `signoff extract` write Magic's flat netlist (build/extracted/qpmixer.spice), with the configuration's `merged` variable cleared, because with a cell's `extracted` set signoff copies that file in place of Magic's. `rxbuild merge` then writes build/extracted/qpmixer_merged.spice, which the block's `extracted` names. The merge refuses a flat file that already holds merged lines.
 
 | signal | direction | description |
 |---|---|---|
@@ -32,13 +34,16 @@ rxmeas refuses a window that is not a whole number of cycles of every tone, a mi
 
 Magic writes one transistor line a finger, and ngspice's run time grows with the number of instances. `rxbuild merge` reads Magic's flat netlist (build/extracted/qpmixer.spice) and writes build/extracted/qpmixer_merged.spice with the parallel fingers of each device on one line. Fingers are merged when their model, w, l, gate and body agree and their drain and source nets agree in either order. The merged line carries m and mult equal to the finger count and the means of ad, as, pd and ps. A finger written with drain and source the other way round has its drain and source figures exchanged first, so the junction area and perimeter of every net are kept. Resistors, wiring capacitors and comments are copied as Magic wrote them. `rxbuild merge --check` holds the merged file to the flat one: the finger count of every device, the resistor and port lines, and the wiring capacitance, junction area and junction perimeter of every net, each within 1e-9 relative. `tests/test_merge.sh` runs both on the cases in tests/cases/merge, and expects the check to name the net when a merged line is reversed without its junctions or a wiring capacitor is dropped.
 
-benches/merge_tran.sp shows that the merge of Magic's parallel fingers changes no circuit. `tests/test_merge_tran.sh` runs it on two netlists, by default the flat extraction (build/extracted/qpmixer.spice) and the merged one (build/extracted/qpmixer_merged.spice), each in its own folder under build/merge_tran with one ngspice thread. A run is 30 ns at tt with the LO running and a -30 dBm tone at 2.402 GHz, started from the tt VG and IF values of benches/vg_start.tsv. The differential IF and VG of the two runs are interpolated onto a 10 ps grid over the whole 30 ns, and the check fails if either differs by more than 0.1 mV. The deck runs at reltol 1e-4, where the 8 ps step limit sets the steps and both runs share their time points. At 1e-5 the step control chose different points for the schematic and a copy of it unfolded to one line a finger, and the two then differed by 0.37 mV of IF although the circuits are the same.
+benches/merge_tran.sp compares the merged netlist with Magic's flat one in simulation. `tests/test_merge_tran.sh` runs it on two netlists, by default the flat extraction (build/extracted/qpmixer.spice) and the merged one (build/extracted/qpmixer_merged.spice), each in its own folder under build/merge_tran with one ngspice thread. A run is 30 ns at tt with the LO running and a -30 dBm tone at 2.402 GHz, started from the tt VG and IF values of benches/vg_start.tsv, at reltol 1e-4. The differential IF and VG of the two runs are interpolated onto a 10 ps grid over the whole 30 ns, and they must agree within 0.1 mV. On the block they differ by 0.53 mV of IF and 0.64 mV of VG, because Magic writes each LO net's junction on one dummy finger, behind that finger's own body resistors, where the merged line shares it between two (design review, findings from the block layout, row 9). The script exits 3 on such a disagreement, which `make test` lists as a miss, and 1 on a run or waveform that cannot be read.
 
 The project needs the sign-off command `signoff` on the PATH, with the sky130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout and ngspice 45, and its tests need OpenROAD. Only a last line of `SIGNOFF PASS` is signed off. Open items are listed in `signoff/pending`.
 
 ```
-make        # every view into build/, then signoff run signoff/qpmixer.toml
-make test   # the library's tests, rxmeas against behavioural decks, the committed LEF
+make        # every view into build/, the merged extraction, then signoff run signoff/qpmixer.toml
+make extracted   # views, Magic's flat extraction of the block and its merged netlist
+make test   # the library's tests, the merge and its check on hand-written netlists and on
+            # the block's extraction, a 30 ns transient on the flat and merged netlists,
+            # rxmeas against behavioural decks, the committed LEF
             # views loaded in OpenROAD, run.sh's refusals and its one thread, the
             # quad line's mismatch spread, the extracted resistor and capacitor
             # pairs against their hand values, the sizing code against ngspice 45,

@@ -12,21 +12,20 @@ Chosen sizes
 
 | part | size |
 |---|---|
-| quad device | 24 fingers of 12.25/0.25 um, 294 um wide, WL = 73.5 um2 |
+| quad device | 40 fingers of 7.35/0.25 um, 294 um wide, WL = 73.5 um2 |
 | replica device | 8 fingers of 6.125/0.25 um, 49 um wide, WL = 12.25 um2 |
 | load side | four xhigh_po units of 5.73/25 um in parallel, 2.2 kohm at tt |
 | IBIAS | 20.0 uA |
-| VG decoupling | native MOS-capacitor pair in one ABBA row, 2 + 2 units of 11 fingers of 26/0.9 um, both sides on VG; 3.3 pF by hand, 2.1 pF simulated at tt |
+| VG decoupling | native MOS-capacitor pair in two rows, 2 + 2 units of 20 fingers of 11/0.9 um, both sides on VG; 2.54 pF by hand, 2.12 pF by an AC analysis at tt and VG = 0.107 V |
 
 The quad is sized for matching at the corner of highest gain, which is ss_cold. Its
-fingers are as wide as the deep n-well tub allows, to keep the extracted netlist small.
-The tub holds every n-diffusion within 15 um of its body ring (LU.2.1), measured from
-each diffusion shape to the nearest side of the ring, and two rows of 12.25 um fingers
-reach 14.77 um. The replica's fingers are half as wide, because a unit of two 12.25 um
-fingers is too narrow for the pair's three met3 stubs. The decoupling units are wide
-fingers in one row for the same reason as the quad's, and the native device is short of
-strong inversion at VG of 0 to 0.2 V, so its simulated capacitance is 64% of the hand
-value.
+finger count is set by the gate resistance at 2.4 GHz, because the block is signed off on
+an extraction whose parallel fingers are merged, so the count no longer costs simulation
+time (doc/layout.md). The tub holds every n-diffusion within 15 um of its body ring
+(LU.2.1), measured from each diffusion shape to the nearest side of the ring. The
+decoupling units have 11 um fingers in two rows, which keeps their diffusion within Magic's
+LU.2 reach of the ring, and 20 fingers a unit, which keeps C_VG within 2 to 2.5 pF with the
+block's wiring on VG.
 
 The load drop is set by the IF common-mode window, 0.05 to 0.20 V. The drop rises by
 about two thirds from ff_hot to ss_cold, because the quad current is nearly constant
@@ -34,10 +33,10 @@ while the load's resistance follows the xhigh_po temperature coefficient, so the
 leaves little room. The replica is large enough that its 3-sigma mismatch costs under
 0.5 dB of gain. IBIAS then follows from the replica's width ratio and the quad current.
 
-At these sizes the gain lies between 10.0 dB (ff_hot, 0.35 V of LO) and 16.2 dB
+At these sizes the gain lies between 10.0 dB (ff_hot, 0.35 V of LO) and 16.0 dB
 (ss_cold, 0.45 V) with the load's temperature coefficient, the supply current between
-251 and 279 uA, VG between -0.01 and 0.22 V, and the 3-sigma offset reaches 14.7 mV at
-ss_cold by the budget's formula. The 14 mV offset target is missed there by 0.7 mV,
+251 and 279 uA, VG between -0.01 and 0.22 V, and the 3-sigma offset reaches 14.4 mV at
+ss_cold by the budget's formula. The 14 mV offset target is missed there by 0.4 mV,
 while the 20 mV limit holds. The gain spread of 6 dB between ff_hot and ss_cold comes
 from g1/I_avg, which scales with 1/T (about 2.5 dB), and from the load drop, which
 follows the resistor's temperature coefficient (about 4 dB). A bias current that rises
@@ -69,8 +68,10 @@ the fundamental of gm(t) and the mean gds from it.
   sigma_VT = 5.456 mV um / sqrt(WL) and the xhigh_po body and head coefficients of the
   kit's matching model. It is also given with the factor 2 gm_avg / g1 of the quad's own
   gm(t) in place of 1.07 and the load term as sqrt(2) V_RL sigma_R/R. The offset bench's
-  40 samples at tt, ss_cold and ff_hot give 10.39, 12.81 and 8.02 mV, within 4% of the
-  formula at the resistance that the benches see (`make check-offset` after a sign-off run).
+  40 samples at tt, ss_cold and ff_hot on the merged extraction give 9.29, 11.36 and
+  7.21 mV, 7 to 11% under the formula at the resistance that the benches see
+  (`make check-offset` after a sign-off run). On the schematic with 24 quad fingers they
+  gave 10.39, 12.81 and 8.02 mV, within 4%.
 * The replica loss is the gain lost when VG sits 3 sigma_VT / sqrt(2) of a replica device low.
 * A path's edge VDS is the least drain-source voltage while the device carries at least
   a tenth of its peak current.
@@ -91,72 +92,72 @@ VG starts of the benches
 Every bench starts VG from the column "VG = IBIAS pin" below, for its corner and LO
 amplitude. `rxbuild size --starts benches/vg_start.tsv` writes that table together with
 IBIAS and a line naming the candidate, and a test of the qpmixer crate fails when the
-committed table names another candidate. The gain bench settles 6 to 10 mV above these
-values (0.1152 V against 0.1068 V at tt and 0.40 V), from the VG ripple that the quad's
+committed table names another candidate. The gain bench settles 8 to 12 mV above these
+values (0.1164 V against 0.1065 V at tt and 0.40 V), from the VG ripple that the quad's
 gates put on VG at twice the LO frequency.
 
 The tables below are the output of `rxbuild size --starts benches/vg_start.tsv` for the
-sizes above, as printed. The run solves 15 decks in 147 s of CPU, 24 s on eight cores.
+sizes above, as printed. The run solves 15 decks in 62 s of CPU, 17 s on four cores.
 
 | part | size |
 |---|---|
-| quad device | 12.25 um x 24 fingers = 294 um, L = 0.25 um |
+| quad device | 7.35 um x 40 fingers = 294 um, L = 0.25 um |
 | replica device | 6.125 um x 8 fingers = 49 um, L = 0.25 um |
 | load side | 4 xhigh_po units of 5.73/25 um in parallel |
 | IBIAS | 20.0 uA |
-| VG decoupling | 2 + 2 units of 11 fingers 26/0.9 um, 3.30 pF by hand |
-| area, framed primitives | 6855 um2 |
+| VG decoupling | 2 + 2 units of 20 fingers 11/0.9 um, 2.54 pF by hand |
+| area, framed primitives | 6731 um2 |
 
 Resistance at temperature:
 
 | corner | LO a side (V) | VG = IBIAS pin (V) | R_L (ohm) | IF CM (V) | supply (uA) | g1/I_avg (/V) | G, budget formula (dB) | G (dB) | offset 3 sigma, budget (mV) | 2 gm_avg / g1 | offset 3 sigma, from gm(t) (mV) | replica 3 sigma loss (dB) | quad edge VDS (mV) | replica edge VDS (mV) | VG time constant (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.35 | 0.164 | 2200 | 0.134 | 261.7 | 38.99 | 14.29 | 13.29 | 10.1 | 1.07 | 9.6 | 0.38 | 389 | 419 | 8.50 |
-| tt | 0.4 | 0.107 | 2200 | 0.129 | 266.8 | 38.56 | 14.38 | 13.40 | 10.2 | 1.06 | 9.7 | 0.37 | 432 | 410 | 8.33 |
-| tt | 0.45 | 0.049 | 2200 | 0.123 | 271.7 | 38.04 | 14.43 | 13.48 | 10.4 | 1.05 | 9.8 | 0.37 | 474 | 400 | 8.04 |
-| ss_cold | 0.35 | 0.220 | 2854 | 0.070 | 251.2 | 44.43 | 17.30 | 15.91 | 14.1 | 1.06 | 12.9 | 0.37 | 336 | 485 | 7.83 |
-| ss_cold | 0.4 | 0.163 | 2854 | 0.062 | 256.9 | 43.94 | 17.42 | 16.07 | 14.4 | 1.05 | 13.1 | 0.37 | 375 | 475 | 7.68 |
-| ss_cold | 0.45 | 0.104 | 2854 | 0.054 | 262.5 | 43.36 | 17.50 | 16.19 | 14.7 | 1.05 | 13.2 | 0.36 | 418 | 464 | 7.37 |
-| ff_hot | 0.35 | 0.103 | 1636 | 0.195 | 270.9 | 33.36 | 10.69 | 9.99 | 6.7 | 1.08 | 6.7 | 0.37 | 436 | 345 | 9.43 |
-| ff_hot | 0.4 | 0.047 | 1636 | 0.191 | 275.2 | 33.04 | 10.76 | 10.08 | 6.8 | 1.07 | 6.7 | 0.36 | 480 | 337 | 9.26 |
-| ff_hot | 0.45 | -0.011 | 1636 | 0.188 | 279.4 | 32.60 | 10.78 | 10.12 | 6.8 | 1.06 | 6.7 | 0.36 | 524 | 328 | 9.00 |
-| sf | 0.35 | 0.120 | 2200 | 0.135 | 261.3 | 38.96 | 14.27 | 13.27 | 10.1 | 1.07 | 9.6 | 0.38 | 391 | 377 | 8.55 |
-| sf | 0.4 | 0.063 | 2200 | 0.129 | 266.5 | 38.53 | 14.36 | 13.39 | 10.2 | 1.06 | 9.7 | 0.37 | 434 | 369 | 8.42 |
-| sf | 0.45 | 0.005 | 2200 | 0.123 | 271.4 | 38.01 | 14.41 | 13.47 | 10.3 | 1.05 | 9.7 | 0.37 | 476 | 358 | 8.17 |
-| fs | 0.35 | 0.208 | 2200 | 0.134 | 262.1 | 39.00 | 14.31 | 13.30 | 10.1 | 1.07 | 9.7 | 0.38 | 390 | 464 | 8.41 |
-| fs | 0.4 | 0.151 | 2200 | 0.128 | 267.2 | 38.58 | 14.40 | 13.42 | 10.3 | 1.06 | 9.7 | 0.37 | 430 | 453 | 8.22 |
-| fs | 0.45 | 0.093 | 2200 | 0.123 | 272.1 | 38.06 | 14.45 | 13.50 | 10.4 | 1.05 | 9.8 | 0.37 | 474 | 444 | 7.90 |
+| tt | 0.35 | 0.164 | 2200 | 0.137 | 259.3 | 39.01 | 14.21 | 13.22 | 10.0 | 1.07 | 9.6 | 0.38 | 393 | 418 | 7.08 |
+| tt | 0.4 | 0.107 | 2200 | 0.131 | 264.3 | 38.58 | 14.30 | 13.33 | 10.1 | 1.06 | 9.6 | 0.38 | 435 | 410 | 6.96 |
+| tt | 0.45 | 0.048 | 2200 | 0.126 | 269.2 | 38.06 | 14.35 | 13.41 | 10.3 | 1.05 | 9.7 | 0.37 | 477 | 403 | 6.75 |
+| ss_cold | 0.35 | 0.220 | 2854 | 0.077 | 246.1 | 44.50 | 17.12 | 15.77 | 13.8 | 1.06 | 12.7 | 0.38 | 343 | 485 | 6.50 |
+| ss_cold | 0.4 | 0.162 | 2854 | 0.069 | 251.7 | 44.01 | 17.24 | 15.92 | 14.1 | 1.05 | 12.8 | 0.37 | 384 | 477 | 6.39 |
+| ss_cold | 0.45 | 0.103 | 2854 | 0.062 | 257.2 | 43.43 | 17.32 | 16.05 | 14.4 | 1.05 | 13.0 | 0.37 | 426 | 465 | 6.17 |
+| ff_hot | 0.35 | 0.103 | 1636 | 0.195 | 271.1 | 33.36 | 10.70 | 10.00 | 6.7 | 1.08 | 6.7 | 0.37 | 436 | 344 | 7.91 |
+| ff_hot | 0.4 | 0.046 | 1636 | 0.191 | 275.4 | 33.04 | 10.76 | 10.08 | 6.8 | 1.07 | 6.7 | 0.36 | 481 | 336 | 7.78 |
+| ff_hot | 0.45 | -0.011 | 1636 | 0.188 | 279.5 | 32.60 | 10.78 | 10.13 | 6.8 | 1.06 | 6.7 | 0.36 | 524 | 328 | 7.59 |
+| sf | 0.35 | 0.120 | 2200 | 0.134 | 261.9 | 38.94 | 14.29 | 13.29 | 10.1 | 1.07 | 9.6 | 0.38 | 390 | 376 | 7.14 |
+| sf | 0.4 | 0.063 | 2200 | 0.128 | 266.9 | 38.52 | 14.37 | 13.40 | 10.2 | 1.06 | 9.7 | 0.37 | 431 | 368 | 7.05 |
+| sf | 0.45 | 0.005 | 2200 | 0.123 | 271.8 | 37.99 | 14.42 | 13.48 | 10.4 | 1.05 | 9.8 | 0.37 | 476 | 357 | 6.87 |
+| fs | 0.35 | 0.207 | 2200 | 0.139 | 256.9 | 39.06 | 14.13 | 13.15 | 9.9 | 1.07 | 9.5 | 0.38 | 395 | 463 | 7.01 |
+| fs | 0.4 | 0.150 | 2200 | 0.134 | 261.8 | 38.64 | 14.22 | 13.26 | 10.1 | 1.06 | 9.6 | 0.38 | 439 | 455 | 6.86 |
+| fs | 0.45 | 0.092 | 2200 | 0.129 | 266.7 | 38.12 | 14.27 | 13.34 | 10.2 | 1.05 | 9.6 | 0.37 | 481 | 444 | 6.63 |
 
 Resistance as ngspice 45 gives it (what the benches see):
 
 | corner | LO a side (V) | R_L (ohm) | IF CM (V) | supply (uA) | g1/I_avg (/V) | G, budget formula (dB) | G (dB) | offset 3 sigma, budget (mV) | quad edge VDS (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.35 | 2211 | 0.133 | 261.5 | 38.99 | 14.33 | 13.32 | 10.1 | 388 |
-| tt | 0.4 | 2211 | 0.127 | 266.6 | 38.57 | 14.42 | 13.44 | 10.3 | 431 |
-| tt | 0.45 | 2211 | 0.122 | 271.6 | 38.04 | 14.47 | 13.52 | 10.4 | 473 |
-| ss_cold | 0.35 | 2542 | 0.102 | 254.5 | 44.33 | 16.40 | 15.18 | 12.7 | 368 |
-| ss_cold | 0.4 | 2542 | 0.095 | 260.2 | 43.85 | 16.51 | 15.32 | 13.0 | 407 |
-| ss_cold | 0.45 | 2542 | 0.088 | 265.7 | 43.27 | 16.60 | 15.44 | 13.2 | 448 |
-| ff_hot | 0.35 | 1879 | 0.167 | 268.3 | 33.41 | 11.82 | 11.01 | 7.6 | 408 |
-| ff_hot | 0.4 | 1879 | 0.163 | 272.7 | 33.09 | 11.88 | 11.10 | 7.7 | 451 |
-| ff_hot | 0.45 | 1879 | 0.159 | 276.9 | 32.65 | 11.91 | 11.15 | 7.8 | 495 |
-| sf | 0.35 | 2211 | 0.133 | 261.2 | 38.96 | 14.31 | 13.31 | 10.1 | 390 |
-| sf | 0.4 | 2211 | 0.128 | 266.3 | 38.54 | 14.40 | 13.43 | 10.3 | 433 |
-| sf | 0.45 | 2211 | 0.122 | 271.3 | 38.01 | 14.45 | 13.51 | 10.4 | 475 |
-| fs | 0.35 | 2211 | 0.132 | 262.0 | 39.00 | 14.35 | 13.34 | 10.1 | 389 |
-| fs | 0.4 | 2211 | 0.127 | 267.1 | 38.59 | 14.44 | 13.45 | 10.3 | 429 |
-| fs | 0.45 | 2211 | 0.121 | 272.0 | 38.06 | 14.49 | 13.53 | 10.4 | 472 |
+| tt | 0.35 | 2211 | 0.136 | 259.2 | 39.01 | 14.25 | 13.25 | 10.0 | 391 |
+| tt | 0.4 | 2211 | 0.130 | 264.2 | 38.59 | 14.34 | 13.37 | 10.2 | 433 |
+| tt | 0.45 | 2211 | 0.125 | 269.1 | 38.06 | 14.39 | 13.45 | 10.3 | 475 |
+| ss_cold | 0.35 | 2542 | 0.109 | 249.3 | 44.40 | 16.22 | 15.03 | 12.5 | 374 |
+| ss_cold | 0.4 | 2542 | 0.101 | 254.8 | 43.92 | 16.33 | 15.17 | 12.7 | 416 |
+| ss_cold | 0.45 | 2542 | 0.095 | 260.3 | 43.33 | 16.41 | 15.28 | 12.9 | 459 |
+| ff_hot | 0.35 | 1879 | 0.167 | 268.5 | 33.41 | 11.82 | 11.01 | 7.6 | 408 |
+| ff_hot | 0.4 | 1879 | 0.162 | 272.8 | 33.08 | 11.89 | 11.11 | 7.7 | 452 |
+| ff_hot | 0.45 | 1879 | 0.159 | 277.0 | 32.65 | 11.91 | 11.15 | 7.8 | 495 |
+| sf | 0.35 | 2211 | 0.133 | 261.8 | 38.95 | 14.33 | 13.32 | 10.1 | 389 |
+| sf | 0.4 | 2211 | 0.127 | 266.8 | 38.52 | 14.41 | 13.44 | 10.3 | 430 |
+| sf | 0.45 | 2211 | 0.122 | 271.7 | 37.99 | 14.46 | 13.52 | 10.4 | 474 |
+| fs | 0.35 | 2211 | 0.138 | 256.8 | 39.06 | 14.17 | 13.18 | 9.9 | 394 |
+| fs | 0.4 | 2211 | 0.133 | 261.7 | 38.64 | 14.26 | 13.30 | 10.1 | 438 |
+| fs | 0.45 | 2211 | 0.127 | 266.5 | 38.12 | 14.31 | 13.38 | 10.2 | 479 |
 
 Worst points:
 
 | figure | value | at |
 |---|---|---|
-| least gain at temperature | 9.994 dB | ff_hot at 0.35 V |
-| least gain, simulated | 11.007 dB | ff_hot at 0.35 V |
-| greatest gain at temperature | 16.194 dB | ss_cold at 0.45 V |
-| greatest offset, 3 sigma, budget | 14.679 mV | ss_cold at 0.45 V |
-| greatest offset, 3 sigma, from gm(t) | 13.196 mV | ss_cold at 0.45 V |
-| greatest supply current | 279.400 uA | ff_hot at 0.45 V |
+| least gain at temperature | 10.001 dB | ff_hot at 0.35 V |
+| least gain, simulated | 11.013 dB | ff_hot at 0.35 V |
+| greatest gain at temperature | 16.046 dB | ss_cold at 0.45 V |
+| greatest offset, 3 sigma, budget | 14.371 mV | ss_cold at 0.45 V |
+| greatest offset, 3 sigma, from gm(t) | 12.969 mV | ss_cold at 0.45 V |
+| greatest supply current | 279.486 uA | ff_hot at 0.45 V |
 | greatest VG | 0.220 V | ss_cold at 0.35 V |
 
 VG starts written to benches/vg_start.tsv
@@ -179,20 +180,20 @@ bench's 200 fF. It gave, in `make test`:
 
 | figure | sizing | one-tone run | difference | bound |
 |---|---|---|---|---|
-| gain G | 4.6983 | 4.7237 | +0.54% | 10% |
-| g1/I_avg (/V) | 38.5674 | 38.4393 | -0.33% | 10% |
-| device current (uA) | 61.6621 | 62.2015 | +0.87% | 3% |
-| IF common mode (V) | 0.1273 | 0.1249 | -2.4 mV | 8.2 mV |
+| gain G | 4.6601 | 4.6857 | +0.55% | 10% |
+| g1/I_avg (/V) | 38.5877 | 38.4722 | -0.30% | 10% |
+| device current (uA) | 61.0543 | 61.5743 | +0.85% | 3% |
+| IF common mode (V) | 0.1300 | 0.1277 | -2.3 mV | 8.1 mV |
 
 | figure | bench | reference | difference | bound | gates |
 |---|---|---|---|---|---|
-| gain (dB), sizing with output conductance | 13.371 | 13.439 | -0.07 dB | 1 dB | yes |
-| gain (dB), budget formula | 13.371 | 14.417 | -1.05 dB | 1 dB | no |
-| IF bandwidth (MHz), scaled tones against the hand pole | 127.274 | 141.282 | -9.9% | 20% | yes |
+| gain (dB), sizing with output conductance | 13.298 | 13.368 | -0.07 dB | 1 dB | yes |
+| gain (dB), budget formula | 13.298 | 14.335 | -1.04 dB | 1 dB | no |
+| IF bandwidth (MHz), scaled tones against the hand pole | 127.622 | 141.404 | -9.7% | 20% | yes |
 
-The IF node holds 370 fF of quad drains and load at the operating point besides the
-bench's 200 fF, and R_L || 1 / (2 gds_avg) is 1976 ohm. The budget's bare formula misses
-the bench by 1.05 dB, past the 1 dB of the check, for the reason of sizing finding 1, so
+The IF node holds 369 fF of quad drains and load at the operating point besides the
+bench's 200 fF, and R_L || 1 / (2 gds_avg) is 1978 ohm. The budget's bare formula misses
+the bench by 1.04 dB, past the 1 dB of the check, for the reason of sizing finding 1, so
 that row is shown and does not gate.
 
 Device relations

@@ -1,0 +1,77 @@
+Block layout
+============
+
+The mixer's layout is its four framed primitives and the wires between them, drawn by
+crates/qpmixer/src/layout.rs from the same description that writes its schematic. The parts
+are stacked on one vertical axis, so that the circuit's left and right halves mirror each
+other:
+
+| place | part | frame |
+|---|---|---|
+| top | load pair, 4 + 4 xhigh_po units of 5.73/25 um in one ABBA row with a dummy at each end | p+ substrate ring |
+| upper middle | switch quad, 40 fingers of 7.35/0.25 um a device in two rows | deep n-well tub in a substrate ring |
+| lower middle | replica pair, 8 fingers of 6.125/0.25 um a device, ABBA | deep n-well tub in a substrate ring |
+| bottom | VG decoupling, 2 + 2 native MOS-capacitor units of 20 fingers of 11/0.9 um, two rows | p+ substrate ring |
+
+The block measures 98.7 by 131.4 um (12,968 um2). The two tubs are 4 um apart, which keeps
+their deep n-wells 6.3 um apart (dnwell.3 in Magic's rules). The decoupling pair keeps its HVI
+at least 0.7 um from every n-well (hvi.5, which neither deck checks on GDS input), and a test
+of the block holds it there.
+
+Wiring
+------
+
+Every connection leaves its part on met2, along the part's own track or bus, and reaches a
+met3 spine beside the stack through a row of via2. No block wire therefore crosses a part's
+own met3. Each side carries five spines, from the parts outwards:
+
+| left | right | width |
+|---|---|---|
+| LOP | LON | 2.5 um |
+| IFP | IFN | 1.0 um |
+| VG | VG | 2.0 um |
+| VDD | VDD | 2.0 um |
+| VSS | VSS | 2.0 um |
+
+The tubs' body, n-well and substrate rings are strapped on met2 along their bottom sides, with
+a row of via1 on each, and those straps run out to the VSS and VDD spines. The two VG spines
+are joined below the decoupling pair, where the VG pin sits on the bottom edge. The VDD pins
+are at the top of the VDD spines and the VSS pins at the bottom of the VSS spines. RFP, LOP and
+IFP leave on the left edge, and RFN, LON and IFN on the right, at mirrored heights.
+
+LO feed
+-------
+
+The quad's LO buses are 0.4 um wide and 51 um long. Fed from one end they would add several
+ohms to the 10 ohm of the LO port. A met3 strap therefore runs over each LO bus and half way
+across the row that it feeds, stitched to the bus by via2 along its length. Each strap is fed at
+one end from a wide met2 plate that passes under the RF strap at the end of the quad and runs
+out to the LO spine and pin. Under the RF strap at the other end a short plate of the same LO
+net is placed as well. Without it, each RF net sees one LO net over its strap and the other
+one not at all. In a first extraction that gave LOP 11.1 fF to RFP against 8.6 fF to RFN, a
+1 mV offset on the differential IF at ss_cold and an f1 + f2 product 10 dB above the
+schematic's. The straps also stop half way across their rows, away from the gate buses, which
+took the difference from 1.7 fF to 0.6 fF.
+
+The quad's gate buses alternate between the rows: RFP takes the inner bus of the top row and
+the outer bus of the bottom row, and RFN the other two. With RFN outer in both rows, RFN had
+6.6% more wiring capacitance than RFP.
+
+Finger sizes
+------------
+
+The finger counts are chosen for gate resistance and latch-up reach, because the extracted
+netlist is merged and its size no longer depends on them.
+
+* A quad gate is contacted at one end with one poly contact. A finger has about
+  152 ohm of contact, 58 ohm of poly from the head to the diffusion and one third of its
+  48.2 ohm/sq body, which is 682 ohm for 7.35/0.25 um. The 80 fingers of an RF net then give
+  8.5 ohm against about 1.5 pF of gate capacitance, 0.16 dB of loss at 2.4 GHz by hand.
+  The earlier 24 fingers of 12.25 um gave 21 ohm and 0.9 dB, over the 0.5 dB budget.
+* A decoupling finger of 26 um put diffusion more than 15 um from the ring (LU.2 in Magic's
+  rules), so the units have 11 um fingers.
+* The decoupling carries 80 fingers of 11/0.9 um. An AC analysis of the merged device line at
+  tt gives 1.85, 2.12 and 2.27 pF at VG of 0, 0.107 and 0.2 V, and the extraction adds 0.20 pF
+  of wiring on VG, so C_VG is 2.05 to 2.47 pF over the VG range of the corners. The sizing
+  code's own figure, BSIM4's cgg averaged over an LO period, reads about 25% lower because it
+  leaves out the overlap capacitance.
