@@ -22,7 +22,7 @@ expect_failure() {
 }
 
 [ -f "$netlist" ] || { echo "test_mult_spread: no $netlist; run make views first"; exit 1; }
-grep -q ' m=24 mult=24 ' "$netlist" || { echo "test_mult_spread: $netlist has no quad line with m=24 mult=24"; exit 1; }
+grep -q ' m=40 mult=40 ' "$netlist" || { echo "test_mult_spread: $netlist has no quad line with m=40 mult=40"; exit 1; }
 
 if "$rxbuild" check-mult "$netlist" > "$work/out" 2>&1; then
     cat "$work/out"

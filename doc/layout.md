@@ -75,3 +75,33 @@ netlist is merged and its size no longer depends on them.
   of wiring on VG, so C_VG is 2.05 to 2.47 pF over the VG range of the corners. The sizing
   code's own figure, BSIM4's cgg averaged over an LO period, reads about 25% lower because it
   leaves out the overlap capacitance.
+
+Figures before and after extraction
+-----------------------------------
+
+The gain bench on the schematic (`signoff sim signoff/qpmixer.toml gain --schematic
+--at lo=0.35,0.40,0.45`) and on the merged extraction (`signoff run
+signoff/qpmixer.toml`), both at the sizes above. Gain is at 2 MHz IF, the current includes
+IBIAS, and IF CM and VG are the means over the window. Every figure is as ngspice 45 gives
+the xhigh_po load, with no temperature coefficient.
+
+| corner | LO (V) | gain sch (dB) | gain ext (dB) | current sch (uA) | current ext (uA) | IF CM sch (V) | IF CM ext (V) | VG sch (V) | VG ext (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.35 | 13.19 | 13.17 | 261.6 | 261.0 | 0.1329 | 0.1336 | 0.1722 | 0.1746 |
+| tt | 0.40 | 13.30 | 13.27 | 267.0 | 266.2 | 0.1270 | 0.1278 | 0.1164 | 0.1192 |
+| tt | 0.45 | 13.37 | 13.35 | 272.4 | 271.4 | 0.1210 | 0.1221 | 0.0598 | 0.0630 |
+| ss_cold | 0.35 | 14.93 | 14.90 | 251.2 | 250.5 | 0.1061 | 0.1070 | 0.2287 | 0.2314 |
+| ss_cold | 0.40 | 15.07 | 15.04 | 257.3 | 256.4 | 0.0984 | 0.0996 | 0.1721 | 0.1753 |
+| ss_cold | 0.45 | 15.18 | 15.14 | 263.1 | 262.0 | 0.0910 | 0.0924 | 0.1146 | 0.1184 |
+| ff_hot | 0.35 | 10.99 | 10.98 | 271.4 | 270.8 | 0.1638 | 0.1644 | 0.1109 | 0.1129 |
+| ff_hot | 0.40 | 11.07 | 11.05 | 276.0 | 275.3 | 0.1595 | 0.1602 | 0.0561 | 0.0585 |
+| ff_hot | 0.45 | 11.12 | 11.09 | 280.8 | 279.8 | 0.1550 | 0.1559 | 0.0005 | 0.0033 |
+| sf | 0.35 | 13.26 | 13.25 | 264.3 | 263.7 | 0.1300 | 0.1306 | 0.1287 | 0.1303 |
+| sf | 0.40 | 13.37 | 13.35 | 269.8 | 269.0 | 0.1239 | 0.1248 | 0.0729 | 0.0747 |
+| sf | 0.45 | 13.45 | 13.42 | 275.3 | 274.3 | 0.1178 | 0.1189 | 0.0162 | 0.0184 |
+| fs | 0.35 | 13.12 | 13.10 | 259.0 | 258.5 | 0.1358 | 0.1364 | 0.2158 | 0.2191 |
+| fs | 0.40 | 13.23 | 13.20 | 264.4 | 263.6 | 0.1298 | 0.1307 | 0.1601 | 0.1639 |
+| fs | 0.45 | 13.30 | 13.27 | 269.7 | 268.7 | 0.1240 | 0.1251 | 0.1035 | 0.1079 |
+
+The extraction lowers the gain by 0.01 to 0.04 dB and the current by 0.5 to 1.1 uA, and
+raises the IF common mode by 0.6 to 1.4 mV and VG by 1.6 to 4.4 mV.
