@@ -127,8 +127,10 @@ exists in part, as its status says.
        budgeted.
      - A timed ``.ci/run`` on two cores at the first layout and after each new
        bench.
-     - open: measured at the first layout in doc/ci_budget.md, where a 1 us
-       run on the extracted quad costs 126 s of CPU against the 20 s planned
+     - closed at the block's layout: every row runs on the merged extraction
+       and ``.ci/run`` took 1,064 s on two cores (doc/ci_budget.md). At the
+       first layout a 1 us run on the unmerged quad cost 126 s of CPU
+       against the 20 s planned.
    * - 9
      - With the block's own bias at tt, D = 0.4 at a 0.45 V LO needs VG of 0.40
        to 0.42 V, at or above the rail. The duty-cycle study's acceptance set is
@@ -398,9 +400,9 @@ ss_cold) and the dropped VG lower bound sound, and showed five faults.
        held at 2.4 GHz. A project netlist that merges parallel fingers is the
        other lever (doc/ci_budget.md).
      - A timed ``.ci/run`` on two cores at the block's first extraction.
-     - open: the quad has 24 fingers of 12.25 um now, after the tub's reach
-       was measured from the diffusion itself (review of the schematic and
-       gain bench, row 1)
+     - closed: the block is signed off on its merged extraction, so the quad
+       has 40 fingers of 7.35 um for gate resistance, and ``.ci/run`` took
+       1,064 s on two cores (doc/ci_budget.md).
    * - 2
      - A 3-sigma VG error of the replica (3.4 mV) moves the quad current by 8%
        at ss_cold and 6% at ff_hot. The IF common mode, with the load's
@@ -503,12 +505,10 @@ of the second review.
      - Few wide fingers, few capacitor units, 0.13 us mismatch runs, and the
        cost measured again at the block's first extraction.
      - A timed ``.ci/run`` on two cores at each bench and at the first layout.
-     - open: the quad now has 24 fingers of 12.25 um and the decoupling pair
-       no dummies, about 168 transistors after extraction against the plan's
-       50 (review of the schematic and gain bench, row 1). With the gain,
-       iip3 and offset benches on the schematic, ``.ci/run`` took 1,203 s on
-       two cores, and the three benches cost about 1,830 s of CPU against the
-       plan's 2,680 s on the extraction (doc/ci_budget.md).
+     - closed at the block's layout: the merged extraction has 10
+       transistor lines from 268 fingers, the three benches cost 1,568 s of
+       CPU against the plan's 2,680 s, and ``.ci/run`` took 1,064 s on two
+       cores (doc/ci_budget.md).
    * - 16
      - The offset grows with the gain, which is highest at ss_cold, so an
        offset of 17 to 18 mV at tt reaches 20 to 21 mV there.
@@ -947,7 +947,10 @@ with them.
        corner, a recount at 4,750 s, and the levers named.
      - A timed ``.ci/run`` on two cores at the block's layout
        (doc/ci_budget.md).
-     - CI_STATUS
+     - open until the noise bench: at the block's layout ``.ci/run`` took
+       1,064 s on two cores with 1,942 s of user CPU, both faults 99 s of
+       it, and the three benches 1,568 s of CPU against the table's
+       2,680 s (doc/ci_budget.md).
    * - 21
      - The time constant of VG is about 8 ns of C_VG over the replica's gm
        plus 9 ns of Miller effect, so 4 pF needs about 120 ns of lead-in,
@@ -1096,7 +1099,11 @@ run folders with one element changed.
        50 ohm). The flat file holds that junction behind one finger's
        network and the merged file spreads it over two. A copy of the kit's
        cards with rbodymod = 0 left 0.26 mV and 0.17 mV, the size of the
-       error between runs on different time points.
+       error between runs on different time points. The gain bench at tt on
+       the flat file (``signoff sim -D merged= signoff/qpmixer.toml gain
+       --corner tt``, 16 times the CPU) reads 0.05 to 0.08 dB more gain,
+       1.5 to 2.9 uA more current and an IF common mode 1.7 to 3.2 mV lower
+       than the merged file over the three LO amplitudes.
      - low
      - None. The merge keeps every net's junction area and perimeter as
        the plan asks, and its even share is nearer the drawn diffusion than

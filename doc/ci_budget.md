@@ -154,3 +154,42 @@ The plan's table (Build and CI) counts the bench rows on the block's merged extr
 | together | 2,680 s | about 1,830 s |
 
 The third review's recount put the bench rows at 4,020 s in all; the plan's present table adds the fault copies, the block's own checks and one noise run a corner, and counts 4,750 s. The merged extraction has the schematic's instances and adds Magic's wiring capacitors. If that costs 1.5 times the schematic, the three benches need about 2,750 s of CPU at 8 ps, and CI about 3,100 s before the noise bench, the block's DRC, LVS and extraction and the rebuild in the half-width fault's copy, which is over half of the 45 minutes on two cores already. The 16 ps step saved 47% on the gain run (above), so the next step measures the extracted runs first and moves to 16 ps only where the gain agrees within 0.1 dB and the IIP3 within 0.5 dB at tt. The iip3 runs at 16 ps must also keep their IM3 bins 10 dB over the floor, as they do at 8 ps.
+
+## The block's merged extraction
+
+The block now has its layout, and every row runs on Magic's extraction with the parallel fingers of each device merged (10 transistor lines and 10 resistors from 278 extracted devices). The gain bench keeps its 8 ps step. The iip3 bench moved to 4 ps, because at 8 ps a discretization product at 24 MHz stood within 10 dB of the ss_cold IM3 bin and rxmeas refused the run (design review, findings from the block layout, row 6). No bench uses 16 ps, so the comparison of 16 ps with 8 ps that the plan asks before such a step was not needed.
+
+The CPU a run comes from `signoff sim` of each bench alone on five cores (`taskset -c 2,3,4,5,7 signoff sim signoff/qpmixer.toml BENCH -j 5`), with the user time of the whole command divided by its runs:
+
+| bench | runs | CPU | CPU a run | on the schematic |
+|---|---|---|---|---|
+| gain, 5 corners x 3 LO amplitudes | 15 | 301 s | 20 s | about 22 s |
+| iip3, two transients a corner at 4 ps | 5 | 440 s | 88 s | 76 s at 8 ps |
+| offset, 40 samples x 3 corners | 120 | 827 s | 6.9 s | 9.4 s |
+
+The merged extraction costs no more than the schematic. The same gain run at tt on Magic's flat file (`signoff sim -D merged= signoff/qpmixer.toml gain --corner tt`) took 950 s of CPU for three runs, about 16 times the merged file's. In `make test` the 30 ns transient took 13.9 s on the flat file and 2.0 s on the merged one.
+
+`.ci/run` on a clean clone with an empty HOME and two cores (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash -c 'time bash .ci/run'`), at 38c483e:
+
+| part | wall time | what is in it |
+|---|---|---|
+| extracted | 51 s | the crates into an empty cargo home, the views, Magic's flat extraction of the block and the merge |
+| test | 110 s | as before, and the merge tests, the merge check on the block and the 30 ns flat and merged transients |
+| signoff | 874 s | drc, lvs and pex 11 s each, spec 774 s, faults 99 s |
+| check-offset | 29 s | |
+| total | 1,064 s, 1,942 s of user CPU | |
+
+The run ended SIGNOFF PASS. Against the plan's table:
+
+| work | plan, CPU at 16 ps | measured |
+|---|---|---|
+| gain, 15 runs | 600 s | 301 s |
+| iip3, 10 transients in 5 runs | 400 s | 440 s at 4 ps |
+| offset and gain over mismatch, 120 runs | 1,680 s | 827 s |
+| half-width fault: rebuild, extraction and merge in a copy, gain at 5 corners | 320 s | 99 s of wall time on two cores for both faults |
+| guard-ring fault | 150 s | (the quad test cell's case only, within the 99 s above) |
+| noise, one 2 us run a corner | 700 s | no noise bench yet |
+| build, `make test`, DRC, LVS and extraction of the test cells and the block | 900 s | 51 s + 110 s + 33 s of wall time |
+| total | 4,750 s, 40 min on two cores | 1,942 s of user CPU, 17.7 min on two cores without the noise runs |
+
+That leaves about 27 of the 45 budgeted minutes for the noise bench, the block's guard-ring fault and the checks of the drawn block.
