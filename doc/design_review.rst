@@ -1034,7 +1034,8 @@ run folders with one element changed.
        and carried 73.4 fF of wiring against 68.8 fF on RFP (6.6%).
      - medium
      - RFP takes the inner bus of the top row and the outer bus of the
-       bottom row. The two then carry 70.5 and 71.7 fF (1.7%).
+       bottom row. The two then carry 70.5 and 71.7 fF (1.7%), and 69.4 and
+       68.1 fF (1.8%) after the change of row 5.
      - The merged extraction's wiring capacitors. The 5% pair check of the
        drawn block is not built yet.
      - closed
