@@ -1027,7 +1027,8 @@ run folders with one element changed.
      - low
      - 20 fingers a unit in place of 26. The AC analysis then gives 1.85 to
        2.27 pF over VG of 0 to 0.2 V, and 2.05 to 2.47 pF with the wiring.
-     - The AC figures in doc/layout.md, and row 21.
+     - benches/probes/cvg_ac.sp, whose figures doc/layout.md gives, and
+       row 21.
      - closed
    * - 4
      - RFN took the outer gate bus of both quad rows, nearer the body ring,

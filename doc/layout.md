@@ -71,10 +71,10 @@ netlist is merged and its size no longer depends on them.
 * A decoupling finger of 26 um put diffusion more than 15 um from the ring (LU.2 in Magic's
   rules), so the units have 11 um fingers.
 * The decoupling carries 80 fingers of 11/0.9 um. An AC analysis of the merged device line at
-  tt gives 1.85, 2.12 and 2.27 pF at VG of 0, 0.107 and 0.2 V, and the extraction adds 0.20 pF
-  of wiring on VG, so C_VG is 2.05 to 2.47 pF over the VG range of the corners. The sizing
-  code's own figure, BSIM4's cgg averaged over an LO period, reads about 25% lower because it
-  leaves out the overlap capacitance.
+  tt (benches/probes/cvg_ac.sp) gives 1.85, 2.12 and 2.27 pF at VG of 0, 0.107 and 0.2 V, and
+  the extraction adds 0.20 pF of wiring on VG, so C_VG is 2.05 to 2.47 pF over the VG range
+  of the corners. The sizing code's own figure, BSIM4's cgg averaged over an LO period, reads
+  about 25% lower. The reason was not traced.
 
 Figures before and after extraction
 -----------------------------------
