@@ -1,7 +1,7 @@
 CARGO ?= cargo
 RXBUILD := target/release/rxbuild
 
-.PHONY: all views extracted test signoff check-offset clean
+.PHONY: all views extracted test signoff check-offset check-rings check-geometry clean
 
 all: signoff
 
@@ -17,6 +17,14 @@ extracted: views
 signoff: extracted
 	signoff run signoff/qpmixer.toml
 
+# Guard rings of every built GDS. No views prerequisite, so that a fault's damaged copy is judged as it is.
+check-rings:
+	$${PYTHON_EXE:-python3} checks/guard_rings.py build/gds/*.gds
+
+# LO path resistance, RF gate network loss over the five corners and the pairs' wiring capacitance
+check-geometry: extracted
+	$${PYTHON_EXE:-python3} checks/geometry.py build/gds/qpmixer.gds build/extracted/qpmixer_merged.spice
+
 # after a signoff run, which leaves the offset samples and the gain runs in build/signoff/qpmixer
 check-offset:
 	$(RXBUILD) check-offset build/signoff/qpmixer
@@ -24,12 +32,16 @@ check-offset:
 test: extracted
 	$(CARGO) test --release --locked
 	tests/test_merge.sh
+	python3 tests/test_guard_rings.py
+	$(MAKE) check-rings
 	$(RXBUILD) merge --check build/extracted/qpmixer.spice build/extracted/qpmixer_merged.spice
 	python3 tests/test_merge_tran_compare.py
 	tests/test_merge_tran.sh build/extracted/qpmixer.spice build/extracted/qpmixer_merged.spice || [ $$? -eq 3 ]
 	tests/test_rxmeas.sh
 	tests/test_lef_openroad.sh
 	python3 tests/test_pair_values.py
+	python3 tests/test_geometry.py
+	$${PYTHON_EXE:-python3} checks/geometry.py build/gds/qpmixer.gds build/extracted/qpmixer_merged.spice
 	tests/test_run_sh.sh
 	tests/test_mult_spread.sh
 	signoff extract signoff/qpmixer.toml rx_pair_res rx_pair_cap
@@ -40,6 +52,7 @@ test: extracted
 	$(RXBUILD) size --starts build/sizing/vg_start.tsv
 	cmp build/sizing/vg_start.tsv benches/vg_start.tsv
 	$(RXBUILD) check-gain
+	$(RXBUILD) check-card build/extracted/qpmixer_merged.spice
 
 clean:
 	rm -rf build

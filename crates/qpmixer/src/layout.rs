@@ -22,8 +22,9 @@ const RF_EXIT_WIDTH: Nm = 1000;
 const PIN_LENGTH: Nm = 1000;
 const TAP_OVERLAP: Nm = 1000; // a spine tap runs this far along its track
 const LO_STRAP_INSET: Nm = 100; // LO strap ends inside the rows
-const LO_PLATE_REACH: Nm = 1200; // LO plate into the rows, under its strap
+const LO_PLATE_REACH: Nm = 4000; // LO plate into the rows, under its strap
 const LO_STUB_PAST: Nm = 1000; // balancing LO plate past the far RF strap
+const LO_PLATE_GROWTH: Nm = 5500; // LO plate outside the quad's frame, away from the channel
 
 const _: () = assert!(LO_SPINE_WIDTH < HUGE_METAL_WIDTH && SPINE_SPACE >= MET3_3_HUGE_SPACE);
 const _: () = assert!(BUS_SPACE >= MET2_3_HUGE_SPACE);
@@ -206,6 +207,25 @@ pub fn draw(cell: &mut Cell, parts: Parts) -> Result<()> {
     // IF shows 1 mV of offset and the f1 + f2 product.
     let lop_stub = Rect::new(rows.x1 - LO_PLATE_REACH, lop.y0, rfn.x1 + LO_STUB_PAST, lop_strap.y1);
     let lon_stub = Rect::new(rfp.x0 - LO_STUB_PAST, lon_strap.y0, rows.x0 + LO_PLATE_REACH, lon.y1);
+    // Outside the quad's frame each plate grows away from the channel, the same on both sides,
+    // with met1 under it. The plate was 4 um tall and alone took 0.77 ohm of the 1 ohm that the
+    // LO path may spend from the pin. It stops at the frame, because nearer the RF riser it would
+    // couple LOP to RFP and LON to RFN, which adds LO to the differential RF.
+    let quad_met1 = quad.layer_box(Layer::Met1)?;
+    let rings_top = tub.iter().map(|(ring, _)| quad.pin(ring, Layer::Met1).map(|side| side.y1)).collect::<Result<Vec<_>>>()?;
+    let rings_top = rings_top.into_iter().max().unwrap_or(quad.bbox().y0);
+    let rf_exit_floor = quad.bbox().y1 + RF_GAP / 2 - RF_EXIT_WIDTH / 2;
+    let lop_wide = Rect::new(-x_edge, lop_plate.y0, quad_met1.x0 - MET1_3_HUGE_SPACE, lop_plate.y1 + LO_PLATE_GROWTH);
+    let lon_wide = Rect::new(quad_met1.x1 + MET1_3_HUGE_SPACE, lon_plate.y0 - LO_PLATE_GROWTH, x_edge, lon_plate.y1);
+    if lop_wide.y1 + MET2_3_HUGE_SPACE > rf_exit_floor || lon_wide.y0 - MET2_3_HUGE_SPACE < rings_top {
+        return Err(Error::rule("m2.3ab", "qpmixer: no room for the LO plates to grow outside the quad"));
+    }
+    for (net, wide) in [("LOP", lop_wide), ("LON", lon_wide)] {
+        cell.rect(Layer::Met2, wide, Some(net));
+        cell.rect(Layer::Met1, wide, Some(net));
+        via1_cuts(cell, wide, net)?;
+    }
+
     // The landing's cuts keep via2.2 from the row of cuts along the bus.
     let clear = VIA2_2_SPACE - VIA2_5_ENCLOSURE_ONE_DIR - (BUS_WIDTH - VIA2_1A_SIZE) / 2;
     for (net, plate, strap, bus) in [
@@ -259,7 +279,7 @@ pub fn draw(cell: &mut Cell, parts: Parts) -> Result<()> {
         let side = |(inner, outer): (Nm, Nm)| if left { Rect::new(-outer, 0, -inner, 0) } else { Rect::new(inner, 0, outer, 0) };
         let end = |track: Rect| track_end(track, left);
         let (lo_net, if_net, p) = if left { ("LOP", "IFP", 'A') } else { ("LON", "IFN", 'B') };
-        let plate = if left { lop_plate } else { lon_plate };
+        let plate = if left { lop_wide } else { lon_wide };
         let if_exit = if left { ifp_exit } else { ifn_exit };
         let track = |part: &Placed, net: String| part.pin(&net, Layer::Met2).map(end);
 
@@ -312,8 +332,8 @@ pub fn draw(cell: &mut Cell, parts: Parts) -> Result<()> {
     // SIDE PINS
     let at_left = |rect: Rect| Rect::new(-x_edge, rect.y0, -x_edge + PIN_LENGTH, rect.y1);
     let at_right = |rect: Rect| Rect::new(x_edge - PIN_LENGTH, rect.y0, x_edge, rect.y1);
-    cell.pin("LOP", Layer::Met2, at_left(lop_plate));
-    cell.pin("LON", Layer::Met2, at_right(lon_plate));
+    cell.pin("LOP", Layer::Met2, at_left(lop_wide));
+    cell.pin("LON", Layer::Met2, at_right(lon_wide));
     cell.pin("IFP", Layer::Met2, at_left(ifp_exit));
     cell.pin("IFN", Layer::Met2, at_right(ifn_exit));
     cell.pin("RFP", Layer::Met2, at_left(rf_exits[0]));

@@ -1,4 +1,5 @@
 pub mod bench;
+pub mod card;
 pub mod layout;
 pub mod merge;
 pub mod sizing;

@@ -160,6 +160,7 @@ pub const MCON_2_SPACE: Nm = 190; // ct.2 (mcon.2 in Magic)
 pub const MET1_2_SPACE: Nm = 140; // m1.2
 pub const MET1_4_MCON_ENCLOSURE: Nm = 30; // m1.4
 pub const MET1_5_MCON_ENCLOSURE_ONE_DIR: Nm = 60; // m1.5
+pub const MET1_3_HUGE_SPACE: Nm = 280; // m1.3ab, next to metal wider than HUGE_METAL_WIDTH
 
 // VIA1 AND MET2
 
