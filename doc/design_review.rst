@@ -923,9 +923,7 @@ Fourth review
 
 The revision that signs the block off on its merged extraction was read against the
 requirements alone, by hand calculation, and five faults were shown. Rows 20 to 22 are covered
-at the block's layout. Rows 18 and 19, the resistor temperature and the LO and gate
-resistance, are covered by checks of the drawn block that are not built yet, and are entered
-with them.
+at the block's layout, and rows 18 and 19 by the checks of the drawn block.
 
 .. list-table::
    :header-rows: 1
@@ -937,6 +935,48 @@ with them.
      - Fix or reason for none
      - Covered by
      - Status
+   * - 18
+     - ngspice 45 drops the temperature coefficients of the xhigh_po body, so
+       signoff runs the two extreme corners with R_L at the corner's resistor
+       section but at 25 C, about 12% low at ss_cold and 15% high at ff_hot.
+       On the schematic the ff_hot gain at 0.35 V of LO reads 10.99 dB where
+       the card gives 9.99 dB, and the ss_cold IF common mode at 0.45 V reads
+       0.084 V where the card gives 0.054 V, 4 mV inside its goal. Redefining
+       the kit's sheet parameter, before or after the models or on the
+       instance, leaves the value unchanged.
+     - high
+     - ``rxbuild check-card`` runs the gain bench at ss_cold and ff_hot and
+       three LO amplitudes on copies of the merged extraction with every
+       xhigh_po body length scaled to the card's value, and holds the gain
+       and supply limits and the IF common-mode and VG goals there. One
+       scaled 5.73/25 um unit must read the card's hand value within 1%, and
+       the gain change at ff_hot and 0.35 V must lie within 25% of the
+       sizing code's.
+     - ``make test``, with unit tests of the scaling, each bound just inside
+       and just past, and the least and greatest in both orders.
+     - closed: every point holds. The least gain is 9.99 dB at ff_hot and
+       0.35 V of LO, the IF common mode is 0.060 to 0.192 V and VG at most
+       0.232 V (``rxbuild check-card``, doc/layout.md). The scaled unit reads
+       the card's value within 3e-8.
+   * - 19
+     - "rc" extraction splits LOP and LON into pieces, so no fingers merge
+       and the benches cost about 17 times more. Vias alone can spend 2 ohm
+       of the LO budget, and 25 um fingers contacted at one end put about
+       335 ohm on each RF net, 4 to 5 dB of loss at 2.4 GHz that no row sees.
+     - medium
+     - No "rc" extraction. checks/geometry.py traces the LO and RF nets of
+       the drawn GDS from their pins and solves a resistor network of their
+       shapes with every via and contact at the kit's values. It holds the LO
+       path at 1 ohm a side and the RF gate network's loss at 2.4 GHz at
+       0.5 dB, with the gate capacitance of each corner's operating point,
+       and the pairs' extracted wiring capacitance within 5%.
+     - ``make test``: the check on the block and tests/test_geometry.py,
+       with layout cases just inside and just past 1 ohm and 0.5 dB, a
+       finger fed at one end against R/3, pair cases at 4.9% and 5.1% in
+       both orders, and unreadable inputs.
+     - closed after the LO plates were widened (findings from the checks of
+       the drawn block, row 1): LOP 0.931 and LON 0.934 ohm, gate loss
+       0.065 dB at worst, pairs within 2.3%.
    * - 20
      - The CI budget left out the fault copies, the block's own DRC, LVS and
        extraction, and the noise runs. Each fault rebuilds and extracts in a
@@ -1008,9 +1048,11 @@ run folders with one element changed.
      - medium
      - 40 fingers of 7.35 um at the same width and length, 8.5 ohm and
        0.16 dB by hand. The sizing and the VG starts were run again.
-     - Hand figures in doc/layout.md. The geometry check of the drawn
-       block is not built yet.
-     - open
+     - The geometry check of the drawn block (Fourth review, row 19).
+     - closed: the check measures 19.3 ohm an RF net, more than twice the
+       hand figure, because the hand figure left out the net's wiring
+       (findings from the checks of the drawn block, row 2). The loss is
+       0.065 dB at worst.
    * - 2
      - The decoupling pair's fingers of 26 um put diffusion more than
        15 um from its ring, which Magic's LU.2 rule refuses (26 places in
@@ -1037,8 +1079,7 @@ run folders with one element changed.
      - RFP takes the inner bus of the top row and the outer bus of the
        bottom row. The two then carry 70.5 and 71.7 fF (1.7%), and 69.4 and
        68.1 fF (1.8%) after the change of row 5.
-     - The merged extraction's wiring capacitors. The 5% pair check of the
-       drawn block is not built yet.
+     - The pair check of checks/geometry.py, 1.75% on RFP and RFN.
      - closed
    * - 5
      - Each LO plate passed under the RF strap at its own end of the quad,
@@ -1113,6 +1154,78 @@ run folders with one element changed.
      - tests/test_merge_tran.sh in ``make test``, which lists the miss
        (exit 3) and fails on a run that cannot be read.
      - open, a listed miss
+
+Findings from the checks of the drawn block
+-------------------------------------------
+
+Cases found while the guard-ring rule, the geometry check and the card-value check were built
+and run on the block. Runs are ``checks/geometry.py build/gds/qpmixer.gds
+build/extracted/qpmixer_merged.spice`` and ``rxbuild check-card`` on the extraction of the
+time, and the same on copies of the layout with one element changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 20 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 1
+     - The LO path measured 1.387 ohm from the LOP pin to the sources and
+       1.391 ohm for LON, over the 1 ohm budget. The met2 plate from each pin
+       to its strap was 4 um tall and about 24 um long and took 0.77 ohm.
+     - medium
+     - Outside the quad's frame each plate grows 5.5 um away from the
+       channel with met1 under it, and each landing reaches 4 um into its
+       row, which lands it on the strap with 18 via2 cuts. LOP then measures
+       0.931 ohm and LON 0.934 ohm.
+     - The geometry check in ``make test``.
+     - closed
+   * - 2
+     - The hand figure of the gate resistance, 8.5 ohm an RF net, counted the
+       fingers only. The check measures 19.3 ohm, of which the fingers are
+       8.9 ohm and the rest is the pin lead, the gate buses fed from one end,
+       three via2 cuts and the met3 strap. Against the 1.5 pF of that hand
+       figure the loss would be 0.76 dB, over the budget.
+     - low
+     - None to the layout. The gate capacitance of the net's two devices,
+       averaged over an LO period at each corner's bias, is 0.40 to 0.42 pF,
+       and the loss 0.059 to 0.065 dB. With the channel held on (1.03 pF)
+       the loss would be 0.37 dB, so the budget holds at any bias. The
+       1.5 pF was above the 1.22 pF of the oxide alone.
+     - The geometry check, whose tests hold a gate case just inside and just
+       past 0.5 dB and a strong-inversion run of the devices.
+     - closed
+   * - 3
+     - The 4 um landings cover the first gates of each row, which belong to
+       one RF net, and raise the differential LO to RF coupling (LOP to RFP
+       plus LON to RFN, less the cross terms) from 1.16 to 1.49 fF. Plates
+       grown up to the RF riser raised it to 2.09 fF. In the first layout
+       5 fF gave 1 mV of offset at ss_cold (block layout, row 5).
+     - low
+     - The grown plates stop at the quad's frame. The 0.33 fF that remains
+       buys 7% of margin on the LO resistance, and the offset and IIP3 rows
+       judge its effect.
+     - The if_offset row at three corners and the iip3 row's floor, on the
+       extraction.
+     - closed
+   * - 4
+     - The sizing code's resistance at temperature
+       (``rxcells::sizing::kit::temperature_factor``) applies the heads'
+       coefficients over a value where ngspice 45 has already applied them,
+       and leaves out the card's head multiplier (sw_poly_head_res, 1.125 in
+       the high section and 0.875 in the low). R_L at temperature is then
+       about 0.04% off at ff_hot.
+     - low
+     - None yet. The card-value check takes the card's value by hand with the
+       multiplier and scales the body alone. The sizing's own error is 20
+       times under the card check's 1% bound on the unit.
+     - The card-value check's unit test and its gain change against the
+       sizing (0.981 of the sizing's change at ff_hot and 0.35 V).
+     - open
 
 Repairs
 -------

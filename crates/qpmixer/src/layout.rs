@@ -24,7 +24,7 @@ const TAP_OVERLAP: Nm = 1000; // a spine tap runs this far along its track
 const LO_STRAP_INSET: Nm = 100; // LO strap ends inside the rows
 const LO_PLATE_REACH: Nm = 4000; // LO plate into the rows, under its strap
 const LO_STUB_PAST: Nm = 1000; // balancing LO plate past the far RF strap
-const LO_PLATE_GROWTH: Nm = 5500; // LO plate outside the quad's frame, away from the channel
+const LO_PLATE_GROWTH: Nm = 5500; // LO plate outside the quad's frame, away from the channel, where it fits
 
 const _: () = assert!(LO_SPINE_WIDTH < HUGE_METAL_WIDTH && SPINE_SPACE >= MET3_3_HUGE_SPACE);
 const _: () = assert!(BUS_SPACE >= MET2_3_HUGE_SPACE);
@@ -215,11 +215,10 @@ pub fn draw(cell: &mut Cell, parts: Parts) -> Result<()> {
     let rings_top = tub.iter().map(|(ring, _)| quad.pin(ring, Layer::Met1).map(|side| side.y1)).collect::<Result<Vec<_>>>()?;
     let rings_top = rings_top.into_iter().max().unwrap_or(quad.bbox().y0);
     let rf_exit_floor = quad.bbox().y1 + RF_GAP / 2 - RF_EXIT_WIDTH / 2;
-    let lop_wide = Rect::new(-x_edge, lop_plate.y0, quad_met1.x0 - MET1_3_HUGE_SPACE, lop_plate.y1 + LO_PLATE_GROWTH);
-    let lon_wide = Rect::new(quad_met1.x1 + MET1_3_HUGE_SPACE, lon_plate.y0 - LO_PLATE_GROWTH, x_edge, lon_plate.y1);
-    if lop_wide.y1 + MET2_3_HUGE_SPACE > rf_exit_floor || lon_wide.y0 - MET2_3_HUGE_SPACE < rings_top {
-        return Err(Error::rule("m2.3ab", "qpmixer: no room for the LO plates to grow outside the quad"));
-    }
+    let room = (rf_exit_floor - MET2_3_HUGE_SPACE - lop_plate.y1).min(lon_plate.y0 - MET2_3_HUGE_SPACE - rings_top);
+    let growth = LO_PLATE_GROWTH.min(room.div_euclid(GRID) * GRID).max(0);
+    let lop_wide = Rect::new(-x_edge, lop_plate.y0, quad_met1.x0 - MET1_3_HUGE_SPACE, lop_plate.y1 + growth);
+    let lon_wide = Rect::new(quad_met1.x1 + MET1_3_HUGE_SPACE, lon_plate.y0 - growth, x_edge, lon_plate.y1);
     for (net, wide) in [("LOP", lop_wide), ("LON", lon_wide)] {
         cell.rect(Layer::Met2, wide, Some(net));
         cell.rect(Layer::Met1, wide, Some(net));

@@ -36,6 +36,12 @@ Magic writes one transistor line a finger, and ngspice's run time grows with the
 
 benches/merge_tran.sp compares the merged netlist with Magic's flat one in simulation. `tests/test_merge_tran.sh` runs it on two netlists, by default the flat extraction (build/extracted/qpmixer.spice) and the merged one (build/extracted/qpmixer_merged.spice), each in its own folder under build/merge_tran with one ngspice thread. A run is 30 ns at tt with the LO running and a -30 dBm tone at 2.402 GHz, started from the tt VG and IF values of benches/vg_start.tsv, at reltol 1e-4. The differential IF and VG of the two runs are interpolated onto a 10 ps grid over the whole 30 ns, and they must agree within 0.1 mV. On the block they differ by 0.53 mV of IF and 0.64 mV of VG, because Magic writes each LO net's junction on one dummy finger, behind that finger's own body resistors, where the merged line shares it between two (design review, findings from the block layout, row 9). The script exits 3 on such a disagreement, which `make test` lists as a miss, and 1 on a run or waveform that cannot be read.
 
+Three checks of our own judge the drawn block where signoff does not reach. Each prints every figure with its bound and exits non-zero when a figure is past it or an input cannot be read.
+
+- `make check-rings` runs checks/guard_rings.py (KLayout Python) on every built GDS. Every switch quad and current mirror, the rx_quad_* and rx_mirror_* cells that hold the transistors, must lie inside its own closed ring of the right tap kind: p+ in the same p region for nFETs, n+ in the same n-well for pFETs. The ring's hole holds no other group, and every side is contacted by licons of licon.1 size with the tap's licon.7 enclosure under li, and mcons under met1 with m1.4 enclosure. No stretch of a side goes without a licon for more than licon.1 plus twice licon.2 (0.51 um) or without an mcon for more than 0.55 um, a row at the minimum pitch with one cut left out. Its cases are in tests/cases/rings, and the fault no_guard_ring clears the quad's body ring in the block's GDS, which the rule must refuse.
+- `make check-geometry` runs checks/geometry.py on the block's GDS and merged extraction. It traces LOP, LON, RFP and RFN from their pins with KLayout and solves a resistor network of each net's drawn shapes on a grid of 0.5 um cells, with the sheet and per-cut resistances of the kit's Magic tech file. The LO figure is the series resistance from the pin to every source contact of the quad and the replica, with each source strip's current in proportion to the gate width beside it, and it must stay at or under 1 ohm a side. The RF figure is the resistance from the pin to the gate area of every finger, and with the gate capacitance of the two quad devices on the net, averaged over an LO period in ngspice at each corner's bias, it gives the loss at 2.4 GHz, which must stay at or under 0.5 dB. The check also sums the merged extraction's capacitors on each net of the RF, LO and IF pairs and holds the two sides of each pair within 5%. The diffusion's own resistance is left out. Its cases are in tests/cases/geometry.
+- `rxbuild check-card` holds the extreme corners at the card's resistor values. ngspice 45 applies the xhigh_po heads' temperature coefficients but not the body's, so the check writes a copy of the merged extraction for ss_cold and for ff_hot under build/card in which every xhigh_po body length is scaled by the body's factor (1.1234 at -20 C and the high section, 0.8705 at 85 C and the low section). One scaled 5.73/25 um unit must read the card's value, worked by hand, within 1%. The gain bench then runs at both corners and at 0.35, 0.40 and 0.45 V of LO, and every point must hold the gain and supply limits and the IF common-mode and VG goals. The change of gain from the unscaled to the scaled bench at ff_hot and 0.35 V must lie within 25% of the sizing code's change between its two load values. A point past a bound is printed as a miss with both figures and the command exits 3.
+
 The project needs the sign-off command `signoff` on the PATH, with the sky130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout and ngspice 45, and its tests need OpenROAD. Only a last line of `SIGNOFF PASS` is signed off. Open items are listed in `signoff/pending`.
 
 ```
@@ -47,6 +53,10 @@ make test   # the library's tests, the merge and its check on hand-written netli
             # views loaded in OpenROAD, run.sh's refusals and its one thread, the
             # quad line's mismatch spread, the extracted resistor and capacitor
             # pairs against their hand values, the sizing code against ngspice 45,
-            # and the gain bench at tt against the sizing and the hand IF pole
+            # the gain bench at tt against the sizing and the hand IF pole, the guard-ring
+            # rule and the geometry check with their cases, and the gain bench at ss_cold
+            # and ff_hot with every load at the card's value
+make check-rings    # the guard-ring rule on every built GDS
+make check-geometry # LO path resistance, gate network loss and pair capacitance of the block
 make check-offset   # after `make`: the offset samples against the sizing's estimates
 ```

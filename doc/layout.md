@@ -53,6 +53,38 @@ one not at all. In a first extraction that gave LOP 11.1 fF to RFP against 8.6 f
 schematic's. The straps also stop half way across their rows, away from the gate buses, which
 took the difference from 1.7 fF to 0.6 fF.
 
+Each plate reaches 4 um into its row under the strap, where 18 via2 cuts land it on the strap,
+and the balancing plates reach as far. Outside the quad's frame each plate grows 5.5 um away
+from the channel (LOP up, LON down, the most that the quad's ring straps leave below LON), with
+met1 under it and a via1 array between the two. The geometry check (checks/geometry.py) gives
+0.931 ohm from the LOP pin to the sources and 0.934 ohm for LON, against the plan's 1 ohm a side.
+The first layout measured 1.387 and 1.391 ohm, of which the 4 um plate took 0.77 ohm. Copies of
+the layout were extracted and checked with three variants. The differential LO to RF coupling
+below is LOP to RFP plus LON to RFN, less the two cross terms, from the merged extraction.
+
+| variant | LOP (ohm) | LO to RF, differential (fF) |
+|---|---|---|
+| first layout | 1.387 | 1.16 |
+| plates grown up to the RF riser, landings 1.2 um into the rows | 0.964 | not read |
+| plates grown up to the RF riser, landings 4 um into the rows | 0.885 | 2.09 |
+| plates grown up to the quad's frame, landings 4 um into the rows (drawn) | 0.931 | 1.49 |
+
+A grown plate beside the riser couples LOP to RFP and LON to RFN, and the longer landings cover
+the first gates of each row, which belong to one RF net. The drawn variant keeps 7% of margin
+on the resistance for 0.33 fF more of the coupling. The LO path's parts on the extraction of
+this layout:
+
+| part | LOP (ohm) |
+|---|---|
+| met2 (plates, landings, buses) | 0.332 |
+| licons on the source diffusion (185 ohm a cut, 969 cuts) | 0.197 |
+| met3 (strap and spine) | 0.135 |
+| via1 (one a source strip, and the plate array) | 0.111 |
+| met1 (source strips and the plate) | 0.078 |
+| via2 | 0.067 |
+| mcon | 0.011 |
+| total | 0.931 |
+
 The quad's gate buses alternate between the rows: RFP takes the inner bus of the top row and
 the outer bus of the bottom row, and RFN the other two. With RFN outer in both rows, RFN had
 6.6% more wiring capacitance than RFP.
@@ -66,8 +98,17 @@ netlist is merged and its size no longer depends on them.
 * A quad gate is contacted at one end with one poly contact. A finger has about
   152 ohm of contact, 58 ohm of poly from the head to the diffusion and one third of its
   48.2 ohm/sq body, which is 682 ohm for 7.35/0.25 um. The 80 fingers of an RF net then give
-  8.5 ohm against about 1.5 pF of gate capacitance, 0.16 dB of loss at 2.4 GHz by hand.
-  The earlier 24 fingers of 12.25 um gave 21 ohm and 0.9 dB, over the 0.5 dB budget.
+  8.5 ohm by hand. The earlier 24 fingers of 12.25 um gave 21 ohm.
+* The geometry check measures 19.29 ohm on RFP and 19.20 ohm on RFN. The fingers account for
+  8.9 ohm of it (the poly head reads about 75 ohm a finger, and each finger adds an mcon and a
+  via1). The rest is wiring that the hand figure left out: the 1 um met2 lead from the pin
+  (2.9 ohm), the two 0.4 um gate buses fed from one end (2.7 ohm), a pair of via2 cuts at the
+  pin and one at each bus (3.4 ohm) and the met3 strap (1.4 ohm).
+* The gate capacitance at the operating point, BSIM4's cgg of the net's two devices averaged
+  over an LO period, is 0.40 to 0.42 pF over the corners, because the devices spend most of the
+  period in weak inversion. The loss is then 0.059 to 0.065 dB. With the channel held on (gate
+  at 1.8 V) cgg is 1.03 pF and the loss would be 0.37 dB, still under the 0.5 dB budget. The
+  1.5 pF of the first hand figure is above the 1.22 pF of the oxide alone.
 * A decoupling finger of 26 um put diffusion more than 15 um from the ring (LU.2 in Magic's
   rules), so the units have 11 um fingers.
 * The decoupling carries 80 fingers of 11/0.9 um. An AC analysis of the merged device line at
