@@ -1211,7 +1211,9 @@ time, and the same on copies of the layout with one element changed.
        judge its effect.
      - The if_offset row at three corners and the iip3 row's floor, on the
        extraction.
-     - closed
+     - closed: at this layout the if_offset row's worst mean plus 3 sigma
+       reads 12.47 mV at ss_cold against 12.40 mV before, and the iip3 row
+       -0.37 to +0.45 dBm (``signoff run signoff/qpmixer.toml``).
    * - 4
      - The sizing code's resistance at temperature
        (``rxcells::sizing::kit::temperature_factor``) applies the heads'

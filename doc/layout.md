@@ -145,4 +145,29 @@ the xhigh_po load, with no temperature coefficient.
 | fs | 0.45 | 13.30 | 13.27 | 269.7 | 268.7 | 0.1240 | 0.1251 | 0.1035 | 0.1079 |
 
 The extraction lowers the gain by 0.01 to 0.04 dB and the current by 0.5 to 1.1 uA, and
-raises the IF common mode by 0.6 to 1.4 mV and VG by 1.6 to 4.4 mV.
+raises the IF common mode by 0.6 to 1.4 mV and VG by 1.6 to 4.4 mV. The widened LO plates
+(section LO feed) moved no extracted figure of the table by more than 0.005 dB of gain, 0.1 uA
+of current or 0.1 mV of VG (``signoff run signoff/qpmixer.toml`` at this layout).
+
+Card values at the extremes
+---------------------------
+
+ngspice 45 applies the kit's temperature coefficients to the xhigh_po heads but not to the body,
+so signoff sees R_L at 25 C at ss_cold and ff_hot. ``rxbuild check-card`` runs the gain bench on
+copies of the merged extraction with every body length scaled to the card's value (1.1234 at
+ss_cold, 0.8705 at ff_hot). The two sets of figures side by side, signoff's from
+``signoff run signoff/qpmixer.toml`` and the card's from ``rxbuild check-card``:
+
+| corner | LO (V) | gain signoff (dB) | gain card (dB) | current signoff (uA) | current card (uA) | IF CM signoff (V) | IF CM card (V) | VG signoff (V) | VG card (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 0.35 | 14.90 | 15.61 | 250.5 | 246.9 | 0.1070 | 0.0762 | 0.2315 | 0.2315 |
+| ss_cold | 0.40 | 15.04 | 15.77 | 256.4 | 252.8 | 0.0996 | 0.0678 | 0.1755 | 0.1754 |
+| ss_cold | 0.45 | 15.14 | 15.89 | 261.9 | 258.5 | 0.0925 | 0.0597 | 0.1185 | 0.1184 |
+| ff_hot | 0.35 | 10.98 | 9.99 | 270.8 | 273.6 | 0.1644 | 0.1924 | 0.1130 | 0.1130 |
+| ff_hot | 0.40 | 11.05 | 10.05 | 275.3 | 278.2 | 0.1602 | 0.1887 | 0.0586 | 0.0586 |
+| ff_hot | 0.45 | 11.09 | 10.08 | 279.8 | 282.6 | 0.1560 | 0.1851 | 0.0034 | 0.0034 |
+
+At the card's values the least gain is 9.99 dB (ff_hot, 0.35 V of LO), the IF common mode spans
+0.060 to 0.192 V and VG stays at or under 0.232 V, so every point holds the specification's
+limits and the goals. The IF common mode at ff_hot comes within 8 mV of its 0.20 V goal, where
+signoff's figure leaves 36 mV.
