@@ -771,12 +771,43 @@ def read_view(path, top="qpmixer"):
     return devices
 
 
+def model_lines(process):
+    # The section's own lines, with its nested sections opened, because ngspice takes about 10 s
+    # of CPU to load the same models through a .lib line.
+    library = kit_file("combined", "sky130.lib.spice")
+    lines = []
+
+    def section(path, name):
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise Failure(f"cannot read the model library: {error}") from None
+        inside = False
+        for raw in text.splitlines():
+            line = raw.strip()
+            if not inside:
+                inside = line == f".lib {name}"
+                continue
+            if line.startswith(".endl"):
+                return
+            words = [word.strip("\"'") for word in line.split()]
+            if line.startswith(".include ") and len(words) == 2:
+                lines.append(f".include {path.parent / words[1]}")
+            elif line.startswith(".lib ") and len(words) == 3:
+                section(path.parent / words[1], words[2])
+            elif line.startswith("."):
+                lines.append(line)
+        raise Failure(f"{path} has no closed section {name}")
+
+    section(library, process)
+    return lines
+
+
 def gate_deck(corner, devices, rf_nets, lo_nets, vg, if_start, amplitude, frequency):
     name, process, temp = corner
-    library = kit_file("combined", "sky130.lib.spice")
     period = 1 / frequency
     step = period / TRAN_STEPS
-    lines = [f"Gate capacitance of {', '.join(rf_nets)} at {name}", f".lib \"{library}\" {process}", f".temp {temp}", ""]
+    lines = [f"Gate capacitance of {', '.join(rf_nets)} at {name}", *model_lines(process), f".temp {temp}", ""]
     lines.append("* LO, behind the port's resistance, opposite phases")
     for net, sign in zip(lo_nets, (1, -1)):
         lines.append(f"v_{net.lower()} {net.lower()}_source 0 sin(0 {sign * amplitude} {frequency:e})")

@@ -1180,7 +1180,7 @@ time, and the same on copies of the layout with one element changed.
      - medium
      - Outside the quad's frame each plate grows 5.5 um away from the
        channel with met1 under it, and each landing reaches 4 um into its
-       row, which lands it on the strap with 18 via2 cuts. LOP then measures
+       row, which lands it on the strap with 81 via2 cuts in place of 18. LOP then measures
        0.931 ohm and LON 0.934 ohm.
      - The geometry check in ``make test``.
      - closed

@@ -193,3 +193,29 @@ The run ended SIGNOFF PASS. Against the plan's table:
 | total | 4,750 s, 40 min on two cores | 1,942 s of user CPU, 17.7 min on two cores without the noise runs |
 
 That leaves about 27 of the 45 budgeted minutes for the noise bench, the block's guard-ring fault and the checks of the drawn block.
+
+## The checks of the drawn block
+
+The guard-ring rule, the geometry check and the card-value check run in `make test`, and the block's guard-ring fault runs in signoff's faults group. Each step of `make test` was timed alone on two cores (`taskset -c 2,3`) in the work tree, at a3c1c4d:
+
+| step | wall time on two cores | what it runs |
+|---|---|---|
+| `python3 tests/test_guard_rings.py` | 34 s | 28 layout cases and the built GDS files, one KLayout process each |
+| `make check-rings` | 1 s | the rule on the seven built GDS files |
+| `python3 tests/test_geometry.py` | 27 s | 26 cases, one of them an ngspice run of the quad devices with the channel on |
+| `checks/geometry.py` on the block | 47 s | the resistor networks in about 3 s, and five ngspice runs of the gate capacitance, two at a time |
+| `rxbuild check-card` | 245 s | two unit operating points, six gain benches on the scaled copies, the unscaled bench and the sizing at ff_hot and 0.35 V |
+
+The geometry check's ngspice runs loaded the kit through a `.lib` line, about 10 s of CPU each. They now include the section's files directly, as the sizing code does, and the check takes 6.4 s with the same capacitances to four digits. The guard-ring fault adds under 10 s to the faults group, a copy of the GDS and one run of the rule.
+
+`.ci/run` on a clean clone with an empty HOME and two cores (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash -c 'time bash .ci/run'`), at a3c1c4d:
+
+| part | wall time | what is in it |
+|---|---|---|
+| extracted | 130 s | the crates into an empty cargo home, the views, Magic's extraction of the block and the merge |
+| test | 679 s | as before, and the three checks above (354 s of it) |
+| signoff | 2,777 s | drc 34 s, lvs and pex 39 s each, spec 2,482 s, faults 292 s |
+| check-offset | 61 s | |
+| total | 3,646 s (60.8 min), 6,550 s of user CPU | |
+
+The run ended SIGNOFF PASS with exit status 0, but it took more than the 60 minutes. The machine had slowed by about 2.5 times since the block's layout was timed, not the block. The gain bench at tt and 0.40 V of LO on one core (`rxbuild bench tt 0.40 "" build/extracted/qpmixer_merged.spice`) took 45 s of CPU on this layout and 51 s on the block layout's own commit (a43994c), built again in a worktree, where the block layout's timing gave 20 s a run. At that speed the run above would take about 24 minutes. The three new checks cost about 300 s of the 679 s on this machine after the geometry check's change, and `rxbuild check-card` is the largest of them.

@@ -53,7 +53,7 @@ one not at all. In a first extraction that gave LOP 11.1 fF to RFP against 8.6 f
 schematic's. The straps also stop half way across their rows, away from the gate buses, which
 took the difference from 1.7 fF to 0.6 fF.
 
-Each plate reaches 4 um into its row under the strap, where 18 via2 cuts land it on the strap,
+Each plate reaches 4 um into its row under the strap, where 81 via2 cuts land it on the strap,
 and the balancing plates reach as far. Outside the quad's frame each plate grows 5.5 um away
 from the channel (LOP up, LON down, the most that the quad's ring straps leave below LON), with
 met1 under it and a via1 array between the two. The geometry check (checks/geometry.py) gives
