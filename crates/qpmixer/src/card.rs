@@ -1,11 +1,10 @@
 use std::collections::BTreeMap;
 use std::fmt::Write;
-use std::fs;
 
 use rxcells::geom::{from_um, Nm};
 use rxcells::prims::resistor::WIDTHS;
 use rxcells::prims::XhighPo;
-use rxcells::sizing::kit::{BODY_TC1, BODY_TC2, HEAD_TC1, HEAD_TC2, RES_TNOM};
+use rxcells::sizing::kit::{res_parameter, BODY_TC1, BODY_TC2, HEAD_TC1, HEAD_TC2, RES_TNOM};
 use rxcells::sizing::spice::{self, Corner};
 use rxcells::{Error, Result};
 
@@ -38,18 +37,9 @@ pub fn head_factor(temp: f64) -> f64 {
     1.0 + HEAD_TC1 * dt + HEAD_TC2 * dt * dt
 }
 
-/// The head multiplier sw_poly_head_res of a resistor corner, `{a+corner_factor*b}` with corner_factor = 1
+/// The head multiplier sw_poly_head_res of a resistor corner
 pub fn head_section(res: &str) -> Result<f64> {
-    let file = format!("parameters_res_{}.spice", if res == "typ" { "nom" } else { res });
-    let path = spice::pdk_root()?.join("sky130A/libs.tech/combined/continuous").join(&file);
-    let text = fs::read_to_string(&path).map_err(|e| Error::sizing(format!("{}: {e}", path.display())))?;
-    let key = "sw_poly_head_res = {";
-    let start = text.find(key).ok_or_else(|| Error::sizing(format!("{file} has no sw_poly_head_res")))?;
-    let body = &text[start + key.len()..];
-    let body = &body[..body.find('}').unwrap_or(0)];
-    let garbled = || Error::sizing(format!("{file}: sw_poly_head_res '{body}' is not a+corner_factor*b"));
-    let (base, step) = body.split_once("+corner_factor*").ok_or_else(garbled)?;
-    Ok(base.parse::<f64>().map_err(|_| garbled())? + step.parse::<f64>().map_err(|_| garbled())?)
+    res_parameter(res, "sw_poly_head_res", "sw_poly_head_res")
 }
 
 /// One unit by hand from the card: body and heads, each with its own coefficients. The corner's
@@ -514,6 +504,14 @@ mod tests {
             Err(Error::Netlist(message)) => message,
             other => panic!("'{line}' was not refused: {other:?}"),
         }
+    }
+
+    #[test]
+    fn corner_parameters_of_the_kit() {
+        assert!((head_section("high").unwrap() - 1.125).abs() < 1e-12);
+        assert!((head_section("low").unwrap() - 0.875).abs() < 1e-12);
+        assert!((rxcells::sizing::kit::sheet_resistance("high").unwrap() - 2300.0).abs() < 1e-9);
+        assert!((rxcells::sizing::kit::sheet_resistance("low").unwrap() - 1700.0).abs() < 1e-9);
     }
 
     #[test]

@@ -37,14 +37,19 @@ pub fn kit_parameter(file: &str, name: &str) -> Result<f64> {
 
 /// xhigh_po sheet resistance of a resistor corner, from `{a+corner_factor*b}` with corner_factor = 1
 pub fn sheet_resistance(res: &str) -> Result<f64> {
+    res_parameter(res, "sw_sky130_fd_pr__res_xhigh_po_rs", "xhigh_po sheet resistance")
+}
+
+/// A parameter `name = {a+corner_factor*b}` of a resistor corner's parameters file, at corner_factor = 1
+pub fn res_parameter(res: &str, name: &str, label: &str) -> Result<f64> {
     let file = format!("parameters_res_{}.spice", if res == "typ" { "nom" } else { res });
     let path = spice::pdk_root()?.join("sky130A/libs.tech/combined/continuous").join(&file);
     let text = fs::read_to_string(&path).map_err(|e| Error::sizing(format!("{}: {e}", path.display())))?;
-    let key = "sw_sky130_fd_pr__res_xhigh_po_rs = {";
-    let start = text.find(key).ok_or_else(|| Error::sizing(format!("{file} has no xhigh_po sheet resistance")))?;
+    let key = format!("{name} = {{");
+    let start = text.find(&key).ok_or_else(|| Error::sizing(format!("{file} has no {label}")))?;
     let body = &text[start + key.len()..];
     let body = &body[..body.find('}').unwrap_or(0)];
-    let garbled = || Error::sizing(format!("{file}: xhigh_po sheet resistance '{body}' is not a+corner_factor*b"));
+    let garbled = || Error::sizing(format!("{file}: {label} '{body}' is not a+corner_factor*b"));
     let (base, step) = body.split_once("+corner_factor*").ok_or_else(garbled)?;
     Ok(base.parse::<f64>().map_err(|_| garbled())? + step.parse::<f64>().map_err(|_| garbled())?)
 }
