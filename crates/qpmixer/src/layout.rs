@@ -208,9 +208,9 @@ pub fn draw(cell: &mut Cell, parts: Parts) -> Result<()> {
     let lop_stub = Rect::new(rows.x1 - LO_PLATE_REACH, lop.y0, rfn.x1 + LO_STUB_PAST, lop_strap.y1);
     let lon_stub = Rect::new(rfp.x0 - LO_STUB_PAST, lon_strap.y0, rows.x0 + LO_PLATE_REACH, lon.y1);
     // Outside the quad's frame each plate grows away from the channel, the same on both sides,
-    // with met1 under it. The plate was 4 um tall and alone took 0.77 ohm of the 1 ohm that the
-    // LO path may spend from the pin. It stops at the frame, because nearer the RF riser it would
-    // couple LOP to RFP and LON to RFN, which adds LO to the differential RF.
+    // with met1 under it, to hold the LO path under 1 ohm a side. It stops at the frame, because
+    // nearer the RF riser it would couple LOP to RFP and LON to RFN, which adds LO to the
+    // differential RF.
     let quad_met1 = quad.layer_box(Layer::Met1)?;
     let rings_top = tub.iter().map(|(ring, _)| quad.pin(ring, Layer::Met1).map(|side| side.y1)).collect::<Result<Vec<_>>>()?;
     let rings_top = rings_top.into_iter().max().unwrap_or(quad.bbox().y0);
