@@ -21,9 +21,10 @@ signoff: extracted
 check-rings:
 	$${PYTHON_EXE:-python3} checks/guard_rings.py build/gds/*.gds
 
-# LO path resistance, RF gate network loss over the five corners and the pairs' wiring capacitance
+# LO path resistance, RF gate network loss over the five corners and the pairs' wiring capacitance.
+# A figure past its bound must have its row in signoff/pending, as for every own check below.
 check-geometry: extracted
-	$${PYTHON_EXE:-python3} checks/geometry.py build/gds/qpmixer.gds build/extracted/qpmixer_merged.spice
+	$(RXBUILD) listed geometry -- $${PYTHON_EXE:-python3} checks/geometry.py build/gds/qpmixer.gds build/extracted/qpmixer_merged.spice
 
 # after a signoff run, which leaves the offset samples and the gain runs in build/signoff/qpmixer
 check-offset:
@@ -32,23 +33,24 @@ check-offset:
 test: extracted
 	$(CARGO) test --release --locked
 	tests/test_merge.sh
+	tests/test_listed.sh
 	python3 tests/test_guard_rings.py
 	$(MAKE) check-rings
 	$(RXBUILD) merge --check build/extracted/qpmixer.spice build/extracted/qpmixer_merged.spice
 	python3 tests/test_merge_tran_compare.py
-	tests/test_merge_tran.sh build/extracted/qpmixer.spice build/extracted/qpmixer_merged.spice || [ $$? -eq 3 ]
+	$(RXBUILD) listed merge_tran -- tests/test_merge_tran.sh build/extracted/qpmixer.spice build/extracted/qpmixer_merged.spice
 	tests/test_rxmeas.sh
 	tests/test_lef_openroad.sh
 	python3 tests/test_pair_values.py
 	python3 tests/test_geometry.py
-	$${PYTHON_EXE:-python3} checks/geometry.py build/gds/qpmixer.gds build/extracted/qpmixer_merged.spice
+	$(RXBUILD) listed geometry -- $${PYTHON_EXE:-python3} checks/geometry.py build/gds/qpmixer.gds build/extracted/qpmixer_merged.spice
 	tests/test_run_sh.sh
 	tests/test_mult_spread.sh
 	signoff extract signoff/qpmixer.toml rx_pair_res rx_pair_cap
 	python3 tests/pair_values.py
 	$(RXBUILD) fit build/sizing/ekv_fit.tsv
 	cmp build/sizing/ekv_fit.tsv tests/cases/sizing/ekv_fit.tsv
-	$(RXBUILD) check-fit tests/cases/sizing/ekv_fit.tsv tests/cases/sizing/ekv_misses.txt
+	$(RXBUILD) check-fit tests/cases/sizing/ekv_fit.tsv
 	$(RXBUILD) size --starts build/sizing/vg_start.tsv
 	cmp build/sizing/vg_start.tsv benches/vg_start.tsv
 	$(RXBUILD) check-gain

@@ -41,6 +41,22 @@ class Failure(Exception):
     pass
 
 
+# How far a listed miss may stray from the figure of its row check:miss:geometry.ITEM, either way
+MARGINS = {"lo": 0.02, "rf_loss": 0.02, "pair": 0.2}  # ohm, dB, percentage points
+
+
+def quantity(value, unit):
+    """Four significant figures and the unit, as rxbuild writes a quantity"""
+    digits = 4 if value == 0 else min(max(3 - math.floor(math.log10(abs(value))), 0), 12)
+    number = f"{value:.{digits}f}"
+    return f"{number}%" if unit == "%" else f"{number} {unit}"
+
+
+def miss_line(item, value, bound, unit, margin, words):
+    """A figure past an upper bound, in the line that `rxbuild listed geometry` reads"""
+    return f"check:miss:geometry.{item} {quantity(value, unit)}, at most {quantity(bound, unit)}, margin {quantity(margin, unit)}: {words}"
+
+
 # RULES AND LAYERS
 
 ROUTING = ("Poly", "Li", "Met1", "Met2", "Met3")
@@ -1017,7 +1033,7 @@ def main(argv):
         raise Failure("--cell must be positive and --jobs at least 1")
     if rf_nets and options.gate_cap is None and len(lo_nets) != 2:
         raise Failure("the gate capacitance runs need the two LO nets")
-    failures = []
+    misses = []
 
     if lo_nets or rf_nets:
         if options.gds == "-":
@@ -1043,7 +1059,7 @@ def main(argv):
             print(f"{name:<6} {result.ohms:8.3f} {options.lo_bound:6.2f}  {result.nodes:6d} {result.detail['strips']:6d} "
                   f"{result.detail['licons']:6d}  {shares}{verdict}")
             if result.ohms > options.lo_bound:
-                failures.append(f"{name} path {result.ohms:.3f} ohm over {options.lo_bound} ohm")
+                misses.append(miss_line(f"lo.{name}", result.ohms, options.lo_bound, "ohm", MARGINS["lo"], f"{name} path, pin to every source contact"))
         print()
 
     # RF GATE NETWORK
@@ -1076,7 +1092,8 @@ def main(argv):
         verdict = "" if losses[(net, corner)] <= options.loss_bound else "  PAST"
         print(f"greatest: {net} at {corner}, {losses[(net, corner)]:.4f} dB against {options.loss_bound} dB{verdict}")
         if losses[(net, corner)] > options.loss_bound:
-            failures.append(f"{net} gate network {losses[(net, corner)]:.3f} dB at {corner} over {options.loss_bound} dB")
+            misses.append(miss_line("rf_loss", losses[(net, corner)], options.loss_bound, "dB", MARGINS["rf_loss"],
+                                    f"greatest gate network loss, {net} at {corner}"))
         print()
 
     # PAIR CAPACITANCE
@@ -1094,13 +1111,16 @@ def main(argv):
             verdict = "" if mismatch <= options.pair_bound else "  PAST"
             print(f"{first + '/' + second:<10} {totals[first] * 1e15:8.2f} {totals[second] * 1e15:8.2f} {mismatch:9.2%} {options.pair_bound:6.0%}{verdict}")
             if mismatch > options.pair_bound:
-                failures.append(f"{first}/{second} capacitance {mismatch:.2%} apart, over {options.pair_bound:.0%}")
+                misses.append(miss_line(f"pair.{first}_{second}", 100 * mismatch, 100 * options.pair_bound, "%", MARGINS["pair"],
+                                        f"{first}/{second} wiring capacitance {totals[first] * 1e15:.2f} and {totals[second] * 1e15:.2f} fF"))
         print()
 
     print(f"run time {time.monotonic() - started:.1f} s")
-    if failures:
-        print("FAIL: " + "; ".join(failures))
-        return 1
+    if misses:
+        for line in misses:
+            print(line)
+        print(f"MISS: {len(misses)} figures past their bounds, each to be held to its row of signoff/pending by `rxbuild listed`")
+        return 3
     print("PASS")
     return 0
 

@@ -39,7 +39,8 @@ exists in part, as its status says.
        3), then the half_switch_width fault entry.
      - closed: signoff's half_switch_width fault fails conv_gain on the
        schematic at ff_hot (5.78 dB). The other four corners stay at or above
-       8 dB and are listed misses (findings from the gain bench, row 6).
+       8 dB (findings from the gain bench, row 6); a fault is caught when one
+       corner fails, so no row of signoff/pending stands for them.
    * - 2
      - Device ro set the output resistance (15.9 kohm implied by the bandwidth
        line). With g1 of 1.3 to 1.6 mS the gain is 23 to 26 dB, and the -35 and
@@ -364,8 +365,9 @@ doc/sizing.md.
      - low
      - None. The block sizing runs the kit's device directly, and the misses
        are listed cases of ``rxbuild check-fit``.
-     - ``rxbuild check-fit`` in ``make test``, with tests/cases/sizing/ekv_misses.txt.
-     - open
+     - ``rxbuild check-fit`` in ``make test``, which holds each miss to its
+       row check:miss:fit.* of signoff/pending.
+     - open, listed (fifth review, row 27)
 
 Review of the sizing
 --------------------
@@ -741,21 +743,27 @@ named in each row.
        The halved quad also halves its output conductance, which wins back
        about 1 dB.
      - medium
-     - None. The fault is caught at ff_hot; the other four corners are
-       listed misses, and the design is not moved toward the limit.
+     - None. The fault is caught at ff_hot; the other four corners stay
+       above 8 dB, and the design is not moved toward the limit. A fault is
+       caught when one corner fails, so this is not a miss of any check and
+       no row of signoff/pending stands for it.
      - The half_switch_width fault entry.
-     - open, four listed misses
+     - closed: caught (on the extraction at four corners, block layout,
+       row 8)
    * - 7
      - The bench's gain at tt and 0.40 V misses the plan's bare
        G = (g1/I_avg) V_RL/2 by 1.05 dB (13.37 against 14.42 dB), past the
        1 dB of the check, because the formula leaves out the quad's output
        conductance (sizing finding 1).
      - low
-     - The gating comparison is against the sizing's gain with the output
-       conductance (13.44 dB, -0.07 dB). The bare formula's row is printed
-       and does not gate.
+     - The comparison that stands for the gain is against the sizing's gain
+       with the output conductance (13.44 dB, -0.07 dB). The bare formula's
+       miss, 1.037 dB against 13.298 dB of the bench at this revision, is
+       held to its row check:miss:gain.budget_formula of signoff/pending
+       within 0.05 dB; until the list came in, that row was printed and
+       gated nothing.
      - ``rxbuild check-gain`` in ``make test``.
-     - open, a listed miss
+     - open, listed (fifth review, row 27)
    * - 8
      - ngspice 45 drops the xhigh_po temperature coefficients, so the benches
        see 2542 ohm at ss_cold and 1879 ohm at ff_hot where the card gives
@@ -843,7 +851,7 @@ sound, and showed six faults.
      - low
      - As row 7 of the findings from the gain bench.
      - ``rxbuild check-gain``.
-     - open, a listed miss
+     - open, listed as check:miss:gain.budget_formula
 
 Findings from the IIP3 and offset benches
 -----------------------------------------
@@ -904,7 +912,8 @@ rxmeas.
        the -12 dBm stretch row, and the two levels agree within 0.3 dB at
        every corner, so the swing does not compress the tones.
      - The iip3_if_swing stretch row, printed at every corner.
-     - open, a listed miss
+     - open: the stretch row misses, and signoff prints it; a stretch row
+       that its bench measures gates nothing and stands on no list
    * - 4
      - At ss_cold the lower third-order term is near a null, and its bin
        stands 10.5 dB over the floor in the -35 dBm run, 0.5 dB from
@@ -1128,7 +1137,8 @@ run folders with one element changed.
      - The faults group of ``signoff run``.
      - closed: the fault is caught by conv_gain on the extraction, at
        7.40, 9.12, 5.24, 7.71 and 7.09 dB (tt, ss_cold, ff_hot, sf, fs).
-       ss_cold stays above 8 dB, a listed miss.
+       ss_cold stays above 8 dB; a fault is caught when one corner fails,
+       so no row of signoff/pending stands for it.
    * - 9
      - The 30 ns transient on Magic's flat extraction and on the merged
        netlist differ by 0.53 mV of differential IF (92 mV peak) and 0.64 mV
@@ -1151,9 +1161,13 @@ run folders with one element changed.
      - None. The merge keeps every net's junction area and perimeter as
        the plan asks, and its even share is nearer the drawn diffusion than
        Magic's lump.
-     - tests/test_merge_tran.sh in ``make test``, which lists the miss
-       (exit 3) and fails on a run that cannot be read.
-     - open, a listed miss
+     - tests/test_merge_tran.sh under ``rxbuild listed merge_tran`` in
+       ``make test``, which holds the two misses to their rows
+       check:miss:merge_tran.if and .vg of signoff/pending within 0.05 mV,
+       and fails on a run that cannot be read. Since the LO feed was redrawn
+       (findings from the checks of the drawn block, row 1) the runs differ
+       by 0.5596 mV of IF and 0.6741 mV of VG.
+     - open, listed (fifth review, row 27)
 
 Findings from the checks of the drawn block
 -------------------------------------------
@@ -1228,6 +1242,109 @@ time, and the same on copies of the layout with one element changed.
      - The card-value check's unit test and its gain change against the
        sizing (0.981 of the sizing's change at ff_hot and 0.35 V).
      - open
+
+Fifth review
+------------
+
+The fifth review of the plan covers the duty-cycle study, the noise bench, the list of what
+is not met and the IF chain's study. Row 27 is entered here with the list; rows 23 and 24
+come with the duty-cycle study, row 26 with the noise bench and row 25 with the IF chain's
+study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 20 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 27
+     - The list of what is not met would hold the first release back. The
+       IF chain and LO buffer rows stand until the second release's blocks
+       exist, and a miss of our own checks, such as the gm/ID fit at
+       IC = 10 (8.13 against 5.72 /V, +42% against a 10% bound), leaves the
+       list only when its check passes.
+     - medium
+     - None to the rule, which is the specification's: no release is cut
+       while signoff/pending holds a row other than one that analysis and
+       three recorded attempts show out of reach, printed with its best
+       figure. A stretch row leaves the list once its bench measures it, met
+       or not. Every miss of our own checks now stands in the list as a row
+       check:miss:CHECK.ITEM with its figure and bound, and each is mended
+       or shown out of reach before the first release. The table below
+       gives each listed miss, its analysis so far and what mending it would
+       take. No attempt at mending is recorded yet for any of them.
+     - The list that CI prints, and every own check through rxcells::pending
+       (``rxbuild check-fit``, ``check-gain``, ``check-card``,
+       ``check-offset``, and ``rxbuild listed`` for the geometry check and
+       the flat-against-merged transient).
+     - open
+
+Listed misses at this revision (``make test``, and the rows of signoff/pending):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 36 34
+
+   * - Row
+     - Figure and bound
+     - Analysis
+     - What mending would take
+   * - check:miss:fit.nfet_01v8_lvt.gm_id.10,
+       check:miss:fit.nfet_03v3_nvt.gm_id.10
+     - 42.09% and 13.45%, at most 10%
+     - Equation 2.3 is the EKV interpolation with a constant mobility: in
+       strong inversion it tends to ID proportional to the square of the
+       overdrive, and gm/ID to 2 over the overdrive. It has no term for
+       velocity saturation, mobility degradation by the vertical field or
+       series resistance, which all lower gm/ID as the overdrive grows. At
+       IC = 10 the lvt device sits at VGS near 0.83 V. The error falls as
+       the channel lengthens and the carriers slow: +42% for the nFET at
+       0.25 um, +13% for the native at 0.5 um, -5.6% (a pass) for the pFET
+       at 0.35 um, as velocity saturation, whose critical field is
+       2 v_sat / mu, would order them. The IC = 0.1 and 1 points pass within
+       2.7%, so the fit holds where the block's switches work. The block's
+       sizing does not use these relations at IC = 10: it runs the kit's
+       device in ngspice.
+     - A fourth fitted parameter for each flavour: the velocity-saturation
+       term of the charge-based EKV model (lambda_c = L_sat / L), or a
+       mobility-degradation term with a series resistance, in the gm/ID
+       relation and in every user of it. It would be fitted at one strong
+       inversion point and checked at points it was not fitted on (IC = 3
+       and 30, and a second length), so that the check does not pass by
+       construction. Narrowing the check to IC of 3 or less would ease a
+       bound, and is not done.
+   * - check:miss:merge_tran.if, check:miss:merge_tran.vg
+     - 0.5596 mV and 0.6741 mV, at most 0.1 mV
+     - Findings from the block layout, row 9: Magic writes each LO net's
+       junction on one dummy finger, behind that finger's own body resistor
+       network, and the merge shares it between the two dummy fingers. The
+       merged netlist unfolded to one line a finger agrees with it exactly,
+       and merging only the quad's dummy fingers gives the whole difference.
+       reltol 1e-5 and 1e-6, gear integration and a 4 ps step did not move
+       it. With the kit's body resistors removed (rbodymod = 0) 0.26 and
+       0.17 mV remained, about the difference between runs on different
+       time points.
+     - A merge that leaves the dummy finger carrying Magic's junction on a
+       line of its own, so that both files put the junction behind the same
+       network, then the same comparison. Whether the remaining difference
+       of the time points falls under 0.1 mV is not known; the row's figure
+       would then be the best one of that run.
+   * - check:miss:gain.budget_formula
+     - 1.037 dB, at most 1 dB
+     - Findings from the gain bench, row 7, and sizing finding 1: the plan's
+       bare G = (g1/I_avg) V_RL/2 has no term for the quad's output
+       conductance. At tt and 0.40 V of LO, R_L of 2200 ohm in parallel with
+       1 / (2 gds_avg) is 1978 ohm, which alone costs 0.92 dB. The sizing's
+       gain with that term is within 0.07 dB of the bench.
+     - A quad whose output resistance is high enough that the bare formula
+       falls within 1 dB, that is a longer channel or a smaller current per
+       unit width, each of which moves the block's sized gain, current and
+       VG at every corner and is a change to the design, not to the check.
+       Otherwise analysis and three recorded attempts.
 
 Repairs
 -------

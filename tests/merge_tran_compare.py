@@ -6,7 +6,9 @@ import sys
 
 COLUMNS = ["time", "if_diff", "v(vg)"]
 SIGNALS = {"if_diff": "differential IF", "v(vg)": "VG"}
+ITEMS = {"if_diff": "if", "v(vg)": "vg"}  # rows check:miss:merge_tran.ITEM of signoff/pending
 LIMIT = 1e-4  # V, either signal
+MARGIN = 5e-5  # V that a listed miss may stray from the figure of its row
 START = 0.0
 STOP = 30e-9
 STEP = 10e-12
@@ -17,7 +19,12 @@ class Failure(Exception):
 
 
 class Disagreement(Failure):
-    """Both waveforms were read, and they differ by more than the limit"""
+    """Both waveforms were read, and they differ by more than the limit. `lines` holds a miss line
+    for each signal past it, in the form that `rxbuild listed` holds to signoff/pending."""
+
+    def __init__(self, message, lines):
+        super().__init__(message)
+        self.lines = lines
 
 
 
@@ -99,11 +106,20 @@ def compare(first_path, second_path, start=START, stop=STOP, step=STEP):
     return result
 
 
+def millivolts(value):
+    """Four significant figures, as rxbuild writes a quantity"""
+    digits = 4 if value == 0 else min(max(3 - math.floor(math.log10(abs(value))), 0), 12)
+    return f"{value:.{digits}f} mV"
+
+
 def check(result, limit=LIMIT):
-    misses = [f"{SIGNALS[name]} differs by {result[name][0] * 1e3:.4f} mV at {result[name][1] * 1e9:.3f} ns"
-              for name in SIGNALS if result[name][0] > limit]
+    past = [name for name in SIGNALS if result[name][0] > limit]
+    misses = [f"{SIGNALS[name]} differs by {result[name][0] * 1e3:.4f} mV at {result[name][1] * 1e9:.3f} ns" for name in past]
+    lines = [f"check:miss:merge_tran.{ITEMS[name]} {millivolts(result[name][0] * 1e3)}, at most {millivolts(limit * 1e3)}, "
+             f"margin {millivolts(MARGIN * 1e3)}: {SIGNALS[name]}, greatest difference at {result[name][1] * 1e9:.3f} ns"
+             for name in past]
     if misses:
-        raise Disagreement(f"{' and '.join(misses)}, over {limit * 1e3:.1f} mV")
+        raise Disagreement(f"{' and '.join(misses)}, over {limit * 1e3:.1f} mV", lines)
 
 
 def main():
@@ -131,6 +147,8 @@ if __name__ == "__main__":
     try:
         main()
     except Failure as failure:
+        for line in getattr(failure, "lines", []):
+            print(line)
         sys.stdout.flush()
         print(f"merge_tran_compare: {failure}", file=sys.stderr)
         sys.exit(3 if isinstance(failure, Disagreement) else 1)

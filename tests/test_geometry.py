@@ -138,9 +138,9 @@ class LoPath(unittest.TestCase):
         self.assertEqual(code, 0, out)
         self.assertTrue(0.95 < resistance(out, "LOP") <= 1.0)
         code, out, _ = run_check(case_gds("lo_past"), "-", "--lo", "LOP", "--rf", "none", "--pairs", "none")
-        self.assertEqual(code, 1, out)
+        self.assertEqual(code, 3, out)
         self.assertTrue(1.0 < resistance(out, "LOP") < 1.05)
-        self.assertIn("FAIL: LOP path", out)
+        self.assertRegex(out, r"check:miss:geometry\.lo\.LOP 1\.0\d\d ohm, at most 1\.000 ohm, margin 0\.02000 ohm: ")
 
     def test_against_hand(self):
         # 22 strips of 12 stacked licon, mcon and via1 cuts; the 10 um plate with a sink every
@@ -198,9 +198,10 @@ class GateNetwork(unittest.TestCase):
         inside = re.search(r"greatest: RFP at given, ([\d.]+) dB", out)
         self.assertTrue(0.45 < float(inside.group(1)) <= 0.5)
         code, out, _ = run_check(case_gds("gate_past"), "-", "--lo", "none", "--rf", "RFP", "--pairs", "none", "--gate-cap", "79e-15")
-        self.assertEqual(code, 1, out)
+        self.assertEqual(code, 3, out)
         past = re.search(r"greatest: RFP at given, ([\d.]+) dB", out)
         self.assertTrue(0.5 < float(past.group(1)) < 0.55)
+        self.assertRegex(out, r"check:miss:geometry\.rf_loss 0\.5\d+ dB, at most 0\.5000 dB, margin 0\.02000 dB: greatest gate network loss, RFP at given")
 
     def test_greatest_net_in_both_orders(self):
         for case, lone in (("gate_pair", "RFP"), ("gate_pair_swapped", "RFN")):
@@ -281,9 +282,13 @@ class PairCapacitance(unittest.TestCase):
         self.assertAlmostEqual(totals["VSS"], 684.9e-15, delta=1e-21)
 
     def test_inside_and_past_in_both_orders(self):
-        for case, code in (("pair_inside", 0), ("pair_inside_reversed", 0), ("pair_past", 1), ("pair_past_reversed", 1)):
+        for case, code in (("pair_inside", 0), ("pair_inside_reversed", 0), ("pair_past", 3), ("pair_past_reversed", 3)):
             result, out, error = run_check("-", CASES / f"{case}.spice", "--lo", "none", "--rf", "none", "--pairs", "IFP:IFN")
             self.assertEqual(result, code, case + out + error)
+            misses = [line for line in out.splitlines() if line.startswith("check:miss:")]
+            self.assertEqual(len(misses), 1 if code else 0, out)
+            if code:
+                self.assertRegex(misses[0], r"^check:miss:geometry\.pair\.IFP_IFN 5\.\d+%, at most 5\.000%, margin 0\.2000%: ")
         self.assertAlmostEqual(geometry.pair_mismatch(100.0, 104.9), 0.049)
         self.assertAlmostEqual(geometry.pair_mismatch(104.9, 100.0), 0.049)
 

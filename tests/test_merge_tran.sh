@@ -111,13 +111,14 @@ done
 if cmp -s "$out/first/merge_tran.txt" "$out/second/merge_tran.txt"; then
     echo "the two waveform files are identical"
 fi
-# A disagreement of two good runs exits 3, so that make can list it as a miss. Magic puts the
-# LO nets' whole junction on one dummy finger, behind that finger's own body resistors.
+# A disagreement of two good runs prints a miss line for each signal past the bound and exits 3,
+# and `rxbuild listed merge_tran` holds those lines to signoff/pending. Magic puts the LO nets'
+# whole junction on one dummy finger, behind that finger's own body resistors.
 status=0
 python3 tests/merge_tran_compare.py "$out/first/merge_tran.txt" "$out/second/merge_tran.txt" || status=$?
 case $status in
     0) echo "test_merge_tran: the two netlists agree" ;;
-    3) echo "test_merge_tran: listed miss, the runs disagree (design review, findings from the block layout)"
+    3) echo "test_merge_tran: the runs disagree (design review, findings from the block layout, row 9)"
        exit 3 ;;
     *) fail "a waveform is unusable" ;;
 esac

@@ -37,8 +37,12 @@ class Compare(unittest.TestCase):
             for first, second in (("reference", other), (other, "reference")):
                 result = compare(case(first), case(second))
                 self.assertAlmostEqual(max(result["if_diff"][0], result["v(vg)"][0]), 0.101e-3, delta=1e-9)
-                with self.assertRaises(Disagreement):
+                with self.assertRaises(Disagreement) as caught:
                     check(result)
+                item = "if" if other == "past_if" else "vg"
+                self.assertEqual(len(caught.exception.lines), 1)
+                self.assertTrue(caught.exception.lines[0].startswith(
+                    f"check:miss:merge_tran.{item} 0.1010 mV, at most 0.1000 mV, margin 0.05000 mV: "), caught.exception.lines)
 
     def test_greatest_difference_whichever_is_higher(self):
         for first, second in (("reference", "mixed"), ("mixed", "reference")):

@@ -4,6 +4,7 @@ use std::fs;
 use std::path::Path;
 use std::process::Command;
 
+use rxcells::pending::{Figure, Miss};
 use rxcells::sizing::kit::block_line;
 use rxcells::sizing::spice::{self, Corner};
 use rxcells::{Error, Result};
@@ -14,6 +15,8 @@ pub const GAIN_DECK: &str = "benches/gain.sp";
 pub const IF_LOAD: f64 = 200e-15; // bench load on each IF node, F
 pub const GAIN_BOUND_DB: f64 = 1.0;
 pub const POLE_BOUND: f64 = 0.2;
+pub const GAIN_MARGIN_DB: f64 = 0.05; // that a listed gain miss may stray from its row
+pub const POLE_MARGIN: f64 = 1.0; // percentage points that a listed bandwidth miss may stray from its row
 
 /// IF tones of the bandwidth check: the bench's 2, 10 and 16 MHz times 15, so that the IF pole
 /// falls between them. Each is still a whole number of cycles of the 0.5 us window.
@@ -88,52 +91,82 @@ pub fn hand_pole(point: &Point, c_node: f64) -> f64 {
     1.0 / (2.0 * std::f64::consts::PI * resistance * (c_node + IF_LOAD))
 }
 
-/// One row of the comparison: label, bench, reference, difference, bound, gating
+/// One row of the comparison: label, bench, reference, difference and bound, and the row's
+/// item in the list of what is not met
 pub struct Row {
     pub label: &'static str,
+    pub item: &'static str,
     pub bench: f64,
     pub reference: f64,
-    pub difference: f64,
+    pub difference: f64, // dB for a gain, relative for the bandwidth
     pub bound: f64,
-    pub gating: bool,
 }
 
 impl Row {
-    pub fn fails(&self) -> bool {
-        self.gating && !(self.difference.abs() <= self.bound)
+    fn is_gain(&self) -> bool {
+        self.label.starts_with("gain")
+    }
+
+    /// The difference past its bound, named gain.ITEM for the list of what is not met. A
+    /// difference that is no number gives a miss that no row can list, so it fails.
+    pub fn miss(&self) -> Option<Miss> {
+        if self.difference.abs() <= self.bound {
+            return None;
+        }
+        let (figure, margin) = if self.is_gain() {
+            (Figure::at_most(self.difference.abs(), self.bound, "dB"), GAIN_MARGIN_DB)
+        } else {
+            (Figure::at_most(100.0 * self.difference.abs(), 100.0 * self.bound, "%"), POLE_MARGIN)
+        };
+        let note = format!("{}: bench {:.3} against {:.3}", self.label, self.bench, self.reference);
+        Some(Miss::new(format!("gain.{}", self.item), figure, margin, note))
     }
 }
 
-/// The bench's gain at tt against the sizing code's gain in dB, and its bandwidth from the scaled
-/// tones against the hand pole. The plan's bare G = (g1/I_avg) V_RL/2 is shown beside them; it
-/// leaves out the quad's output conductance, which costs about 1 dB, so it does not gate.
+/// The bench's gain at tt against the sizing code's gain in dB and against the plan's bare
+/// G = (g1/I_avg) V_RL/2, and its bandwidth from the scaled tones against the hand pole. The bare
+/// formula leaves out the quad's output conductance, which costs about 1 dB.
 pub fn compare(point: &Point, gain_db: f64, bandwidth_hz: f64, pole_hz: f64) -> Vec<Row> {
     let sized = db(point.sim.gain(point.vdd));
     let budget = db(point.sim.budget_gain(point.vdd));
     vec![
-        Row { label: "gain (dB), sizing with output conductance", bench: gain_db, reference: sized, difference: gain_db - sized, bound: GAIN_BOUND_DB, gating: true },
-        Row { label: "gain (dB), budget formula", bench: gain_db, reference: budget, difference: gain_db - budget, bound: GAIN_BOUND_DB, gating: false },
+        Row {
+            label: "gain (dB), sizing with output conductance",
+            item: "sizing",
+            bench: gain_db,
+            reference: sized,
+            difference: gain_db - sized,
+            bound: GAIN_BOUND_DB,
+        },
+        Row {
+            label: "gain (dB), budget formula",
+            item: "budget_formula",
+            bench: gain_db,
+            reference: budget,
+            difference: gain_db - budget,
+            bound: GAIN_BOUND_DB,
+        },
         Row {
             label: "IF bandwidth (MHz), scaled tones against the hand pole",
+            item: "bandwidth",
             bench: bandwidth_hz / 1e6,
             reference: pole_hz / 1e6,
             difference: bandwidth_hz / pole_hz - 1.0,
             bound: POLE_BOUND,
-            gating: true,
         },
     ]
 }
 
 pub fn table(rows: &[Row]) -> String {
-    let mut out = String::from("| figure | bench | reference | difference | bound | gates |\n|---|---|---|---|---|---|\n");
+    let mut out = String::from("| figure | bench | reference | difference | bound | result |\n|---|---|---|---|---|---|\n");
     for row in rows {
-        let (difference, bound) = if row.label.starts_with("gain") {
+        let (difference, bound) = if row.is_gain() {
             (format!("{:+.2} dB", row.difference), format!("{} dB", row.bound))
         } else {
             (format!("{:+.1}%", 100.0 * row.difference), format!("{}%", 100.0 * row.bound))
         };
-        let gates = if row.gating { "yes" } else { "no" };
-        writeln!(out, "| {} | {:.3} | {:.3} | {difference} | {bound} | {gates} |", row.label, row.bench, row.reference).unwrap();
+        let result = if row.miss().is_some() { "miss" } else { "pass" };
+        writeln!(out, "| {} | {:.3} | {:.3} | {difference} | {bound} | {result} |", row.label, row.bench, row.reference).unwrap();
     }
     out
 }
@@ -167,7 +200,7 @@ mod tests {
     }
 
     fn failures(rows: &[Row]) -> Vec<&'static str> {
-        rows.iter().filter(|row| row.fails()).map(|row| row.label).collect()
+        rows.iter().filter(|row| row.miss().is_some()).map(|row| row.item).collect()
     }
 
     #[test]
@@ -179,41 +212,60 @@ mod tests {
 
     #[test]
     fn gain_just_inside_and_past_a_decibel() {
+        // the sizing's gain and the budget formula's lie apart, so each is held alone
         let point = point();
         let sized = db(point.sim.gain(point.vdd));
-        assert!(failures(&compare(&point, sized + 0.99, 1e8, 1e8)).is_empty());
-        assert!(failures(&compare(&point, sized - 0.99, 1e8, 1e8)).is_empty());
-        assert_eq!(failures(&compare(&point, sized + 1.01, 1e8, 1e8)).len(), 1);
-        assert_eq!(failures(&compare(&point, sized - 1.01, 1e8, 1e8)).len(), 1);
+        let budget = db(point.sim.budget_gain(point.vdd));
+        assert!(budget - sized > 0.5, "{budget} {sized}");
+        for (reference, item) in [(sized, "sizing"), (budget, "budget_formula")] {
+            for offset in [0.99, -0.99, 1.01, -1.01] {
+                let missed = failures(&compare(&point, reference + offset, 1e8, 1e8));
+                assert_eq!(missed.contains(&item), offset.abs() > 1.0, "{item} {offset}: {missed:?}");
+            }
+        }
+        let miss = compare(&point, sized - 1.05, 1e8, 1e8)[0].miss().unwrap();
+        assert_eq!(miss.name, "gain.sizing");
+        assert!((miss.figure.value - 1.05).abs() < 1e-9 && miss.figure.bound == 1.0 && miss.figure.unit == "dB");
+    }
+
+    /// A gain between the sizing's and the budget formula's, within 1 dB of both
+    fn middle(point: &Point) -> f64 {
+        let (sized, budget) = (db(point.sim.gain(point.vdd)), db(point.sim.budget_gain(point.vdd)));
+        assert!((budget - sized).abs() < 2.0);
+        (sized + budget) / 2.0
     }
 
     #[test]
     fn bandwidth_just_inside_and_past_a_fifth() {
         let point = point();
-        let sized = db(point.sim.gain(point.vdd));
-        assert!(failures(&compare(&point, sized, 1.19e8, 1e8)).is_empty());
-        assert!(failures(&compare(&point, sized, 0.81e8, 1e8)).is_empty());
-        assert_eq!(failures(&compare(&point, sized, 1.21e8, 1e8)).len(), 1);
-        assert_eq!(failures(&compare(&point, sized, 0.79e8, 1e8)).len(), 1);
+        let gain = middle(&point);
+        assert!(failures(&compare(&point, gain, 1.19e8, 1e8)).is_empty());
+        assert!(failures(&compare(&point, gain, 0.81e8, 1e8)).is_empty());
+        assert_eq!(failures(&compare(&point, gain, 1.21e8, 1e8)), ["bandwidth"]);
+        assert_eq!(failures(&compare(&point, gain, 0.79e8, 1e8)), ["bandwidth"]);
         // a bandwidth read at the wrong tone, or a pole off by two, fails
-        assert_eq!(failures(&compare(&point, sized, 2e8, 1e8)).len(), 1);
-        assert_eq!(failures(&compare(&point, sized, 0.5e8, 1e8)).len(), 1);
+        assert_eq!(failures(&compare(&point, gain, 2e8, 1e8)), ["bandwidth"]);
+        assert_eq!(failures(&compare(&point, gain, 0.5e8, 1e8)), ["bandwidth"]);
     }
 
     #[test]
     fn a_bandwidth_that_is_not_a_number_fails() {
         let point = point();
-        let sized = db(point.sim.gain(point.vdd));
-        assert_eq!(failures(&compare(&point, sized, f64::NAN, 1e8)).len(), 1);
-        assert_eq!(failures(&compare(&point, f64::NAN, 1e8, 1e8)).len(), 1);
+        let gain = middle(&point);
+        assert_eq!(failures(&compare(&point, gain, f64::NAN, 1e8)), ["bandwidth"]);
+        assert_eq!(failures(&compare(&point, f64::NAN, 1e8, 1e8)), ["sizing", "budget_formula"]);
+        // a figure that is no number is no miss that a row can list
+        let list = rxcells::pending::List::parse("brief:x:y a row\n", "list").unwrap();
+        let misses: Vec<Miss> = compare(&point, gain, f64::NAN, 1e8).iter().filter_map(Row::miss).collect();
+        assert!(!rxcells::pending::judge(&list, "gain", &misses).failures.is_empty());
     }
 
     #[test]
-    fn the_budget_formula_row_does_not_gate() {
+    fn a_bandwidth_miss_is_in_percent() {
         let point = point();
-        let budget = db(point.sim.budget_gain(point.vdd));
-        let rows = compare(&point, budget + 3.0, 1e8, 1e8);
-        assert!(!rows[1].fails());
-        assert!(rows[0].fails());
+        let sized = db(point.sim.gain(point.vdd));
+        let miss = compare(&point, sized, 0.75e8, 1e8)[2].miss().unwrap();
+        assert_eq!(miss.name, "gain.bandwidth");
+        assert!((miss.figure.value - 25.0).abs() < 1e-9 && miss.figure.bound == 20.0 && miss.figure.unit == "%");
     }
 }

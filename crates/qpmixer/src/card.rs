@@ -2,6 +2,7 @@ use std::collections::BTreeMap;
 use std::fmt::Write;
 
 use rxcells::geom::{from_um, Nm};
+use rxcells::pending::{self, Miss};
 use rxcells::prims::resistor::WIDTHS;
 use rxcells::prims::XhighPo;
 use rxcells::sizing::kit::{res_parameter, BODY_TC1, BODY_TC2, HEAD_TC1, HEAD_TC2, RES_TNOM};
@@ -16,6 +17,7 @@ pub const BODY_LENGTH_OFFSET: f64 = 0.0592; // um, leff = l - 0.0592 in the card
 pub const UNIT_BOUND: f64 = 0.01; // scaled unit in ngspice against the card by hand, relative
 pub const UNIT_DROP: f64 = 0.01; // V across the unit in its operating point
 pub const CHANGE_BOUND: f64 = 0.25; // bench's gain change against the sizing's, relative
+pub const CHANGE_MARGIN: f64 = 0.02; // of the ratio, that a listed miss may stray from its row
 pub const CHANGE_FLOOR_DB: f64 = 0.2; // a smaller sizing change cannot tell a halved bench change
 const MODEL_PREFIX: &str = "sky130_fd_pr__res_xhigh_po";
 
@@ -286,6 +288,15 @@ impl Figure {
         }
     }
 
+    /// How far a listed miss may stray from the figure of its row
+    fn margin(self) -> f64 {
+        match self {
+            Figure::Gain => 0.05,
+            Figure::Supply => 0.5,
+            Figure::CommonMode | Figure::Gate => 0.002,
+        }
+    }
+
     fn show(self, value: f64) -> String {
         match self {
             Figure::Gain => format!("{value:.3}"),
@@ -370,24 +381,29 @@ impl Point {
     }
 }
 
-/// Every figure past its bound, with the figure and the bound
-pub fn misses(limits: &Limits, points: &[Point]) -> Vec<String> {
+/// Every figure past its bound, named card.CORNER.loLO.FIGURE for the list of what is not met
+pub fn misses(limits: &Limits, points: &[Point]) -> Vec<Miss> {
     let mut out = Vec::new();
     for point in points {
         for figure in Figure::ALL {
             let value = point.figures.get(figure);
             let bound = limits.bound(figure, point.vdd);
-            if !bound.holds(value) {
-                out.push(format!(
-                    "{}: {} = {} {} against {} {}",
-                    point.label(),
-                    figure.name(),
-                    figure.show(value),
-                    figure.unit(),
-                    bound.text(),
-                    figure.unit()
-                ));
+            if bound.holds(value) {
+                continue;
             }
+            let unit = figure.unit();
+            let held = match bound {
+                Bound::AtLeast(min) => pending::Figure::at_least(value, min, unit),
+                Bound::AtMost(max) => pending::Figure::at_most(value, round(max), unit),
+                Bound::Within(min, _) if value < min => pending::Figure::at_least(value, min, unit),
+                Bound::Within(_, max) => pending::Figure::at_most(value, max, unit),
+            };
+            out.push(Miss::new(
+                format!("card.{}.lo{:03}.{}", point.corner, (point.lo * 100.0).round(), figure.name()),
+                held,
+                figure.margin(),
+                format!("{} = {} {unit} against {} {unit} at the card's load, {}", figure.name(), figure.show(value), bound.text(), point.label()),
+            ));
         }
     }
     out
@@ -470,22 +486,33 @@ impl Change {
         self.bench() / self.sizing()
     }
 
-    pub fn judge(&self) -> std::result::Result<(), String> {
+    /// An error where the sizing's change is too small to judge or the bench's is no number; a
+    /// miss named card.gain_change where the ratio lies outside 1 +- CHANGE_BOUND
+    pub fn judge(&self) -> std::result::Result<Option<Miss>, String> {
         if !(self.sizing().abs() >= CHANGE_FLOOR_DB) {
             return Err(format!(
                 "the sizing's gain change of {:+.3} dB is under {CHANGE_FLOOR_DB} dB, too small to hold the bench's to",
                 self.sizing()
             ));
         }
-        if !((self.ratio() - 1.0).abs() <= CHANGE_BOUND) {
-            return Err(format!(
-                "the bench's gain change of {:+.3} dB is {:.2} times the sizing's {:+.3} dB, outside 1 +- {CHANGE_BOUND}",
-                self.bench(),
-                self.ratio(),
-                self.sizing()
-            ));
+        let ratio = self.ratio();
+        if !ratio.is_finite() {
+            return Err(format!("the bench's gain change of {:+.3} dB is no number", self.bench()));
         }
-        Ok(())
+        if (ratio - 1.0).abs() <= CHANGE_BOUND {
+            return Ok(None);
+        }
+        let figure = if ratio > 1.0 {
+            pending::Figure::at_most(ratio, 1.0 + CHANGE_BOUND, "")
+        } else {
+            pending::Figure::at_least(ratio, 1.0 - CHANGE_BOUND, "")
+        };
+        Ok(Some(Miss::new(
+            "card.gain_change",
+            figure,
+            CHANGE_MARGIN,
+            format!("the bench's gain change of {:+.3} dB over the sizing's {:+.3} dB", self.bench(), self.sizing()),
+        )))
     }
 }
 
@@ -652,7 +679,7 @@ mod tests {
     }
 
     fn missed(points: &[Point]) -> Vec<String> {
-        misses(&limits(), points)
+        misses(&limits(), points).iter().map(Miss::line).collect()
     }
 
     #[test]
@@ -668,16 +695,16 @@ mod tests {
         ];
         assert!(missed(&inside).is_empty(), "{:?}", missed(&inside));
         let past = [
-            (point("a", 7.999, good.1, good.2, good.3), "conv_gain_db = 7.999 dB against at least 8 dB"),
-            (point("b", good.0, 400.1, good.2, good.3), "idd_ua = 400.10 uA against at most 400 uA"),
-            (point("c", good.0, good.1, 0.0499, good.3), "if_cm_v = 0.0499 V against 0.05 to 0.2 V"),
-            (point("d", good.0, good.1, 0.2001, good.3), "if_cm_v = 0.2001 V against 0.05 to 0.2 V"),
-            (point("e", good.0, good.1, good.2, 0.3001), "vg_v = 0.3001 V against at most 0.3 V"),
+            (point("a", 7.999, good.1, good.2, good.3), "check:miss:card.a.lo035.conv_gain_db 7.999 dB, at least 8.000 dB, margin 0.05000 dB: conv_gain_db = 7.999 dB against at least 8 dB"),
+            (point("b", good.0, 400.1, good.2, good.3), "check:miss:card.b.lo035.idd_ua 400.1 uA, at most 400.0 uA, margin 0.5000 uA: idd_ua = 400.10 uA against at most 400 uA"),
+            (point("c", good.0, good.1, 0.0499, good.3), "check:miss:card.c.lo035.if_cm_v 0.04990 V, at least 0.05000 V, margin 0.002000 V: if_cm_v = 0.0499 V against 0.05 to 0.2 V"),
+            (point("d", good.0, good.1, 0.2001, good.3), "check:miss:card.d.lo035.if_cm_v 0.2001 V, at most 0.2000 V, margin 0.002000 V: if_cm_v = 0.2001 V against 0.05 to 0.2 V"),
+            (point("e", good.0, good.1, good.2, 0.3001), "check:miss:card.e.lo035.vg_v 0.3001 V, at most 0.3000 V, margin 0.002000 V: vg_v = 0.3001 V against at most 0.3 V"),
         ];
         for (point, text) in past {
             let found = missed(&[point]);
             assert_eq!(found.len(), 1, "{found:?}");
-            assert!(found[0].ends_with(text), "{}", found[0]);
+            assert!(found[0].starts_with(text), "{}", found[0]);
         }
         assert_eq!(missed(&[point("f", f64::NAN, good.1, good.2, good.3)]).len(), 1);
     }
@@ -720,14 +747,17 @@ mod tests {
 
     #[test]
     fn gain_change_within_a_quarter_of_the_sizing() {
-        assert!(change(-1.24, -1.0).judge().is_ok());
-        assert!(change(-0.76, -1.0).judge().is_ok());
-        assert!(change(-1.26, -1.0).judge().is_err());
-        assert!(change(-0.74, -1.0).judge().is_err());
+        assert_eq!(change(-1.24, -1.0).judge(), Ok(None));
+        assert_eq!(change(-0.76, -1.0).judge(), Ok(None));
+        let high = change(-1.26, -1.0).judge().unwrap().unwrap();
+        assert_eq!((high.name.as_str(), high.figure.sense, high.figure.bound), ("card.gain_change", pending::Sense::AtMost, 1.25));
+        let low = change(-0.74, -1.0).judge().unwrap().unwrap();
+        assert_eq!((low.figure.sense, low.figure.bound), (pending::Sense::AtLeast, 0.75));
         // twice, half, the wrong sense, no scaling at all
-        for bench in [-2.0, -0.5, 1.0, 0.0, f64::NAN] {
-            assert!(change(bench, -1.0).judge().is_err(), "{bench}");
+        for bench in [-2.0, -0.5, 1.0, 0.0] {
+            assert!(change(bench, -1.0).judge().unwrap().is_some(), "{bench}");
         }
+        assert!(change(f64::NAN, -1.0).judge().is_err());
         assert!(change(-0.1, -0.1).judge().is_err());
         assert!(change(-0.1, f64::NAN).judge().is_err());
     }

@@ -2,6 +2,7 @@ use std::fmt::Write;
 use std::fs;
 use std::path::Path;
 
+use rxcells::pending::{Figure, Miss};
 use rxcells::sizing::spice;
 use rxcells::{Error, Result};
 
@@ -11,6 +12,8 @@ pub const SAMPLES: usize = 40;
 pub const OFFSET_BOUND: f64 = 0.2; // measured 3 sigma against the sizing's, relative
 pub const GAIN_BOUND_DB: f64 = 0.3; // offset bench's nominal gain against the gain bench's 10 MHz tone
 pub const REPLICA_BUDGET_DB: f64 = 0.5; // 3 sigma of the gain over the samples
+pub const OFFSET_MARGIN: f64 = 2.0; // percentage points that a listed offset miss may stray from its row
+pub const GAIN_MARGIN_DB: f64 = 0.02; // that a listed gain miss may stray from its row
 
 fn spread_error(message: impl Into<String>) -> Error {
     Error::sizing(message.into())
@@ -72,28 +75,40 @@ pub struct Comparison {
 }
 
 impl Comparison {
-    pub fn misses(&self) -> Vec<String> {
+    /// Each figure past its bound, named offset.CORNER.FIGURE for the list of what is not met
+    pub fn misses(&self) -> Vec<Miss> {
         let mut misses = Vec::new();
-        if (self.offset_mv / self.estimate_mv - 1.0).abs() > OFFSET_BOUND {
-            misses.push(format!(
-                "{}: offset 3 sigma {:.2} mV over the samples against {:.2} mV by the budget's formula, {:+.1}%, past {:.0}%",
-                self.corner,
-                self.offset_mv,
-                self.estimate_mv,
-                (self.offset_mv / self.estimate_mv - 1.0) * 100.0,
-                OFFSET_BOUND * 100.0
+        let corner = &self.corner;
+        let error = (self.offset_mv / self.estimate_mv - 1.0) * 100.0;
+        if !(error.abs() <= OFFSET_BOUND * 100.0) {
+            misses.push(Miss::new(
+                format!("offset.{corner}.offset"),
+                Figure::at_most(error.abs(), OFFSET_BOUND * 100.0, "%"),
+                OFFSET_MARGIN,
+                format!(
+                    "offset 3 sigma {:.2} mV over the samples against {:.2} mV by the budget's formula ({error:+.1}%)",
+                    self.offset_mv, self.estimate_mv
+                ),
             ));
         }
-        if self.gain_spread_db > REPLICA_BUDGET_DB {
-            misses.push(format!(
-                "{}: gain 3 sigma {:.3} dB over the samples, past the replica budget of {REPLICA_BUDGET_DB} dB",
-                self.corner, self.gain_spread_db
+        if !(self.gain_spread_db <= REPLICA_BUDGET_DB) {
+            misses.push(Miss::new(
+                format!("offset.{corner}.gain_spread"),
+                Figure::at_most(self.gain_spread_db, REPLICA_BUDGET_DB, "dB"),
+                GAIN_MARGIN_DB,
+                "gain 3 sigma over the samples, past the replica budget",
             ));
         }
-        if (self.nominal_gain_db - self.bench_gain_db).abs() > GAIN_BOUND_DB {
-            misses.push(format!(
-                "{}: the offset bench's nominal gain {:.3} dB against the gain bench's 10 MHz tone {:.3} dB, more than {GAIN_BOUND_DB} dB apart",
-                self.corner, self.nominal_gain_db, self.bench_gain_db
+        let apart = self.nominal_gain_db - self.bench_gain_db;
+        if !(apart.abs() <= GAIN_BOUND_DB) {
+            misses.push(Miss::new(
+                format!("offset.{corner}.nominal_gain"),
+                Figure::at_most(apart.abs(), GAIN_BOUND_DB, "dB"),
+                GAIN_MARGIN_DB,
+                format!(
+                    "the offset bench's nominal gain {:.3} dB against the gain bench's 10 MHz tone {:.3} dB",
+                    self.nominal_gain_db, self.bench_gain_db
+                ),
             ));
         }
         misses
@@ -177,11 +192,12 @@ mod tests {
     #[test]
     fn gain_spread_and_nominal_gain_just_past() {
         assert!(row(10.0, 0.499, 13.0).misses().is_empty());
-        assert!(row(10.0, 0.501, 13.0).misses()[0].contains("replica budget"));
+        assert_eq!(row(10.0, 0.501, 13.0).misses()[0].name, "offset.tt.gain_spread");
         assert!(row(10.0, 0.4, 13.299).misses().is_empty());
         assert!(row(10.0, 0.4, 12.701).misses().is_empty());
-        assert!(row(10.0, 0.4, 13.301).misses()[0].contains("apart"));
-        assert!(row(10.0, 0.4, 12.699).misses()[0].contains("apart"));
+        assert_eq!(row(10.0, 0.4, 13.301).misses()[0].name, "offset.tt.nominal_gain");
+        let under = &row(10.0, 0.4, 12.699).misses()[0];
+        assert!((under.figure.value - 0.301).abs() < 1e-9 && under.figure.bound == GAIN_BOUND_DB);
     }
 
     fn signoff_folder(name: &str, logs: &[(usize, &str)]) -> std::path::PathBuf {

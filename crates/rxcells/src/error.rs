@@ -8,6 +8,7 @@ pub enum Error {
     View(String),
     Sizing(String),
     Netlist(String),
+    Pending(String),
 }
 
 impl Error {
@@ -38,6 +39,7 @@ impl fmt::Display for Error {
             Error::View(detail) => write!(f, "view: {detail}"),
             Error::Sizing(detail) => write!(f, "sizing: {detail}"),
             Error::Netlist(detail) => write!(f, "netlist: {detail}"),
+            Error::Pending(detail) => write!(f, "pending: {detail}"),
         }
     }
 }

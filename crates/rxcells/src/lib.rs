@@ -1,6 +1,7 @@
 pub mod cell;
 pub mod error;
 pub mod geom;
+pub mod pending;
 pub mod prims;
 pub mod rules;
 pub mod sizing;

@@ -9,6 +9,7 @@ use rxcells::sizing::fit::Geometry;
 use rxcells::sizing::kit::{sheet_resistance, Matching};
 use rxcells::sizing::{check, fit, in_parallel, spread, tone};
 use rxcells::geom::from_um;
+use rxcells::pending;
 use rxcells::prims::XhighPo;
 use qpmixer::bench;
 use qpmixer::card;
@@ -20,7 +21,8 @@ fn usage() -> ExitCode {
     eprintln!("usage: rxbuild views [OUT]    write GDS, SPICE and LEF of every cell (OUT defaults to build)");
     eprintln!("       rxbuild hand           print the hand values of the test cells' resistance and capacitance");
     eprintln!("       rxbuild fit TABLE      fit the EKV and body-law parameters at every corner and write TABLE");
-    eprintln!("       rxbuild check-fit TABLE MISSES   hold the fitted predictions to fresh operating points at tt");
+    eprintln!("       rxbuild check-fit TABLE   hold the fitted predictions to fresh operating points at tt; a miss");
+    eprintln!("                              must have its row in signoff/pending");
     eprintln!("       rxbuild size [--corner NAME] [--quad FW:L:F] [--replica FW:L:F] [--load W:L:N] [--ibias UA]");
     eprintln!("                   [--starts TABLE]   size the block at every corner and LO amplitude and print the report,");
     eprintln!("                              and write the benches' VG starts to TABLE");
@@ -34,10 +36,14 @@ fn usage() -> ExitCode {
     eprintln!("                              offset and replica budgets, and the offset bench's nominal gain with the gain bench's");
     eprintln!("       rxbuild check-card [NETLIST]   run the gain bench at ss_cold and ff_hot on a copy of NETLIST");
     eprintln!("                              (build/extracted/qpmixer_merged.spice) with every xhigh_po body at the card's");
-    eprintln!("                              value, and hold the gain, supply, IF common mode and VG there (exit 3 on a miss)");
+    eprintln!("                              value, and hold the gain, supply, IF common mode and VG there; a miss");
+    eprintln!("                              must have its row in signoff/pending");
     eprintln!("       rxbuild merge [--check] [FLAT [MERGED]]   merge the parallel fingers of Magic's flat netlist FLAT");
     eprintln!("                              (build/extracted/qpmixer.spice) into MERGED (build/extracted/qpmixer_merged.spice),");
     eprintln!("                              or with --check hold MERGED's devices, wiring capacitance and junctions to FLAT");
+    eprintln!("       rxbuild listed [--pending LIST] CHECK -- COMMAND...   run COMMAND, which exits 0, or 3 after");
+    eprintln!("                              printing a line 'check:miss:CHECK.ITEM FIGURE, at most BOUND, margin M'");
+    eprintln!("                              for each miss, and hold its misses to the rows of LIST (signoff/pending)");
     ExitCode::from(2)
 }
 
@@ -81,10 +87,10 @@ fn main() -> ExitCode {
             ExitCode::SUCCESS
         }
         Some("fit") if args.len() == 2 => report(fit(Path::new(&args[1]))),
-        Some("check-fit") if args.len() == 3 => report(check_fit(Path::new(&args[1]), Path::new(&args[2]))),
+        Some("check-fit") if args.len() == 2 => report(check_fit(Path::new(&args[1]))),
         Some("check-gain") if args.len() == 1 => report(check_gain(&qpmixer::candidate())),
         Some("check-mult") if args.len() == 2 => report(check_mult(Path::new(&args[1]))),
-        Some("check-card") if args.len() <= 2 => check_card(Path::new(args.get(1).map(String::as_str).unwrap_or(merge::MERGED))),
+        Some("check-card") if args.len() <= 2 => report(check_card(Path::new(args.get(1).map(String::as_str).unwrap_or(merge::MERGED)))),
         Some("check-offset") if args.len() == 2 => report(check_offset(&qpmixer::candidate(), Path::new(&args[1]))),
         Some("bench") if (3..=5).contains(&args.len()) => match args[2].parse::<f64>() {
             Ok(lo) => report(run_one_bench(
@@ -94,6 +100,10 @@ fn main() -> ExitCode {
                 Path::new(args.get(4).map(String::as_str).unwrap_or("build/spice/qpmixer.spice")),
             )),
             Err(_) => usage(),
+        },
+        Some("listed") => match listed_options(&args[1..]) {
+            Some((list, check, command)) => report(listed(&list, &check, &command)),
+            None => usage(),
         },
         Some("merge") => match merge_options(&args[1..]) {
             Some((check, flat, merged)) => report(merge(check, &flat, &merged)),
@@ -165,19 +175,14 @@ fn read(path: &Path) -> rxcells::Result<String> {
     fs::read_to_string(path).map_err(|e| rxcells::Error::sizing(format!("{}: {e}", path.display())))
 }
 
-fn check_fit(table: &Path, misses: &Path) -> rxcells::Result<()> {
+fn check_fit(table: &Path) -> rxcells::Result<()> {
     let rows = fit::read_table(&read(table)?)?;
-    let misses = check::read_misses(&read(misses)?)?;
     let tt = corner_named("tt")?;
     let cases = check::run_checks(&tt, &rows, &Path::new(RUNS).join("check").join(&tt.name))?;
-    let (text, failures) = check::judge(&cases, &misses);
+    let (text, misses) = check::judge(&cases);
     print!("{text}");
-    if failures.is_empty() {
-        println!("rxbuild: {} cases at tt, {} listed misses", cases.len(), misses.len());
-        Ok(())
-    } else {
-        Err(rxcells::Error::sizing(failures.join("; ")))
-    }
+    println!("rxbuild: {} cases at tt, {} past their bounds", cases.len(), misses.len());
+    pending::hold(Path::new(pending::PENDING), "fit", &misses)
 }
 
 fn size_options(args: &[String]) -> Option<(Candidate, Option<String>, Option<PathBuf>)> {
@@ -213,6 +218,69 @@ fn size_options(args: &[String]) -> Option<(Candidate, Option<String>, Option<Pa
         }
     }
     Some((candidate, only, starts))
+}
+
+fn listed_options(args: &[String]) -> Option<(PathBuf, String, Vec<String>)> {
+    let (list, rest) = match args {
+        [flag, list, rest @ ..] if flag == "--pending" => (PathBuf::from(list), rest),
+        rest => (PathBuf::from(pending::PENDING), rest),
+    };
+    match rest {
+        [check, separator, command @ ..] if separator == "--" && !command.is_empty() && !check.starts_with("--") => {
+            Some((list, check.clone(), command.to_vec()))
+        }
+        _ => None,
+    }
+}
+
+/// Runs a check that is not written in Rust, passing its output through, and holds the misses
+/// that it prints to the list. Exit 0 with no miss line or exit 3 with at least one are its
+/// answers; any other exit, a signal, or an exit that disagrees with its lines fails.
+fn listed(list: &Path, check: &str, command: &[String]) -> rxcells::Result<()> {
+    use std::io::{BufRead, BufReader, Write};
+    use std::process::{Command, Stdio};
+
+    let failed = |detail: String| rxcells::Error::Pending(format!("{check}: {detail}"));
+    // the list is read first, so that a bad list fails before a long run
+    let rows = pending::List::read(list)?;
+    let mut child = Command::new(&command[0])
+        .args(&command[1..])
+        .stdout(Stdio::piped())
+        .spawn()
+        .map_err(|e| failed(format!("cannot run {}: {e}", command[0])))?;
+    let stdout = child.stdout.take().expect("stdout is piped");
+    let mut misses = Vec::new();
+    let mut unread = Vec::new();
+    for line in BufReader::new(stdout).lines() {
+        let line = line.map_err(|e| failed(format!("output of {} cannot be read: {e}", command[0])))?;
+        println!("{line}");
+        std::io::stdout().flush().ok();
+        if line.trim_start().starts_with("check:miss") {
+            match pending::Miss::parse_line(&line) {
+                Ok(miss) => misses.push(miss),
+                Err(error) => unread.push(error),
+            }
+        }
+    }
+    let status = child.wait().map_err(|e| failed(format!("{}: {e}", command[0])))?;
+    let shown = command.join(" ");
+    if !unread.is_empty() {
+        return Err(failed(format!("{shown} printed miss lines that cannot be read: {}", unread.join("; "))));
+    }
+    match status.code() {
+        Some(0) if misses.is_empty() => {}
+        Some(0) => return Err(failed(format!("{shown} exited 0 but printed {}", pending::count(misses.len())))),
+        Some(3) if !misses.is_empty() => {}
+        Some(3) => return Err(failed(format!("{shown} exited 3 and printed no miss line"))),
+        Some(code) => return Err(failed(format!("{shown} exited {code}"))),
+        None => return Err(failed(format!("{shown} was stopped by a signal"))),
+    }
+    let judgement = pending::judge(&rows, check, &misses);
+    print!("{}", judgement.report);
+    if judgement.failures.is_empty() {
+        println!("rxbuild listed: {}", pending::settled(check, misses.len(), &rows.label));
+    }
+    judgement.into_result()
 }
 
 fn merge_options(args: &[String]) -> Option<(bool, PathBuf, PathBuf)> {
@@ -320,16 +388,12 @@ fn check_offset(candidate: &Candidate, out: &Path) -> rxcells::Result<()> {
         });
     }
     print!("{}", offset::table(&rows));
-    let misses: Vec<String> = rows.iter().flat_map(Comparison::misses).collect();
+    let misses: Vec<pending::Miss> = rows.iter().flat_map(Comparison::misses).collect();
+    println!();
     if misses.is_empty() {
-        println!("\nrxbuild: every offset, gain spread and nominal gain is within its bound");
-    } else {
-        println!("\nListed misses, which do not fail the check:");
-        for miss in misses {
-            println!("- {miss}");
-        }
+        println!("rxbuild: every offset, gain spread and nominal gain is within its bound");
     }
-    Ok(())
+    pending::hold(Path::new(pending::PENDING), "offset", &misses)
 }
 
 fn check_gain(candidate: &Candidate) -> rxcells::Result<()> {
@@ -339,7 +403,7 @@ fn check_gain(candidate: &Candidate) -> rxcells::Result<()> {
     let sized = point.operating();
     let lo_nodes = sizing::lo_nodes(candidate, point.amplitude, "vg")?;
     let tone = tone::run_tone(&tt, &sized, &lo_nodes, &folder.join("tone"))?;
-    let (table, mut failures) = tone::compare(&sized, &tone);
+    let (table, failures) = tone::compare(&sized, &tone);
     print!("{table}");
     if failures.is_empty() {
         println!("rxbuild: the sizing at tt and 0.4 V of LO agrees with the one-tone run\n");
@@ -365,29 +429,18 @@ fn check_gain(candidate: &Candidate) -> rxcells::Result<()> {
         spice::take(&printed[0], "vg_v")?,
         point.vg
     );
-    failures.extend(rows.iter().filter(|row| row.fails()).map(|row| {
-        format!("{}: the bench gives {:.3} against {:.3}", row.label, row.bench, row.reference)
-    }));
-    if failures.is_empty() {
-        println!("rxbuild: the sizing at tt and 0.4 V of LO agrees with the one-tone run and the gain bench");
-        Ok(())
-    } else {
-        Err(rxcells::Error::sizing(failures.join("; ")))
+    if !failures.is_empty() {
+        return Err(rxcells::Error::sizing(failures.join("; ")));
     }
+    let misses: Vec<pending::Miss> = rows.iter().filter_map(bench::Row::miss).collect();
+    if misses.is_empty() {
+        println!("rxbuild: the sizing at tt and 0.4 V of LO agrees with the one-tone run and the gain bench");
+    }
+    pending::hold(Path::new(pending::PENDING), "gain", &misses)
 }
 
 const CARD_RUNS: &str = "build/card";
 
-fn check_card(netlist: &Path) -> ExitCode {
-    match card_check(netlist) {
-        Ok(true) => ExitCode::SUCCESS,
-        Ok(false) => ExitCode::from(3),
-        Err(error) => {
-            eprintln!("rxbuild: {error}");
-            ExitCode::FAILURE
-        }
-    }
-}
 
 enum CardRun {
     Bench { corner: Corner, lo: f64, scaled: bool, netlist: PathBuf, folder: PathBuf },
@@ -399,9 +452,10 @@ enum CardResult {
     Sizing(Box<sizing::Point>),
 }
 
-/// The gain bench at both extremes on copies of the netlist at the card's load. Ok(false) is a
-/// point past its bound; a unit or gain change off its reference is an error.
-fn card_check(netlist: &Path) -> rxcells::Result<bool> {
+/// The gain bench at both extremes on copies of the netlist at the card's load. A point past its
+/// bound, or a gain change off the sizing's, is a miss held to the list; a unit off the card's
+/// value is an error.
+fn check_card(netlist: &Path) -> rxcells::Result<()> {
     let limits = card::Limits::read(&read(Path::new(LIMITS))?)?;
     let corners: Vec<Corner> = card::CORNERS.iter().map(|name| corner_named(name)).collect::<rxcells::Result<_>>()?;
     let text = read(netlist)?;
@@ -531,19 +585,11 @@ fn card_check(netlist: &Path) -> rxcells::Result<bool> {
     println!("\nThe bench's change is {:.3} times the sizing's (bound 1 +- {}).\n", change.ratio(), card::CHANGE_BOUND);
 
     print!("{}", card::table(&limits, &points));
-    let misses = card::misses(&limits, &points);
-    if !misses.is_empty() {
-        println!("\nListed misses:");
-        for miss in &misses {
-            println!("- {miss}");
-        }
-    }
-    change.judge().map_err(rxcells::Error::sizing)?;
+    let mut misses = card::misses(&limits, &points);
+    misses.extend(change.judge().map_err(rxcells::Error::sizing)?);
+    println!();
     if misses.is_empty() {
-        println!("\nrxbuild: every point holds at the card's load");
-        Ok(true)
-    } else {
-        eprintln!("rxbuild: {} figures miss at the card's load", misses.len());
-        Ok(false)
+        println!("rxbuild: every point holds at the card's load");
     }
+    pending::hold(Path::new(pending::PENDING), "card", &misses)
 }

@@ -2,6 +2,7 @@ use std::fmt::Write;
 use std::path::Path;
 
 use crate::error::{Error, Result};
+use crate::pending::{Figure, Miss};
 use crate::sizing::fit::{self, check_geometry, polarity, short_name, FitRow, FLAVOURS, VDS_REF};
 use crate::sizing::spice::{self, Corner};
 
@@ -9,6 +10,8 @@ pub const IC_POINTS: [f64; 3] = [0.1, 1.0, 10.0];
 pub const VBS_POINTS: [f64; 4] = [-0.2, 0.0, 0.2, 0.4];
 pub const GM_ID_BOUND: f64 = 0.10; // relative
 pub const SHIFT_BOUND: f64 = 0.005; // V
+pub const GM_ID_MARGIN: f64 = 1.0; // percentage points that a listed gm/ID miss may stray from its row
+pub const SHIFT_MARGIN: f64 = 0.5; // mV that a listed shift miss may stray from its row
 const LOOP_SETTLED: f64 = 1e-3; // relative drain-current error of a held operating point
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -152,28 +155,33 @@ pub fn run_checks(corner: &Corner, rows: &[FitRow], folder: &Path) -> Result<Vec
     cases(corner, rows, &printed)
 }
 
-/// Listed misses: one label a line, then a reason after ' # '
-pub fn read_misses(text: &str) -> Result<Vec<String>> {
-    let mut out = Vec::new();
-    for line in text.lines().map(str::trim).filter(|line| !line.is_empty() && !line.starts_with('#')) {
-        let Some((label, reason)) = line.split_once(" # ") else {
-            return Err(Error::sizing(format!("listed miss '{line}' gives no reason after ' # '")));
-        };
-        if reason.trim().is_empty() || label.split_whitespace().count() != 3 {
-            return Err(Error::sizing(format!("listed miss '{line}' is not 'flavour kind point # reason'")));
-        }
-        out.push(label.split_whitespace().collect::<Vec<_>>().join(" "));
+/// The figure of a case past its bound, named fit.FLAVOUR.KIND.POINT for the list of what is not met
+pub fn miss(case: &Case) -> Option<Miss> {
+    if case.passes() {
+        return None;
     }
-    Ok(out)
+    let name = format!("fit.{}.{}.{}", case.flavour, case.kind.name(), case.point);
+    Some(match case.kind {
+        Kind::GmOverId => Miss::new(
+            name,
+            Figure::at_most(100.0 * case.error().abs(), 100.0 * GM_ID_BOUND, "%"),
+            GM_ID_MARGIN,
+            format!("gm/ID {:.2} /V by equation 2.3 against {:.2} /V simulated at tt", case.predicted, case.simulated),
+        ),
+        Kind::VthShift => Miss::new(
+            name,
+            Figure::at_most(1e3 * case.error().abs(), 1e3 * SHIFT_BOUND, "mV"),
+            SHIFT_MARGIN,
+            format!("shift {:+.1} mV by the body law against {:+.1} mV simulated at tt", 1e3 * case.predicted, 1e3 * case.simulated),
+        ),
+    })
 }
 
-/// The table of cases, and the failures: a miss that is not listed, a listed miss that now
-/// passes, and a listed miss that names no case.
-pub fn judge(cases: &[Case], misses: &[String]) -> (String, Vec<String>) {
+/// The table of cases, and the misses among them
+pub fn judge(cases: &[Case]) -> (String, Vec<Miss>) {
     let mut table = String::from("| flavour | figure | point | predicted | simulated | error | result |\n|---|---|---|---|---|---|---|\n");
-    let mut failures = Vec::new();
+    let mut misses = Vec::new();
     for case in cases {
-        let listed = misses.contains(&case.label());
         let (predicted, simulated, error) = match case.kind {
             Kind::GmOverId => (
                 format!("{:.2} /V", case.predicted),
@@ -186,16 +194,11 @@ pub fn judge(cases: &[Case], misses: &[String]) -> (String, Vec<String>) {
                 format!("{:+.1} mV", 1e3 * case.error()),
             ),
         };
-        let result = match (case.passes(), listed) {
-            (true, false) => "pass",
-            (false, true) => "listed miss",
-            (false, false) => {
-                failures.push(format!("{} misses its bound and is not listed", case.label()));
-                "MISS"
-            }
-            (true, true) => {
-                failures.push(format!("{} is listed as a miss but passes", case.label()));
-                "pass, listed"
+        let result = match miss(case) {
+            None => "pass",
+            Some(miss) => {
+                misses.push(miss);
+                "miss"
             }
         };
         writeln!(
@@ -207,12 +210,7 @@ pub fn judge(cases: &[Case], misses: &[String]) -> (String, Vec<String>) {
         )
         .unwrap();
     }
-    for miss in misses {
-        if !cases.iter().any(|case| &case.label() == miss) {
-            failures.push(format!("listed miss '{miss}' names no case"));
-        }
-    }
-    (table, failures)
+    (table, misses)
 }
 
 #[cfg(test)]
@@ -240,23 +238,18 @@ mod tests {
     }
 
     #[test]
-    fn misses_are_judged() {
-        let cases = vec![case(Kind::GmOverId, 20.0, 10.0), case(Kind::VthShift, 0.0, 0.0)];
-        let (_, failures) = judge(&cases, &[]);
-        assert_eq!(failures.len(), 1);
-        let (table, failures) = judge(&cases, &["nfet_01v8_lvt gm_id 1".into()]);
-        assert!(failures.is_empty() && table.contains("listed miss"));
-        let (_, failures) = judge(&cases, &["nfet_01v8_lvt vth_shift 1".into()]);
-        assert_eq!(failures.len(), 2, "{failures:?}");
-        let (_, failures) = judge(&cases, &["nfet_01v8_lvt gm_id 1".into(), "pfet_01v8_lvt gm_id 10".into()]);
-        assert_eq!(failures.len(), 1);
-    }
-
-    #[test]
-    fn miss_list_needs_reasons() {
-        assert_eq!(read_misses("# head\nnfet_01v8_lvt gm_id 10 # velocity saturation\n").unwrap().len(), 1);
-        assert!(read_misses("nfet_01v8_lvt gm_id 10\n").is_err());
-        assert!(read_misses("nfet_01v8_lvt gm_id # reason\n").is_err());
-        assert!(read_misses("nfet_01v8_lvt gm_id 10 # \n").is_err());
+    fn misses_are_named_and_measured() {
+        let cases = vec![case(Kind::GmOverId, 14.21, 10.0), case(Kind::VthShift, -0.0551, -0.050), case(Kind::VthShift, 0.0, 0.0)];
+        let (table, misses) = judge(&cases);
+        assert_eq!(misses.len(), 2);
+        assert!(table.contains("| miss |") && table.contains("| pass |"));
+        assert_eq!(misses[0].name, "fit.nfet_01v8_lvt.gm_id.1");
+        assert!((misses[0].figure.value - 42.1).abs() < 1e-9 && misses[0].figure.bound == 10.0 && misses[0].figure.unit == "%");
+        assert_eq!(misses[1].name, "fit.nfet_01v8_lvt.vth_shift.1");
+        assert!((misses[1].figure.value - 5.1).abs() < 1e-9 && misses[1].figure.unit == "mV");
+        // a prediction under the simulation misses by the same magnitude
+        let under = miss(&case(Kind::GmOverId, 5.79, 10.0)).unwrap();
+        assert!((under.figure.value - 42.1).abs() < 1e-9, "{under:?}");
+        assert!(miss(&case(Kind::GmOverId, 10.99, 10.0)).is_none());
     }
 }

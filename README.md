@@ -30,19 +30,25 @@ benches/iip3.sp drives two tones at 4 and 6 MHz IF, -35 dBm each and then 5 dB h
 | if_offset_mv | offset | the DC bin of the differential IF |
 | conv_gain_db | offset | the 10 MHz bin of the differential IF over the RF tone's bin at the gates |
 
-rxmeas refuses a window that is not a whole number of cycles of every tone, a missing, truncated or garbled waveform, and an IM3 bin less than 10 dB above the simulator's noise floor. The floor is the greatest bin up to 50 MHz that holds neither a tone nor a third-order product. The iip3 deck runs at reltol 1e-5, because ngspice's default leaves Newton error of the size of the IM3 bins. `tests/test_rxmeas.sh` holds rxmeas to a behavioural cubic behind an ideal multiplier (IIP3 within 0.5 dB of the hand value) and to an ideal multiplier with a fixed offset (gain within 0.1 dB). After a sign-off run, `make check-offset` compares the 3-sigma offset of the samples with the sizing's budget formula (within 20%), the gain spread with the replica budget (0.5 dB at 3 sigma), and a nominal offset run's gain with the gain bench's 10 MHz tone (within 0.3 dB), and lists each miss with both figures.
+rxmeas refuses a window that is not a whole number of cycles of every tone, a missing, truncated or garbled waveform, and an IM3 bin less than 10 dB above the simulator's noise floor. The floor is the greatest bin up to 50 MHz that holds neither a tone nor a third-order product. The iip3 deck runs at reltol 1e-5, because ngspice's default leaves Newton error of the size of the IM3 bins. `tests/test_rxmeas.sh` holds rxmeas to a behavioural cubic behind an ideal multiplier (IIP3 within 0.5 dB of the hand value) and to an ideal multiplier with a fixed offset (gain within 0.1 dB). After a sign-off run, `make check-offset` compares the 3-sigma offset of the samples with the sizing's budget formula (within 20%), the gain spread with the replica budget (0.5 dB at 3 sigma), and a nominal offset run's gain with the gain bench's 10 MHz tone (within 0.3 dB), and holds each miss to its row of signoff/pending (see The list of what is not met).
 
 Magic writes one transistor line a finger, and ngspice's run time grows with the number of instances. `rxbuild merge` reads Magic's flat netlist (build/extracted/qpmixer.spice) and writes build/extracted/qpmixer_merged.spice with the parallel fingers of each device on one line. Fingers are merged when their model, w, l, gate and body agree and their drain and source nets agree in either order. The merged line carries m and mult equal to the finger count and the means of ad, as, pd and ps. A finger written with drain and source the other way round has its drain and source figures exchanged first, so the junction area and perimeter of every net are kept. Resistors, wiring capacitors and comments are copied as Magic wrote them. `rxbuild merge --check` holds the merged file to the flat one: the finger count of every device, the resistor and port lines, and the wiring capacitance, junction area and junction perimeter of every net, each within 1e-9 relative. `tests/test_merge.sh` runs both on the cases in tests/cases/merge, and expects the check to name the net when a merged line is reversed without its junctions or a wiring capacitor is dropped.
 
-benches/merge_tran.sp compares the merged netlist with Magic's flat one in simulation. `tests/test_merge_tran.sh` runs it on two netlists, by default the flat extraction (build/extracted/qpmixer.spice) and the merged one (build/extracted/qpmixer_merged.spice), each in its own folder under build/merge_tran with one ngspice thread. A run is 30 ns at tt with the LO running and a -30 dBm tone at 2.402 GHz, started from the tt VG and IF values of benches/vg_start.tsv, at reltol 1e-4. The differential IF and VG of the two runs are interpolated onto a 10 ps grid over the whole 30 ns, and they must agree within 0.1 mV. On the block they differ by 0.53 mV of IF and 0.64 mV of VG, because Magic writes each LO net's junction on one dummy finger, behind that finger's own body resistors, where the merged line shares it between two (design review, findings from the block layout, row 9). The script exits 3 on such a disagreement, which `make test` lists as a miss, and 1 on a run or waveform that cannot be read.
+benches/merge_tran.sp compares the merged netlist with Magic's flat one in simulation. `tests/test_merge_tran.sh` runs it on two netlists, by default the flat extraction (build/extracted/qpmixer.spice) and the merged one (build/extracted/qpmixer_merged.spice), each in its own folder under build/merge_tran with one ngspice thread. A run is 30 ns at tt with the LO running and a -30 dBm tone at 2.402 GHz, started from the tt VG and IF values of benches/vg_start.tsv, at reltol 1e-4. The differential IF and VG of the two runs are interpolated onto a 10 ps grid over the whole 30 ns, and they must agree within 0.1 mV. On the block they differ by 0.5596 mV of IF and 0.6741 mV of VG (`tests/test_merge_tran.sh` on the extraction with the LO feed redrawn in issue 17; 0.53 and 0.64 mV before it), because Magic writes each LO net's junction on one dummy finger, behind that finger's own body resistors, where the merged line shares it between two (design review, findings from the block layout, row 9). On such a disagreement the script prints a miss line for each signal and exits 3, and `make test` runs it through `rxbuild listed merge_tran`, which holds the lines to their rows of signoff/pending. A run or waveform that cannot be read exits 1.
 
-Three checks of our own judge the drawn block where signoff does not reach. Each prints every figure with its bound and exits non-zero when a figure is past it or an input cannot be read.
+Three checks of our own judge the drawn block where signoff does not reach. Each prints every figure with its bound, fails when an input cannot be read, and holds each figure past its bound to its row of signoff/pending.
 
 - `make check-rings` runs checks/guard_rings.py (KLayout Python) on every built GDS. Every switch quad and current mirror, the rx_quad_* and rx_mirror_* cells that hold the transistors, must lie inside its own closed ring of the right tap kind: p+ in the same p region for nFETs, n+ in the same n-well for pFETs. The ring's hole holds no other group, and every side is contacted by licons of licon.1 size with the tap's licon.7 enclosure under li, and mcons under met1 with m1.4 enclosure. No stretch of a side goes without a licon for more than licon.1 plus twice licon.2 (0.51 um) or without an mcon for more than 0.55 um, a row at the minimum pitch with one cut left out. Its cases are in tests/cases/rings, and the fault no_guard_ring clears the quad's body ring in the block's GDS, which the rule must refuse.
-- `make check-geometry` runs checks/geometry.py on the block's GDS and merged extraction. It traces LOP, LON, RFP and RFN from their pins with KLayout and solves a resistor network of each net's drawn shapes on a grid of 0.5 um cells, with the sheet and per-cut resistances of the kit's Magic tech file. The LO figure is the series resistance from the pin to every source contact of the quad and the replica, with each source strip's current in proportion to the gate width beside it, and it must stay at or under 1 ohm a side. The RF figure is the resistance from the pin to the gate area of every finger, and with the gate capacitance of the two quad devices on the net, averaged over an LO period in ngspice at each corner's bias, it gives the loss at 2.4 GHz, which must stay at or under 0.5 dB. The check also sums the merged extraction's capacitors on each net of the RF, LO and IF pairs and holds the two sides of each pair within 5%. The diffusion's own resistance is left out. Its cases are in tests/cases/geometry.
-- `rxbuild check-card` holds the extreme corners at the card's resistor values. ngspice 45 applies the xhigh_po heads' temperature coefficients but not the body's, so the check writes a copy of the merged extraction for ss_cold and for ff_hot under build/card in which every xhigh_po body length is scaled by the body's factor (1.1234 at -20 C and the high section, 0.8705 at 85 C and the low section). One scaled 5.73/25 um unit must read the card's value, worked by hand, within 1%. The gain bench then runs at both corners and at 0.35, 0.40 and 0.45 V of LO, and every point must hold the gain and supply limits and the IF common-mode and VG goals. The change of gain from the unscaled to the scaled bench at ff_hot and 0.35 V must lie within 25% of the sizing code's change between its two load values. A point past a bound is printed as a miss with both figures and the command exits 3.
+- `make check-geometry` runs checks/geometry.py on the block's GDS and merged extraction. It traces LOP, LON, RFP and RFN from their pins with KLayout and solves a resistor network of each net's drawn shapes on a grid of 0.5 um cells, with the sheet and per-cut resistances of the kit's Magic tech file. The LO figure is the series resistance from the pin to every source contact of the quad and the replica, with each source strip's current in proportion to the gate width beside it, and it must stay at or under 1 ohm a side. The RF figure is the resistance from the pin to the gate area of every finger, and with the gate capacitance of the two quad devices on the net, averaged over an LO period in ngspice at each corner's bias, it gives the loss at 2.4 GHz, which must stay at or under 0.5 dB. The check also sums the merged extraction's capacitors on each net of the RF, LO and IF pairs and holds the two sides of each pair within 5%. The diffusion's own resistance is left out. A figure past its bound is printed as a miss line and the script exits 3; `make check-geometry` runs it through `rxbuild listed geometry`. Its cases are in tests/cases/geometry.
+- `rxbuild check-card` holds the extreme corners at the card's resistor values. ngspice 45 applies the xhigh_po heads' temperature coefficients but not the body's, so the check writes a copy of the merged extraction for ss_cold and for ff_hot under build/card in which every xhigh_po body length is scaled by the body's factor (1.1234 at -20 C and the high section, 0.8705 at 85 C and the low section). One scaled 5.73/25 um unit must read the card's value, worked by hand, within 1%. The gain bench then runs at both corners and at 0.35, 0.40 and 0.45 V of LO, and every point must hold the gain and supply limits and the IF common-mode and VG goals. The change of gain from the unscaled to the scaled bench at ff_hot and 0.35 V must lie within 25% of the sizing code's change between its two load values. A point past a bound, or a gain change outside 25%, is a miss held to its row of signoff/pending.
 
-The project needs the sign-off command `signoff` on the PATH, with the sky130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout and ngspice 45, and its tests need OpenROAD. Only a last line of `SIGNOFF PASS` is signed off. Open items are listed in `signoff/pending`.
+The project needs the sign-off command `signoff` on the PATH, with the sky130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout and ngspice 45, and its tests need OpenROAD. Only a last line of `SIGNOFF PASS` is signed off.
+
+### The list of what is not met
+
+`signoff/pending` is the one list of what is not met, and CI prints it whole at the end of its run. It is a copy of the locked list in the shared plan, narrowed as rows are met. Each row is a key and its reason. Rows named `qpmixer:CHECK` are items of signoff's own checks that fail; signoff reads them, runs and prints those items anyway, and fails a row under which nothing fails. Rows named `brief:`, `ifchain:` and `lobuffer:` are parts of the specification not built yet: a study, a stretch row without its bench (a stretch row leaves once its bench measures it, met or not), the second release's blocks. A row `check:miss:CHECK.ITEM` is a figure of one of our own checks past its bound, and its reason opens with the figure and the bound, as in `0.5596 mV, at most 0.1 mV: words`. Only rows whose reason starts with `tool:`, where signoff itself is wrong or cannot serve the design, are added beyond these.
+
+The own checks that can end in a miss (`check-fit`, `check-gain`, `check-card` and `check-offset` of rxbuild, the geometry check and the flat-against-merged transient) read the list through one helper, rxcells::pending; the two that are not written in Rust print a line for each miss and run under `rxbuild listed CHECK -- COMMAND`. A miss without its row fails, and so does a row whose miss is gone (the message says to remove it), a figure more than the check's stated margin from the row's (worse, or better, when the row must be written again) and a row whose bound is not the check's. A missing, empty or garbled list fails and names the file. No release is cut while the list holds a row, other than one shown out of reach by analysis and three recorded attempts (design review, fifth review, row 27).
 
 ```
 make        # every view into build/, the merged extraction, then signoff run signoff/qpmixer.toml
@@ -54,8 +60,9 @@ make test   # the library's tests, the merge and its check on hand-written netli
             # quad line's mismatch spread, the extracted resistor and capacitor
             # pairs against their hand values, the sizing code against ngspice 45,
             # the gain bench at tt against the sizing and the hand IF pole, the guard-ring
-            # rule and the geometry check with their cases, and the gain bench at ss_cold
-            # and ff_hot with every load at the card's value
+            # rule and the geometry check with their cases, the gain bench at ss_cold
+            # and ff_hot with every load at the card's value, and `rxbuild listed` with
+            # its cases; each own check's misses are held to signoff/pending
 make check-rings    # the guard-ring rule on every built GDS
 make check-geometry # LO path resistance, gate network loss and pair capacitance of the block
 make check-offset   # after `make`: the offset samples against the sizing's estimates

@@ -185,16 +185,18 @@ bench's 200 fF. It gave, in `make test`:
 | device current (uA) | 61.0543 | 61.5743 | +0.85% | 3% |
 | IF common mode (V) | 0.1300 | 0.1277 | -2.3 mV | 8.1 mV |
 
-| figure | bench | reference | difference | bound | gates |
+| figure | bench | reference | difference | bound | result |
 |---|---|---|---|---|---|
-| gain (dB), sizing with output conductance | 13.298 | 13.368 | -0.07 dB | 1 dB | yes |
-| gain (dB), budget formula | 13.298 | 14.335 | -1.04 dB | 1 dB | no |
-| IF bandwidth (MHz), scaled tones against the hand pole | 127.622 | 141.404 | -9.7% | 20% | yes |
+| gain (dB), sizing with output conductance | 13.298 | 13.368 | -0.07 dB | 1 dB | pass |
+| gain (dB), budget formula | 13.298 | 14.335 | -1.04 dB | 1 dB | miss |
+| IF bandwidth (MHz), scaled tones against the hand pole | 127.622 | 141.404 | -9.7% | 20% | pass |
 
 The IF node holds 369 fF of quad drains and load at the operating point besides the
 bench's 200 fF, and R_L || 1 / (2 gds_avg) is 1978 ohm. The budget's bare formula misses
-the bench by 1.04 dB, past the 1 dB of the check, for the reason of sizing finding 1, so
-that row is shown and does not gate.
+the bench by 1.037 dB, past the 1 dB of the check, for the reason of sizing finding 1. The
+miss stands in signoff/pending as check:miss:gain.budget_formula, and `rxbuild check-gain`
+fails if that row goes while the miss stays, or if the figure moves from the row's by more
+than 0.05 dB. A miss of the other two rows would need a row of its own.
 
 Device relations
 ----------------
@@ -215,7 +217,7 @@ Each flavour is fitted on one finger at the width and length that the library dr
 
 `rxbuild fit tests/cases/sizing/ekv_fit.tsv` writes the table of all five corners in
 about 1 s, and `make test` runs it again and compares the result with the committed table.
-`rxbuild check-fit tests/cases/sizing/ekv_fit.tsv tests/cases/sizing/ekv_misses.txt` holds
+`rxbuild check-fit tests/cases/sizing/ekv_fit.tsv` holds
 the predictions at tt on two fingers, so the width scaling of equation 2.1 is tested too.
 Each gm/ID point holds the drain current at IC times I_S with a current-controlled loop on
 the gate. The bounds are 10% on gm/ID and 5 mV on the shift. The IC = 1 point sits where
@@ -225,14 +227,14 @@ I_S was fitted, so it tests the scaling and the loop rather than the shape of th
 |---|---|---|---|---|---|---|
 | nfet_01v8_lvt | gm_id | 0.1 | 23.00 /V | 22.93 /V | +0.3% | pass |
 | nfet_01v8_lvt | gm_id | 1 | 16.96 /V | 16.96 /V | -0.0% | pass |
-| nfet_01v8_lvt | gm_id | 10 | 8.13 /V | 5.72 /V | +42.1% | listed miss |
+| nfet_01v8_lvt | gm_id | 10 | 8.13 /V | 5.72 /V | +42.1% | miss |
 | nfet_01v8_lvt | vth_shift | -0.2 | +37.3 mV | +35.7 mV | +1.6 mV | pass |
 | nfet_01v8_lvt | vth_shift | 0 | +0.0 mV | +0.0 mV | +0.0 mV | pass |
 | nfet_01v8_lvt | vth_shift | 0.2 | -43.1 mV | -42.7 mV | -0.4 mV | pass |
 | nfet_01v8_lvt | vth_shift | 0.4 | -96.2 mV | -96.3 mV | +0.1 mV | pass |
 | nfet_03v3_nvt | gm_id | 0.1 | 21.35 /V | 21.93 /V | -2.7% | pass |
 | nfet_03v3_nvt | gm_id | 1 | 15.74 /V | 15.74 /V | -0.0% | pass |
-| nfet_03v3_nvt | gm_id | 10 | 7.54 /V | 6.65 /V | +13.4% | listed miss |
+| nfet_03v3_nvt | gm_id | 10 | 7.54 /V | 6.65 /V | +13.4% | miss |
 | nfet_03v3_nvt | vth_shift | -0.2 | +16.9 mV | +17.5 mV | -0.6 mV | pass |
 | nfet_03v3_nvt | vth_shift | 0 | +0.0 mV | +0.0 mV | +0.0 mV | pass |
 | nfet_03v3_nvt | vth_shift | 0.2 | -19.5 mV | -19.8 mV | +0.2 mV | pass |
@@ -245,7 +247,11 @@ I_S was fitted, so it tests the scaling and the loop rather than the shape of th
 | pfet_01v8_lvt | vth_shift | 0.2 | -51.8 mV | -52.2 mV | +0.3 mV | pass |
 | pfet_01v8_lvt | vth_shift | 0.4 | -115.6 mV | -114.4 mV | -1.2 mV | pass |
 
-Two cases miss and stay in as listed misses (tests/cases/sizing/ekv_misses.txt). At
+Two cases miss and stay in, each with its row in signoff/pending
+(check:miss:fit.nfet_01v8_lvt.gm_id.10 at 42.09% and check:miss:fit.nfet_03v3_nvt.gm_id.10
+at 13.45%, against 10%); a miss is held to its row within 1 percentage point, and a shift
+miss would be within 0.5 mV. The design review's fifth review, row 27, gives the analysis and
+what mending would take. At
 IC = 10 the lvt device sits at VGS near 0.83 V and its gm/ID is 30% under equation 2.3,
 and the native's is 12% under. The equation has no term for velocity saturation, mobility
 degradation or series resistance. The block sizing does not use these relations, since it
