@@ -333,24 +333,16 @@ pub fn judge(list: &List, check: &str, misses: &[Miss]) -> Judgement {
         }
         let worse = miss.figure.worse_by(miss.figure.value, listed.value);
         let margin = quantity(miss.margin, &miss.figure.unit);
-        if worse > miss.margin {
-            writeln!(out.report, "MISS {key}: {statement}, worse than the row's {} by more than {margin}", quantity(listed.value, &listed.unit)).unwrap();
+        let given = quantity(listed.value, &listed.unit);
+        if worse.abs() > miss.margin {
+            let (how, advice) = if worse > 0.0 { ("worse", "") } else { ("better", "; write the new figure in the row") };
+            writeln!(out.report, "MISS {key}: {statement}, {how} than the row's {given} by more than {margin}").unwrap();
             out.failures.push(format!(
-                "{key}: {statement}, worse than the {} the row gives ({} line {}) by more than {margin}",
-                quantity(listed.value, &listed.unit),
-                list.label,
-                row.line
-            ));
-        } else if -worse > miss.margin {
-            writeln!(out.report, "MISS {key}: {statement}, better than the row's {} by more than {margin}", quantity(listed.value, &listed.unit)).unwrap();
-            out.failures.push(format!(
-                "{key}: {statement}, better than the {} the row gives ({} line {}) by more than {margin}; write the new figure in the row",
-                quantity(listed.value, &listed.unit),
-                list.label,
-                row.line
+                "{key}: {statement}, {how} than the {given} the row gives ({} line {}) by more than {margin}{advice}",
+                list.label, row.line
             ));
         } else {
-            writeln!(out.report, "listed miss {key}: {statement} (the row gives {}, margin {margin})", quantity(listed.value, &listed.unit)).unwrap();
+            writeln!(out.report, "listed miss {key}: {statement} (the row gives {given}, margin {margin})").unwrap();
         }
     }
     for row in list.listed.iter().filter(|row| row.name.starts_with(&prefix)) {
