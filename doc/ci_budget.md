@@ -221,3 +221,7 @@ The geometry check's ngspice runs loaded the kit through a `.lib` line, about 10
 The run ended SIGNOFF PASS with exit status 0, but it took more than the 60 minutes. The machine had slowed by about 2.5 times since the block's layout was timed, not the block. The gain bench at tt and 0.40 V of LO on one core (`rxbuild bench tt 0.40 "" build/extracted/qpmixer_merged.spice`) took 45 s of CPU on this layout and 51 s on the block layout's own commit (a43994c), built again in a worktree, where the block layout's timing gave 20 s a run. At that speed the run above would take about 24 minutes. The three new checks cost about 310 s of the 679 s on this machine after the geometry check's change, and `rxbuild check-card` is the largest of them.
 
 The same command at b406d89, after the geometry check's change, took 3,040 s (50.7 min) with 5,489 s of user CPU, on the same slowed machine: extracted 122 s, test 517 s, signoff 2,351 s (spec 2,054 s, faults 295 s) and check-offset 50 s. It ended SIGNOFF PASS with exit status 0.
+
+## The list of what is not met
+
+The own checks now hold their misses to signoff/pending (`rxbuild listed` and rxcells::pending), and `make test` gained tests/test_listed.sh, 18 short shell commands of about 1 s in all. `.ci/run` with the same command at 12adecf took 2,625 s (43.8 min) with 4,708 s of user CPU: extracted 114 s, test 491 s, signoff 1,973 s (spec 1,730 s, faults 240 s) and check-offset 47 s. It ended SIGNOFF PASS with exit status 0 and printed the list, which ends with brief:stretch:nf_dsb and the five check:miss rows.
