@@ -14,6 +14,8 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
+import misses
+
 ROOT = Path(__file__).resolve().parents[1]
 RULES_RS = ROOT / "crates" / "rxcells" / "src" / "rules.rs"
 VIEW = ROOT / "views" / "qpmixer.spice"
@@ -45,16 +47,9 @@ class Failure(Exception):
 MARGINS = {"lo": 0.02, "rf_loss": 0.02, "pair": 0.2}  # ohm, dB, percentage points
 
 
-def quantity(value, unit):
-    """Four significant figures and the unit, as rxbuild writes a quantity"""
-    digits = 4 if value == 0 else min(max(3 - math.floor(math.log10(abs(value))), 0), 12)
-    number = f"{value:.{digits}f}"
-    return f"{number}%" if unit == "%" else f"{number} {unit}"
-
-
 def miss_line(item, value, bound, unit, margin, words):
     """A figure past an upper bound, in the line that `rxbuild listed geometry` reads"""
-    return f"check:miss:geometry.{item} {quantity(value, unit)}, at most {quantity(bound, unit)}, margin {quantity(margin, unit)}: {words}"
+    return misses.miss_line(f"geometry.{item}", value, bound, unit, margin, words)
 
 
 # RULES AND LAYERS

@@ -3,6 +3,10 @@ import argparse
 import bisect
 import math
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "checks"))
+from misses import miss_line  # noqa: E402
 
 COLUMNS = ["time", "if_diff", "v(vg)"]
 SIGNALS = {"if_diff": "differential IF", "v(vg)": "VG"}
@@ -106,17 +110,11 @@ def compare(first_path, second_path, start=START, stop=STOP, step=STEP):
     return result
 
 
-def millivolts(value):
-    """Four significant figures, as rxbuild writes a quantity"""
-    digits = 4 if value == 0 else min(max(3 - math.floor(math.log10(abs(value))), 0), 12)
-    return f"{value:.{digits}f} mV"
-
-
 def check(result, limit=LIMIT):
     past = [name for name in SIGNALS if result[name][0] > limit]
     misses = [f"{SIGNALS[name]} differs by {result[name][0] * 1e3:.4f} mV at {result[name][1] * 1e9:.3f} ns" for name in past]
-    lines = [f"check:miss:merge_tran.{ITEMS[name]} {millivolts(result[name][0] * 1e3)}, at most {millivolts(limit * 1e3)}, "
-             f"margin {millivolts(MARGIN * 1e3)}: {SIGNALS[name]}, greatest difference at {result[name][1] * 1e9:.3f} ns"
+    lines = [miss_line(f"merge_tran.{ITEMS[name]}", result[name][0] * 1e3, limit * 1e3, "mV", MARGIN * 1e3,
+                       f"{SIGNALS[name]}, greatest difference at {result[name][1] * 1e9:.3f} ns")
              for name in past]
     if misses:
         raise Disagreement(f"{' and '.join(misses)}, over {limit * 1e3:.1f} mV", lines)

@@ -364,7 +364,7 @@ pub fn count(misses: usize) -> String {
 }
 
 /// The line of a check whose misses and rows agree
-pub fn settled(check: &str, misses: usize, label: &str) -> String {
+fn settled(check: &str, misses: usize, label: &str) -> String {
     if misses == 0 {
         format!("{check}: no miss, and no row under {MISS_PREFIX}{check}. in {label}")
     } else {
@@ -376,10 +376,10 @@ fn same(a: f64, b: f64) -> bool {
     (a - b).abs() <= 1e-9 * a.abs().max(b.abs()).max(1e-12)
 }
 
-/// Reads the list at `path` and judges the misses of `check` against it, printing the report
-pub fn hold(path: &Path, check: &str, misses: &[Miss]) -> Result<()> {
-    let list = List::read(path)?;
-    let judgement = judge(&list, check, misses);
+/// Judges the misses of `check` against the list, and prints the report. A check reads the
+/// list before its runs, so that a bad list fails before the runs' time is spent.
+pub fn hold(list: &List, check: &str, misses: &[Miss]) -> Result<()> {
+    let judgement = judge(list, check, misses);
     print!("{}", judgement.report);
     if judgement.failures.is_empty() {
         println!("{}", settled(check, misses.len(), &list.label));

@@ -171,18 +171,24 @@ fn check_mult(netlist: &Path) -> rxcells::Result<()> {
     spread.judge().map_err(rxcells::Error::sizing)
 }
 
+/// The list of what is not met, read before a check's runs
+fn pending_list() -> rxcells::Result<pending::List> {
+    pending::List::read(Path::new(pending::PENDING))
+}
+
 fn read(path: &Path) -> rxcells::Result<String> {
     fs::read_to_string(path).map_err(|e| rxcells::Error::sizing(format!("{}: {e}", path.display())))
 }
 
 fn check_fit(table: &Path) -> rxcells::Result<()> {
+    let list = pending_list()?;
     let rows = fit::read_table(&read(table)?)?;
     let tt = corner_named("tt")?;
     let cases = check::run_checks(&tt, &rows, &Path::new(RUNS).join("check").join(&tt.name))?;
     let (text, misses) = check::judge(&cases);
     print!("{text}");
     println!("rxbuild: {} cases at tt, {} past their bounds", cases.len(), misses.len());
-    pending::hold(Path::new(pending::PENDING), "fit", &misses)
+    pending::hold(&list, "fit", &misses)
 }
 
 fn size_options(args: &[String]) -> Option<(Candidate, Option<String>, Option<PathBuf>)> {
@@ -275,12 +281,7 @@ fn listed(list: &Path, check: &str, command: &[String]) -> rxcells::Result<()> {
         Some(code) => return Err(failed(format!("{shown} exited {code}"))),
         None => return Err(failed(format!("{shown} was stopped by a signal"))),
     }
-    let judgement = pending::judge(&rows, check, &misses);
-    print!("{}", judgement.report);
-    if judgement.failures.is_empty() {
-        println!("rxbuild listed: {}", pending::settled(check, misses.len(), &rows.label));
-    }
-    judgement.into_result()
+    pending::hold(&rows, check, &misses)
 }
 
 fn merge_options(args: &[String]) -> Option<(bool, PathBuf, PathBuf)> {
@@ -354,6 +355,7 @@ fn run_one_bench(corner: &str, lo: f64, extra: &str, netlist: &Path) -> rxcells:
 }
 
 fn check_offset(candidate: &Candidate, out: &Path) -> rxcells::Result<()> {
+    let list = pending_list()?;
     let samples: Vec<Samples> = offset::CORNERS.iter().map(|corner| Samples::read(out, corner)).collect::<rxcells::Result<_>>()?;
     let bench_gains: Vec<f64> = offset::CORNERS.iter().map(|corner| offset::bench_gain(out, corner)).collect::<rxcells::Result<_>>()?;
     let corners: Vec<Corner> = offset::CORNERS.iter().map(|name| corner_named(name)).collect::<rxcells::Result<_>>()?;
@@ -393,10 +395,11 @@ fn check_offset(candidate: &Candidate, out: &Path) -> rxcells::Result<()> {
     if misses.is_empty() {
         println!("rxbuild: every offset, gain spread and nominal gain is within its bound");
     }
-    pending::hold(Path::new(pending::PENDING), "offset", &misses)
+    pending::hold(&list, "offset", &misses)
 }
 
 fn check_gain(candidate: &Candidate) -> rxcells::Result<()> {
+    let list = pending_list()?;
     let tt = corner_named("tt")?;
     let folder = Path::new(RUNS).join("check_gain");
     let point = sizing::solve(&tt, 0.40, candidate, &Matching::from_kit()?, &folder.join("bias"))?;
@@ -436,7 +439,7 @@ fn check_gain(candidate: &Candidate) -> rxcells::Result<()> {
     if misses.is_empty() {
         println!("rxbuild: the sizing at tt and 0.4 V of LO agrees with the one-tone run and the gain bench");
     }
-    pending::hold(Path::new(pending::PENDING), "gain", &misses)
+    pending::hold(&list, "gain", &misses)
 }
 
 const CARD_RUNS: &str = "build/card";
@@ -456,6 +459,7 @@ enum CardResult {
 /// bound, or a gain change off the sizing's, is a miss held to the list; a unit off the card's
 /// value is an error.
 fn check_card(netlist: &Path) -> rxcells::Result<()> {
+    let list = pending_list()?;
     let limits = card::Limits::read(&read(Path::new(LIMITS))?)?;
     let corners: Vec<Corner> = card::CORNERS.iter().map(|name| corner_named(name)).collect::<rxcells::Result<_>>()?;
     let text = read(netlist)?;
@@ -591,5 +595,5 @@ fn check_card(netlist: &Path) -> rxcells::Result<()> {
     if misses.is_empty() {
         println!("rxbuild: every point holds at the card's load");
     }
-    pending::hold(Path::new(pending::PENDING), "card", &misses)
+    pending::hold(&list, "card", &misses)
 }
