@@ -1,7 +1,7 @@
 CARGO ?= cargo
 RXBUILD := target/release/rxbuild
 
-.PHONY: all views extracted test signoff check-offset check-rings check-geometry clean
+.PHONY: all views extracted test signoff check-offset check-rings check-geometry study clean
 
 all: signoff
 
@@ -30,6 +30,11 @@ check-geometry: extracted
 check-offset:
 	$(RXBUILD) check-offset build/signoff/qpmixer
 
+# Input resistance against LO duty cycle over six LO amplitudes and nine duty cycles, both columns,
+# at tt and the two extremes: doc/rin_duty.md and its plot
+study: extracted
+	$(RXBUILD) study-rin --corners tt,ss_cold,ff_hot
+
 test: extracted
 	$(CARGO) test --release --locked
 	tests/test_merge.sh
@@ -55,6 +60,7 @@ test: extracted
 	cmp build/sizing/vg_start.tsv benches/vg_start.tsv
 	$(RXBUILD) check-gain
 	$(RXBUILD) check-card build/extracted/qpmixer_merged.spice
+	$(RXBUILD) check-rin
 
 clean:
 	rm -rf build

@@ -4,6 +4,7 @@ pub mod layout;
 pub mod merge;
 pub mod sizing;
 pub mod offset;
+pub mod rin;
 
 use std::fs;
 use std::path::Path;

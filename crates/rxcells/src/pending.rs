@@ -23,7 +23,7 @@ use crate::error::{Error, Result};
 pub const PENDING: &str = "signoff/pending";
 
 /// Every own check that can end in a listed miss, as it names its rows
-pub const CHECKS: [&str; 6] = ["card", "fit", "gain", "geometry", "merge_tran", "offset"];
+pub const CHECKS: [&str; 7] = ["card", "fit", "gain", "geometry", "merge_tran", "offset", "rin"];
 
 const MISS_PREFIX: &str = "check:miss:";
 

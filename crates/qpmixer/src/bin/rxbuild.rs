@@ -16,6 +16,7 @@ use qpmixer::card;
 use qpmixer::merge;
 use qpmixer::sizing::{self, Candidate};
 use qpmixer::offset::{self, Comparison, Samples};
+use qpmixer::rin;
 
 fn usage() -> ExitCode {
     eprintln!("usage: rxbuild views [OUT]    write GDS, SPICE and LEF of every cell (OUT defaults to build)");
@@ -38,6 +39,12 @@ fn usage() -> ExitCode {
     eprintln!("                              (build/extracted/qpmixer_merged.spice) with every xhigh_po body at the card's");
     eprintln!("                              value, and hold the gain, supply, IF common mode and VG there; a miss");
     eprintln!("                              must have its row in signoff/pending");
+    eprintln!("       rxbuild check-rin      the short form of the input-resistance study at tt: the method against a");
+    eprintln!("                              resistor and an .ac run, and the quad at 0.40 V of LO at four duty cycles on");
+    eprintln!("                              the schematic and the merged extraction; a miss must have its row in signoff/pending");
+    eprintln!("       rxbuild study-rin [--corners A,B] [--doc PATH] [--plot PATH]   the full input-resistance study over six");
+    eprintln!("                              LO amplitudes and nine duty cycles on both columns at each corner (tt), written");
+    eprintln!("                              to PATH (doc/rin_duty.md) with its plot (doc/rin_duty.svg)");
     eprintln!("       rxbuild merge [--check] [FLAT [MERGED]]   merge the parallel fingers of Magic's flat netlist FLAT");
     eprintln!("                              (build/extracted/qpmixer.spice) into MERGED (build/extracted/qpmixer_merged.spice),");
     eprintln!("                              or with --check hold MERGED's devices, wiring capacitance and junctions to FLAT");
@@ -91,6 +98,11 @@ fn main() -> ExitCode {
         Some("check-gain") if args.len() == 1 => report(check_gain(&qpmixer::candidate())),
         Some("check-mult") if args.len() == 2 => report(check_mult(Path::new(&args[1]))),
         Some("check-card") if args.len() <= 2 => report(check_card(Path::new(args.get(1).map(String::as_str).unwrap_or(merge::MERGED)))),
+        Some("check-rin") if args.len() == 1 => report(check_rin(&qpmixer::candidate())),
+        Some("study-rin") => match study_options(&args[1..]) {
+            Some((corners, doc, plot)) => report(study_rin(&qpmixer::candidate(), &corners, &doc, &plot)),
+            None => usage(),
+        },
         Some("check-offset") if args.len() == 2 => report(check_offset(&qpmixer::candidate(), Path::new(&args[1]))),
         Some("bench") if (3..=5).contains(&args.len()) => match args[2].parse::<f64>() {
             Ok(lo) => report(run_one_bench(
@@ -453,6 +465,124 @@ enum CardRun {
 enum CardResult {
     Bench(BTreeMap<String, f64>),
     Sizing(Box<sizing::Point>),
+}
+
+const FIT_TABLE: &str = "tests/cases/sizing/ekv_fit.tsv";
+const SCHEMATIC: &str = "build/spice/qpmixer.spice";
+
+/// The study's columns and each corner's threshold law, from the committed fit table
+fn rin_inputs(candidate: &Candidate, corners: &[Corner], folder: &Path) -> rxcells::Result<(Vec<rin::Column>, Vec<rin::Threshold>)> {
+    let rows = fit::read_table(&read(Path::new(FIT_TABLE))?)?;
+    let thresholds = corners
+        .iter()
+        .map(|corner| fit::row(&rows, &corner.name, candidate.quad.flavour).map(rin::Threshold::from_fit))
+        .collect::<rxcells::Result<Vec<_>>>()?;
+    let columns = rin::prepare(&folder.join("netlists"), Path::new(SCHEMATIC), Path::new(merge::MERGED))?;
+    Ok((columns, thresholds))
+}
+
+/// The short form of the input-resistance study: the method check, then the quad at tt and
+/// 0.40 V of LO at four duty cycles on both columns. Fewer than three counted points in a column,
+/// or a method check past its bound, fails; a counted point past 20% is a miss held to the list.
+fn check_rin(candidate: &Candidate) -> rxcells::Result<()> {
+    let list = pending_list()?;
+    let tt = corner_named("tt")?;
+    let folder = Path::new(RUNS).join("rin");
+    let (columns, thresholds) = rin_inputs(candidate, std::slice::from_ref(&tt), &folder)?;
+    let (method, points) = rin::run_study(
+        std::slice::from_ref(&tt),
+        &thresholds,
+        &columns,
+        &[rin::SHORT_AMPLITUDE],
+        &rin::SHORT_TARGETS,
+        true,
+        candidate,
+        &folder,
+    )?;
+    let method = method.expect("the method check was asked for");
+    print!("{}\n{}", rin::method_table(&method), rin::table(&points));
+    if !method.failures.is_empty() {
+        return Err(rxcells::Error::sizing(format!("the input-resistance method misses its second computation: {}", method.failures.join("; "))));
+    }
+    let (misses, failures) = rin::judge(&points);
+    if let Some(worst) = rin::worst(&points) {
+        println!("rxbuild: worst counted point {} at {:+.1}%", worst.item(), 100.0 * worst.difference().unwrap());
+    }
+    if !failures.is_empty() {
+        return Err(rxcells::Error::sizing(failures.join("; ")));
+    }
+    pending::hold(&list, "rin", &misses)
+}
+
+fn study_options(args: &[String]) -> Option<(Vec<String>, PathBuf, PathBuf)> {
+    let mut corners = vec!["tt".to_string()];
+    let mut doc = PathBuf::from("doc/rin_duty.md");
+    let mut plot = PathBuf::from("doc/rin_duty.svg");
+    let mut words = args.iter();
+    while let Some(flag) = words.next() {
+        let value = words.next()?;
+        match flag.as_str() {
+            "--corners" => corners = value.split(',').map(str::to_string).collect(),
+            "--doc" => doc = PathBuf::from(value),
+            "--plot" => plot = PathBuf::from(value),
+            _ => return None,
+        }
+    }
+    Some((corners, doc, plot))
+}
+
+/// The commit of the tree, and whether it holds changes
+fn provenance() -> rxcells::Result<String> {
+    let git = |args: &[&str]| -> rxcells::Result<String> {
+        let output = std::process::Command::new("git")
+            .args(args)
+            .output()
+            .map_err(|e| rxcells::Error::sizing(format!("git did not start: {e}")))?;
+        if !output.status.success() {
+            return Err(rxcells::Error::sizing(format!("git {} failed", args.join(" "))));
+        }
+        Ok(String::from_utf8_lossy(&output.stdout).trim().to_string())
+    };
+    let commit = git(&["rev-parse", "--short", "HEAD"])?;
+    let changed = !git(&["status", "--porcelain", "--untracked-files=no"])?.is_empty();
+    Ok(if changed { format!("{commit} with changes to tracked files") } else { commit })
+}
+
+/// The full input-resistance study: the method check, then every amplitude and duty cycle on
+/// both columns at each corner, written to the document and its plot
+fn study_rin(candidate: &Candidate, names: &[String], doc: &Path, plot: &Path) -> rxcells::Result<()> {
+    let started = std::time::Instant::now();
+    let corners = names.iter().map(|name| corner_named(name)).collect::<rxcells::Result<Vec<_>>>()?;
+    let folder = Path::new("build/study/rin");
+    let (columns, thresholds) = rin_inputs(candidate, &corners, folder)?;
+    let (method, points) =
+        rin::run_study(&corners, &thresholds, &columns, &rin::AMPLITUDES, &rin::DUTY_TARGETS, true, candidate, folder)?;
+    let method = method.expect("the method check was asked for");
+    let wall = started.elapsed().as_secs_f64();
+    let command = format!("`rxbuild study-rin --corners {}`", names.join(","));
+    let stamp = format!(
+        "{command} at commit {}, in {wall:.0} s of wall time on {} workers",
+        provenance()?,
+        rxcells::sizing::jobs()
+    );
+    let plot_name = plot.file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or_default();
+    let columns: Vec<&str> = columns.iter().map(|column| column.netlist.column.as_str()).collect();
+    rin::plot(&points, &corners[0].name, &columns, &format!("Made by {stamp}."), plot)?;
+    fs::write(doc, rin::document(&method, &points, &stamp, &plot_name))
+        .map_err(|e| rxcells::Error::sizing(format!("{}: {e}", doc.display())))?;
+    print!("{}\n{}", rin::method_table(&method), rin::table(&points));
+    println!("rxbuild: {} points written to {} and {} in {wall:.0} s", points.len(), doc.display(), plot.display());
+    let (misses, failures) = rin::judge(&points);
+    for miss in &misses {
+        println!("rxbuild: past 20%: {} {}", miss.name, miss.figure.statement());
+    }
+    let mut failures = failures;
+    failures.extend(method.failures.iter().cloned());
+    if failures.is_empty() {
+        Ok(())
+    } else {
+        Err(rxcells::Error::sizing(failures.join("; ")))
+    }
 }
 
 /// The gain bench at both extremes on copies of the netlist at the card's load. A point past its
