@@ -32,7 +32,7 @@ pub const IF_CM_TOLERANCE: f64 = 5e-3; // V, that a point's measured IF common m
 pub const DROP_STEPS: u32 = 6;
 /// Each IF node's capacitor: it holds the node steady over the LO period, as equations 4.4 and 4.5
 /// take it (design review, findings from the input-resistance study)
-pub const IF_FARADS: f64 = 100e-12;
+pub const IF_FARADS: f64 = 1e-9;
 pub const HOLD_OHMS: f64 = 1e-3; // from each IF node to IF_CM while the nodes are held
 pub const FREE_OHMS: f64 = 1e12; // the same once they are let go
 pub const SETTLE_PERIODS: (u32, u32) = (11, 16);
@@ -540,28 +540,54 @@ pub struct Point {
     pub measured: Measured,
 }
 
+/// How gm enters equation 4.4. The quad's body sits at VSS while its source swings, so the
+/// transconductance seen from the source is gm + gmb, as in a common-gate stage whose body is held;
+/// the thesis writes gm alone, and that reading is held as well.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Reading {
+    Source, // gm + gmb
+    Gate,   // gm alone, as equation 4.4 is written
+}
+
+pub const READINGS: [Reading; 2] = [Reading::Source, Reading::Gate];
+
+impl Reading {
+    pub fn label(self) -> &'static str {
+        match self {
+            Reading::Source => "gm + gmb",
+            Reading::Gate => "gm alone",
+        }
+    }
+
+    /// What a miss's item adds after the point's name
+    pub fn suffix(self) -> &'static str {
+        match self {
+            Reading::Source => "",
+            Reading::Gate => ".gm_only",
+        }
+    }
+}
+
 impl Point {
-    pub fn source_resistance(&self) -> f64 {
-        source_resistance(self.gm, self.r_o, self.r_l)
+    pub fn source_resistance(&self, reading: Reading) -> f64 {
+        let gm = match reading {
+            Reading::Source => self.gm + self.gmb,
+            Reading::Gate => self.gm,
+        };
+        source_resistance(gm, self.r_o, self.r_l)
     }
 
-    pub fn computed(&self) -> Option<f64> {
-        input_resistance(self.source_resistance(), self.duty)
+    pub fn computed(&self, reading: Reading) -> Option<f64> {
+        input_resistance(self.source_resistance(reading), self.duty)
     }
 
-    /// Equation 4.5 with gm + gmb in place of gm in equation 4.4, for information: the quad's
-    /// body sits at VSS while its source swings
-    pub fn computed_with_body(&self) -> Option<f64> {
-        input_resistance(source_resistance(self.gm + self.gmb, self.r_o, self.r_l), self.duty)
+    /// Computed over simulated, less one
+    pub fn difference(&self, reading: Reading) -> Option<f64> {
+        self.computed(reading).map(|computed| computed / self.measured.rin - 1.0)
     }
 
     pub fn on_target(&self) -> bool {
         (self.v_if - IF_CM).abs() <= IF_CM_TOLERANCE
-    }
-
-    /// Computed over simulated, less one
-    pub fn difference(&self) -> Option<f64> {
-        self.computed().map(|computed| computed / self.measured.rin - 1.0)
     }
 
     pub fn one_way(&self) -> bool {
@@ -571,7 +597,7 @@ impl Point {
     /// A point that the acceptance holds: D of at least 0.4, its IF voltage on target, and its
     /// devices conducting from IF to LO throughout
     pub fn counted(&self) -> bool {
-        self.duty >= COUNTED_DUTY && self.on_target() && self.one_way() && self.computed().is_some()
+        self.duty >= COUNTED_DUTY && self.on_target() && self.one_way() && self.computed(Reading::Source).is_some()
     }
 
     pub fn status(&self) -> &'static str {
@@ -633,21 +659,21 @@ pub fn read_point(
 
 // JUDGEMENT
 
-/// The greatest |difference| among the counted points, and which point it is
-pub fn worst(points: &[Point]) -> Option<&Point> {
+/// The counted point of the greatest |difference| in one reading
+pub fn worst(points: &[Point], reading: Reading) -> Option<&Point> {
     points
         .iter()
         .filter(|point| point.counted())
-        .max_by(|a, b| a.difference().unwrap().abs().total_cmp(&b.difference().unwrap().abs()))
+        .max_by(|a, b| a.difference(reading).unwrap().abs().total_cmp(&b.difference(reading).unwrap().abs()))
 }
 
-/// The acceptance: in each column, at least COUNTED_LEAST counted points, each within AGREEMENT.
-/// Returns the misses, to be held to the list, and the failures, which no row can list.
+/// The acceptance: in each column, at least COUNTED_LEAST counted points, and in both readings
+/// each counted point within AGREEMENT. Returns the misses, to be held to the list, and the
+/// failures, which no row can list.
 pub fn judge(points: &[Point]) -> (Vec<Miss>, Vec<String>) {
     let mut misses = Vec::new();
     let mut failures = Vec::new();
     let mut columns: Vec<(&str, &str)> = points.iter().map(|point| (point.corner.as_str(), point.column.as_str())).collect();
-    columns.dedup();
     columns.sort();
     columns.dedup();
     for (corner, column) in columns {
@@ -658,18 +684,21 @@ pub fn judge(points: &[Point]) -> (Vec<Miss>, Vec<String>) {
             ));
         }
     }
-    for point in points.iter().filter(|point| point.counted()) {
-        let difference = point.difference().expect("a counted point has a computed value");
-        let figure = Figure::at_most(100.0 * difference.abs(), 100.0 * AGREEMENT, "%");
-        if !figure.holds() {
-            let note = format!(
-                "computed {:.2} ohm against simulated {:.2} ohm at D = {:.3}, VG {:.3} V",
-                point.computed().unwrap(),
-                point.measured.rin,
-                point.duty,
-                point.vg
-            );
-            misses.push(Miss::new(point.item(), figure, MISS_MARGIN, note));
+    for reading in READINGS {
+        for point in points.iter().filter(|point| point.counted()) {
+            let difference = point.difference(reading).expect("a counted point has a computed value");
+            let figure = Figure::at_most(100.0 * difference.abs(), 100.0 * AGREEMENT, "%");
+            if !figure.holds() {
+                let note = format!(
+                    "computed with {} {:.2} ohm against simulated {:.2} ohm at D = {:.3}, VG {:.3} V",
+                    reading.label(),
+                    point.computed(reading).unwrap(),
+                    point.measured.rin,
+                    point.duty,
+                    point.vg
+                );
+                misses.push(Miss::new(format!("{}{}", point.item(), reading.suffix()), figure, MISS_MARGIN, note));
+            }
         }
     }
     (misses, failures)
@@ -848,13 +877,14 @@ fn optional(value: Option<f64>, digits: usize) -> String {
 pub fn table(points: &[Point]) -> String {
     let omega = 2.0 * PI * tone_frequency();
     let mut out = String::from(
-        "| corner | column | LO a side (V) | D aimed | VG (V) | D | supply (V) | IF (V) | peak current (mA) | gm (mS) | gmb (mS) | r_o (ohm) | R_L (ohm) | R_src,max (ohm) | Rin computed (ohm) | Rin simulated (ohm) | difference | Rin computed with gm + gmb (ohm) | port C (pF) | describing function (ohm) | reverse share | counted |\n",
+        "| corner | column | LO a side (V) | D aimed | VG (V) | D | supply (V) | IF (V) | peak current (mA) | gm (mS) | gmb (mS) | r_o (ohm) | R_L (ohm) | Rin simulated (ohm) | Rin, gm + gmb (ohm) | difference | Rin, gm alone (ohm) | difference | port C (pF) | describing function (ohm) | reverse share | counted |\n",
     );
     out.push_str("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n");
+    let difference = |p: &Point, reading: Reading| p.difference(reading).map(|d| format!("{:+.1}%", 100.0 * d)).unwrap_or_else(|| "none".into());
     for p in points {
         writeln!(
             out,
-            "| {} | {} | {:.2} | {:.2} | {:.3} | {:.3} | {:.3} | {:.4} | {:.2} | {:.1} | {:.1} | {:.1} | {:.0} | {:.2} | {} | {:.2} | {} | {} | {:.3} | {} | {:.4} | {} |",
+            "| {} | {} | {:.2} | {:.2} | {:.3} | {:.3} | {:.3} | {:.4} | {:.2} | {:.1} | {:.1} | {:.1} | {:.0} | {:.2} | {} | {} | {} | {} | {:.3} | {} | {:.4} | {} |",
             p.corner,
             p.column,
             p.amplitude,
@@ -868,11 +898,11 @@ pub fn table(points: &[Point]) -> String {
             p.gmb * 1e3,
             p.r_o,
             p.r_l,
-            p.source_resistance(),
-            optional(p.computed(), 2),
             p.measured.rin,
-            p.difference().map(|d| format!("{:+.1}%", 100.0 * d)).unwrap_or_else(|| "none".into()),
-            optional(p.computed_with_body(), 2),
+            optional(p.computed(Reading::Source), 2),
+            difference(p, Reading::Source),
+            optional(p.computed(Reading::Gate), 2),
+            difference(p, Reading::Gate),
             p.measured.susceptance / omega * 1e12,
             optional(p.measured.describing, 2),
             p.measured.reverse_share,
@@ -905,15 +935,16 @@ pub fn method_table(check: &MethodCheck) -> String {
 /// The thesis's one quoted point: Rin of 350 ohm at D = 30% (Section 4.3.4)
 pub const THESIS_POINT: (f64, f64) = (0.30, 350.0);
 
-/// Both curves against D at one corner, a panel for each column: equation 4.5 as lines and the
-/// simulation as dots, a colour for each LO amplitude, and the thesis's point as a cross
+/// Both curves against D at one corner, a panel for each column: equation 4.5 with gm + gmb as
+/// lines through open triangles, with gm alone dashed, and the simulation as dots, a colour for
+/// each LO amplitude, and the thesis's point as a cross
 pub fn plot(points: &[Point], corner: &str, columns: &[&str], footnote: &str, path: &Path) -> Result<()> {
     use plotters::prelude::*;
     let failed = |error: &dyn std::fmt::Display| Error::sizing(format!("{}: {error}", path.display()));
     let mut values: Vec<f64> = vec![THESIS_POINT.1];
     for point in points.iter().filter(|point| point.corner == corner) {
         values.push(point.measured.rin);
-        values.extend(point.computed());
+        values.extend(READINGS.iter().filter_map(|&reading| point.computed(reading)));
     }
     let low = values.iter().cloned().fold(f64::INFINITY, f64::min) * 0.8;
     let high = values.iter().cloned().fold(f64::NEG_INFINITY, f64::max) * 1.25;
@@ -932,7 +963,16 @@ pub fn plot(points: &[Point], corner: &str, columns: &[&str], footnote: &str, pa
             .y_label_area_size(55)
             .build_cartesian_2d(0.15f64..0.65f64, (low..high).log_scale())
             .map_err(|e| failed(&e))?;
-        chart.configure_mesh().x_desc("duty cycle D").y_desc("Rin (ohm)").draw().map_err(|e| failed(&e))?;
+        chart
+            .configure_mesh()
+            .light_line_style(WHITE)
+            .bold_line_style(RGBColor(220, 220, 220))
+            .x_labels(11)
+            .y_label_formatter(&|value| format!("{value:.0}"))
+            .x_desc("duty cycle D")
+            .y_desc("Rin (ohm)")
+            .draw()
+            .map_err(|e| failed(&e))?;
         for (index, &amplitude) in AMPLITUDES.iter().enumerate() {
             let color = palette[index % palette.len()];
             let mut series: Vec<&Point> = points
@@ -943,7 +983,16 @@ pub fn plot(points: &[Point], corner: &str, columns: &[&str], footnote: &str, pa
                 continue;
             }
             series.sort_by(|a, b| a.duty.total_cmp(&b.duty));
-            let computed: Vec<(f64, f64)> = series.iter().filter_map(|p| p.computed().map(|r| (p.duty, r))).collect();
+            let curve = |reading: Reading| -> Vec<(f64, f64)> {
+                series.iter().filter_map(|p| p.computed(reading).map(|r| (p.duty, r))).collect()
+            };
+            let (computed, gate) = (curve(Reading::Source), curve(Reading::Gate));
+            chart
+                .draw_series(DashedLineSeries::new(gate, 6, 4, color.stroke_width(1)))
+                .map_err(|e| failed(&e))?;
+            chart
+                .draw_series(computed.iter().map(|&point| TriangleMarker::new(point, 5, color.stroke_width(1))))
+                .map_err(|e| failed(&e))?;
             chart
                 .draw_series(LineSeries::new(computed, color.stroke_width(2)))
                 .map_err(|e| failed(&e))?
@@ -966,9 +1015,6 @@ pub fn plot(points: &[Point], corner: &str, columns: &[&str], footnote: &str, pa
             .draw()
             .map_err(|e| failed(&e))?;
     }
-    panels[0]
-        .draw(&Text::new("lines: equation 4.5, dots: simulated", (70, 40), ("sans-serif", 13)))
-        .map_err(|e| failed(&e))?;
     root.present().map_err(|e| failed(&e))?;
     Ok(())
 }
@@ -998,12 +1044,13 @@ pub fn document(method: &MethodCheck, points: &[Point], provenance: &str, plot_n
         "Rin is the resistance that one LO side sees into the quad's sources, so the VCO tank sees 2 Rin across \
          its output. The study bench holds the block's netlist with the replica taken out, an ideal VG on every gate, \
          the block's xhigh_po loads returned to an ideal supply that is set at each point so that the IF common mode \
-         sits at {IF_CM} V, {:.0} pF on each IF node, and an ideal LO of 0.20 to 0.45 V a side. D is the share of the \
+         sits at {IF_CM} V, {:.0} nF on each IF node, and an ideal LO of 0.20 to 0.45 V a side. D is the share of the \
          LO period in which VG - V_LO exceeds VTH at the forward body bias of that moment, from the fitted body-bias law. \
-         The computed Rin is equation 4.5 with R_src,max from equation 4.4, and the simulated Rin is 1/Re of the LOP \
-         admittance at a {:.0} mV tone at {:.3} GHz. doc/sizing.md, section \"Input resistance against duty cycle\", \
+         The computed Rin is equation 4.5 with R_src,max from equation 4.4, taking gm + gmb as the transconductance \
+         seen from the source and, as the thesis writes it, gm alone; both are held. The simulated Rin is 1/Re of the \
+         LOP admittance at a {:.0} mV tone at {:.3} GHz. doc/sizing.md, section \"Input resistance against duty cycle\", \
          describes the bench and its reasons.\n",
-        IF_FARADS * 1e12,
+        IF_FARADS * 1e9,
         TONE * 1e3,
         tone_frequency() / 1e9
     )
@@ -1024,18 +1071,24 @@ pub fn document(method: &MethodCheck, points: &[Point], provenance: &str, plot_n
     out.push_str("Summary\n-------\n\n");
     let mut groups: Vec<(String, String)> = points.iter().map(|p| (p.corner.clone(), p.column.clone())).collect();
     groups.dedup();
-    out.push_str("| corner | column | points | counted (D of 0.4 or more, one way) | within 20% | worst counted difference | at | simulated Rin at D = 0.3 (ohm) |\n");
-    out.push_str("|---|---|---|---|---|---|---|---|\n");
+    out.push_str(
+        "| corner | column | points | counted (D of 0.4 or more, one way) | within 20%, gm + gmb | worst, gm + gmb | within 20%, gm alone | worst, gm alone | simulated Rin at D = 0.3 (ohm) |\n",
+    );
+    out.push_str("|---|---|---|---|---|---|---|---|---|\n");
     for (corner, column) in &groups {
         let group: Vec<Point> = points.iter().filter(|p| &p.corner == corner && &p.column == column).cloned().collect();
         let counted: Vec<&Point> = group.iter().filter(|p| p.counted()).collect();
-        let within = counted.iter().filter(|p| p.difference().unwrap().abs() <= AGREEMENT).count();
-        let (worst, at) = match worst(&group) {
-            Some(p) => (format!("{:+.1}%", 100.0 * p.difference().unwrap()), format!("A = {:.2} V, D = {:.3}", p.amplitude, p.duty)),
-            None => ("none".into(), "".into()),
-        };
+        let mut cells = Vec::new();
+        for reading in READINGS {
+            let within = counted.iter().filter(|p| p.difference(reading).unwrap().abs() <= AGREEMENT).count();
+            let worst = match worst(&group, reading) {
+                Some(p) => format!("{:+.1}% at A = {:.2} V, D = {:.3}", 100.0 * p.difference(reading).unwrap(), p.amplitude, p.duty),
+                None => "none".into(),
+            };
+            cells.push(format!("{within} | {worst}"));
+        }
         let thirty = at_thirty(&group, corner, column).map(|(a, b)| format!("{a:.1} to {b:.1}")).unwrap_or_else(|| "none".into());
-        writeln!(out, "| {corner} | {column} | {} | {} | {within} | {worst} | {at} | {thirty} |", group.len(), counted.len()).unwrap();
+        writeln!(out, "| {corner} | {column} | {} | {} | {} | {} | {thirty} |", group.len(), counted.len(), cells[0], cells[1]).unwrap();
     }
     writeln!(
         out,
@@ -1224,7 +1277,7 @@ mod tests {
             supply: 10.0,
             v_if: IF_CM,
             gm: 0.1,
-            gmb: 0.02,
+            gmb: 0.0,
             r_o: 200.0,
             r_l: 2000.0,
             peak_current: 0.02,
@@ -1253,10 +1306,30 @@ mod tests {
         points.push(point(d, d, simulated_for(d, 0.201), 0.0));
         points.push(point(0.55, 0.55, simulated_for(0.55, -0.199), 0.0));
         let (misses, failures) = judge(&points);
+        // with no gmb the two readings agree, so the point misses in both
         assert!(failures.is_empty());
-        assert_eq!(misses.len(), 1);
-        assert_eq!(misses[0].name, "rin.schematic.tt.a0.40.d0.45");
+        let names: Vec<&str> = misses.iter().map(|miss| miss.name.as_str()).collect();
+        assert_eq!(names, vec!["rin.schematic.tt.a0.40.d0.45", "rin.schematic.tt.a0.40.d0.45.gm_only"]);
         assert!((misses[0].figure.value - 20.1).abs() < 1e-6);
+    }
+
+    #[test]
+    fn each_reading_of_equation_4_4_is_held_on_its_own() {
+        // gmb of a fifth of gm: the source reading holds and gm alone reads 20% high
+        let mut points: Vec<Point> =
+            [0.4, 0.5, 0.6].iter().map(|&t| point(t, t + 0.001, simulated_for(t + 0.001, 0.0), 0.0)).collect();
+        for point in points.iter_mut() {
+            point.gmb = 0.02;
+            point.measured.rin = point.computed(Reading::Source).unwrap();
+        }
+        let gate = points[0].difference(Reading::Gate).unwrap();
+        assert!(gate > 0.19 && gate < 0.21, "{gate}");
+        let (misses, _) = judge(&points);
+        let names: Vec<&str> = misses.iter().map(|miss| miss.name.as_str()).collect();
+        assert!(names.iter().all(|name| name.ends_with(".gm_only")), "{names:?}");
+        let above: Vec<&Miss> = misses.iter().filter(|miss| miss.figure.value > 20.0).collect();
+        assert_eq!(above.len(), misses.len());
+        assert_eq!(Reading::Gate.suffix(), ".gm_only");
     }
 
     #[test]
@@ -1279,8 +1352,8 @@ mod tests {
     fn worst_picks_the_greatest_difference_in_either_order() {
         let a = point(0.4, 0.4, simulated_for(0.4, 0.05), 0.0);
         let b = point(0.5, 0.5, simulated_for(0.5, -0.15), 0.0);
-        assert_eq!(worst(&[a.clone(), b.clone()]).unwrap().target, 0.5);
-        assert_eq!(worst(&[b, a]).unwrap().target, 0.5);
+        assert_eq!(worst(&[a.clone(), b.clone()], Reading::Source).unwrap().target, 0.5);
+        assert_eq!(worst(&[b, a], Reading::Source).unwrap().target, 0.5);
     }
 
     #[test]
@@ -1294,6 +1367,23 @@ mod tests {
         assert_eq!(judge_method(&good, &held, (0.05 * 1.0102, 0.012)).len(), 1);
         assert_eq!(judge_method(&good, &held, (0.05, 0.012 / 1.0102)).len(), 1);
         assert!(judge_method(&good, &held, (0.05 * 1.0098, 0.012)).is_empty());
+    }
+
+    #[test]
+    fn the_plot_holds_every_point_and_the_thesis_point() {
+        let mut points = Vec::new();
+        for amplitude in [0.20, 0.40] {
+            for duty in [0.3, 0.4, 0.5] {
+                points.push(Point { amplitude, ..point(duty, duty, simulated_for(duty, 0.1), 0.0) });
+            }
+        }
+        let path = std::env::temp_dir().join(format!("rin_plot_{}.svg", std::process::id()));
+        plot(&points, "tt", &["schematic"], "footnote words", &path).unwrap();
+        let svg = std::fs::read_to_string(&path).unwrap();
+        std::fs::remove_file(&path).unwrap();
+        assert_eq!(svg.matches("<circle").count(), 6);
+        assert!(svg.contains("thesis, 350 ohm at D = 0.3") && svg.contains("footnote words") && svg.contains("A = 0.40 V"));
+        assert!(plot(&points, "tt", &["schematic"], "", Path::new("/nonexistent/folder/plot.svg")).is_err());
     }
 
     // NETLISTS

@@ -505,8 +505,10 @@ fn check_rin(candidate: &Candidate) -> rxcells::Result<()> {
         return Err(rxcells::Error::sizing(format!("the input-resistance method misses its second computation: {}", method.failures.join("; "))));
     }
     let (misses, failures) = rin::judge(&points);
-    if let Some(worst) = rin::worst(&points) {
-        println!("rxbuild: worst counted point {} at {:+.1}%", worst.item(), 100.0 * worst.difference().unwrap());
+    for reading in rin::READINGS {
+        if let Some(worst) = rin::worst(&points, reading) {
+            println!("rxbuild: worst counted point with {}: {} at {:+.1}%", reading.label(), worst.item(), 100.0 * worst.difference(reading).unwrap());
+        }
     }
     if !failures.is_empty() {
         return Err(rxcells::Error::sizing(failures.join("; ")));
@@ -567,7 +569,8 @@ fn study_rin(candidate: &Candidate, names: &[String], doc: &Path, plot: &Path) -
     );
     let plot_name = plot.file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or_default();
     let columns: Vec<&str> = columns.iter().map(|column| column.netlist.column.as_str()).collect();
-    rin::plot(&points, &corners[0].name, &columns, &format!("Made by {stamp}."), plot)?;
+    let footnote = format!("Lines through open triangles: equation 4.5. Dots: simulated. Made by {stamp}.");
+    rin::plot(&points, &corners[0].name, &columns, &footnote, plot)?;
     fs::write(doc, rin::document(&method, &points, &stamp, &plot_name))
         .map_err(|e| rxcells::Error::sizing(format!("{}: {e}", doc.display())))?;
     print!("{}\n{}", rin::method_table(&method), rin::table(&points));
