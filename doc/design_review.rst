@@ -1247,9 +1247,8 @@ Fifth review
 ------------
 
 The fifth review of the plan covers the duty-cycle study, the noise bench, the list of what
-is not met and the IF chain's study. Row 27 is entered here with the list; rows 23 and 24
-come with the duty-cycle study, row 26 with the noise bench and row 25 with the IF chain's
-study.
+is not met and the IF chain's study. Row 27 came with the list, and rows 23 and 24 with the
+duty-cycle study. Row 26 comes with the noise bench and row 25 with the IF chain's study.
 
 .. list-table::
    :header-rows: 1
@@ -1261,6 +1260,46 @@ study.
      - Fix or reason for none
      - Covered by
      - Status
+   * - 23
+     - The duty-cycle study's points at D of 0.4 and above pull the IF nodes
+       under VSS. At tt and 0.40 V of LO, D of 0.39 to 0.49 needs VG of 0.40
+       to 0.55 V, where each quad device draws several milliamperes, and with
+       the block's 2.2 kohm loads on VDD the IF nodes sat at -0.19 to
+       -0.12 V in a 20 ns run. The devices then conduct both ways as passive
+       switches, which neither D nor equation 4.4 describes.
+     - high
+     - The loads return to an ideal supply that is set at each point so that
+       the IF common mode is 0.13 V, and R_L of equation 4.4 is the load's
+       resistance at that drop. Each point prints its IF voltage and counts
+       only while every quad device conducts from IF to LO throughout the
+       period. The supply alone did not stop the devices conducting both
+       ways, because the IF nodes then swing within the period; row 1 of the
+       findings from the input-resistance study adds the IF capacitor.
+     - ``rxbuild check-rin`` in ``make test``, and the study's table
+       (doc/rin_duty.md), whose IF and reverse-share columns show each
+       point.
+     - closed
+   * - 24
+     - The simulated curve would measure another quantity than equation 4.5.
+       Equation 4.5 is the period average of the sources' small-signal
+       conductance, while the ratio of the LO port's fundamental voltage and
+       current is a large-signal describing function, 1.5 times higher for a
+       square-law device at D = 0.5. The port's admittance also holds a large
+       susceptance (0.74 + j7.03 mS at the block's bias), so the magnitude
+       of V1/I1 would read 141 ohm where 1/Re is 1,351 ohm.
+     - high
+     - A 1 mV tone at f_LO (1 + 1/60) is added to LOP, the window holds 60
+       LO periods, and Rin is 1/Re of the admittance at the tone from the
+       difference of two runs with the tone of either sign. The describing
+       function is printed beside it. On our quad at tt it reads 2.2 to 4.7
+       times the small-signal Rin at D = 0.2 to 0.3, 1.5 to 1.9 times at
+       D = 0.4 and 0.45, and 1.1 to 1.4 times from D = 0.5 on
+       (doc/rin_duty.md).
+     - The method check in every ``rxbuild check-rin``: 50 ohm with 1 pF in
+       place of the quad reads 50.000 ohm, a describing function of
+       50.000 ohm and 1.0003 pF, and the quad with its LO held gives the
+       conductance and susceptance of an .ac run within 0.002% and 0.05%.
+     - closed
    * - 27
      - The list of what is not met would hold the first release back. The
        IF chain and LO buffer rows stand until the second release's blocks
@@ -1345,6 +1384,169 @@ Listed misses at this revision (``make test``, and the rows of signoff/pending):
        unit width, each of which moves the block's sized gain, current and
        VG at every corner and is a change to the design, not to the check.
        Otherwise analysis and three recorded attempts.
+   * - check:miss:rin.schematic.tt.a0.40.d0.55 and .d0.60 with gm + gmb,
+       .d0.45 to .d0.60 with gm alone (``.gm_only``), and the same six of
+       rin.extracted
+     - 24.36% and 43.11% with gm + gmb, and 20.04%, 33.57%, 50.15% and
+       72.35% with gm alone (schematic); the extraction within 0.3 points of
+       each; at most 20%
+     - Findings from the input-resistance study, row 2: equation 4.5's pulse
+       factor is least at D = 0.5 and rises after it while the simulated
+       conductance keeps growing, and gm alone leaves out the body
+       transconductance, a fifth of gm at the peak on our quad.
+     - The check holds the thesis's equation on our quad, so mending it in
+       the check's own terms would take a quad whose conductance stops
+       growing past D = 0.5, which is no design goal. A computed curve from
+       the period average of the device's own small-signal source
+       conductance, gm + gmb + gds at each instant, would be a different
+       computation and a study of its own. Otherwise analysis and three
+       recorded attempts.
+
+Findings from the input-resistance study
+----------------------------------------
+
+Cases found while the duty-cycle study was built and run at tt (doc/sizing.md, section
+"Input resistance against duty cycle").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 20 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 1
+     - With the loads on a supply set for 0.13 V of IF common mode and no
+       capacitor on the IF nodes, every point at D of 0.4 and above has its
+       devices conducting both ways. Each IF node carries 5 to 20 mA of load
+       current that only the quad can sink, and the quad conducts for part
+       of the period, so at 0.40 V of LO and D = 0.5 the nodes swung from
+       -0.21 to +0.81 V within each period about a mean of 0.13 V, and the
+       LOP devices carried up to 47% of their peak from LO to IF. Copies of
+       that bench's decks run by hand with a capacitor on each IF node gave a
+       reverse share at D = 0.4 and 0.6 of 0.15 and 0.44 with 200 fF (the
+       gain bench's load), 0.005 and 0.31 with 1 pF, and 0.02 and 0.06 with
+       5 pF.
+     - high
+     - Each IF node of the study bench carries 1 nF, starting at 0.13 V, so
+       that the node is steady over the LO period as equations 4.4 and 4.5
+       take it (100 pF at first, see the review of the study bench). Secant
+       steps on the supply then no longer settled within short runs, and at
+       D = 0.6 on the extraction they had left the IF common mode at
+       0.137 V after ten, so the supply is now found from one run with the
+       IF nodes held at 0.13 V and the load's drop at the current it gives.
+       The reverse share is then 0.0080 or less at every point of the short
+       form and the IF voltage within 1.1 mV of 0.13 V. The block and its
+       signed-off benches are unchanged. The capacitor also holds the IF
+       nodes at the tone's offset of 40 MHz, so the simulated Rin leaves out
+       the load's feedback through the IF nodes.
+     - ``rxbuild check-rin``: a point whose devices conduct both ways, or
+       whose IF voltage is more than 5 mV from 0.13 V, does not count, and
+       fewer than three counted points in a column fail. The unit tests of
+       qpmixer::rin hold the reverse share to its value on waveforms with
+       0, 0.5% and 30% of reverse current.
+     - closed
+   * - 2
+     - Equation 4.5 misses the simulation by more than 20% at the top of the
+       range. At 0.40 V of LO on the schematic, with gm + gmb in equation
+       4.4, the computed Rin is 12.19 and 12.28 ohm at D of 0.55 and 0.60
+       against 9.80 and 8.58 ohm simulated (+24.4%, +43.1%), while D of
+       0.40 to 0.50 hold (-10.5% to +10.3%). With gm alone, as the thesis
+       writes it, only D = 0.40 holds (+8.9%), and D = 0.45 to 0.60 read
+       +20.0% to +72.4%. The pulse factor pi / (2 sin(pi D)) of equation 4.5
+       is least at D = 0.5 and rises after it, whereas the conductance keeps
+       growing with VG. gm alone leaves out the body transconductance, a
+       fifth of gm at the peak here, because the quad's body sits at VSS
+       while its source swings to -A.
+     - medium
+     - None to the check, which holds the thesis's equation on our quad in
+       both readings. The twelve missing points of the two columns stand in
+       signoff/pending.
+     - ``rxbuild check-rin``, which holds each miss to its row within
+       2 percentage points.
+     - open
+   * - 3
+     - BSIM4's drain current is positive in either mode: an operating point
+       run by hand of two 7.35/0.25 um devices with drain and source swapped,
+       at VGS = 0.8 V and 0.3 V between the two terminals, printed
+       213.619 uA for both. A reverse share taken from the sign of id would
+       read zero for a device conducting from LO to IF, and in the
+       extraction Magic writes two of the four quad devices with the LO node
+       as drain.
+     - medium
+     - The current from IF to LO is id with the sign of V_IF - V_LO, the
+       channel carrying its current from the higher terminal to the lower,
+       and each device's IF and LO nodes are read from its netlist line
+       whichever is drain.
+     - The unit tests of qpmixer::rin: the extraction's devices are read
+       with their IF and LO nodes in both orders, and the reverse share of
+       a device whose IF node dips under its LO node is its share of the
+       peak.
+     - closed
+
+Review of the study bench
+-------------------------
+
+Row 1 above changes the plan's bench for the duty-cycle study, so the change was reviewed
+against the requirements and the plan alone: the issue's text, the locked specification,
+the plan's section on the study, rows 23 and 24 of its review, and the thesis's Section
+4.3.3. The review ran its own decks at tt, ss_cold and ff_hot with 100 pF on each IF node,
+and found the items of the change that set the supply, measure the admittance and judge
+the conduction sound: the window's IF mean was 0.1300 to 0.1302 V at every point it ran,
+the reverse share at most 1.1e-3, a 20 ohm resistor read 20.0000 ohm, and at D = 0.5 the
+result moved by under 0.3% with a 0.2 or 5 mV tone, a step of a 400th of the period, a
+reltol of 1e-4 or 48 periods of lead-in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 20 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 1
+     - Equation 4.4 with gm alone cannot meet the acceptance on this bench.
+       The conductance into a source whose body is held at VSS is
+       gm + gmb + gds, and gmb/gm is 0.19 to 0.22 at the peak at every
+       point. On the review's decks the gm-alone curve read +10% to +17% at
+       D = 0.40, +31% to +42% at D = 0.5 and +68% to +86% at D = 0.6, and
+       with gm + gmb -6% to +16% over D = 0.40 to 0.50. The period mean of
+       gm + gmb + gds with the drain held at 0.13 V fell 3% to 11% below the
+       simulated Rin at every point.
+     - high
+     - Equation 4.4 is evaluated with gm + gmb, the transconductance seen
+       from the source of a common-gate stage whose body is held, and also
+       with gm alone as the thesis writes it. Both readings are held to
+       20%, and each miss has its row, so the reading that fails is kept
+       rather than swapped for the one that passes.
+     - ``rxbuild check-rin``: both readings in the table, and a row of
+       signoff/pending for each miss (``.gm_only`` for gm alone).
+     - closed
+   * - 2
+     - Equation 4.5 is symmetric about D = 0.5: 2 D sin(pi D)/(pi D) is
+       (2/pi) sin(pi D), so the computed curve cannot fall past D = 0.5
+       while the simulated one does. On the review's decks the D = 0.6
+       points missed by 41% to 54% with gm + gmb at four amplitudes.
+     - low
+     - None to the bench. The misses past D = 0.5 name this cause in their
+       rows.
+     - Findings from the input-resistance study, row 2.
+     - closed
+   * - 3
+     - 100 pF on each IF node left a bias in the simulated Rin against 1 nF
+       or 10 nF: 0.4% to 0.9% at D = 0.4 and 2.3% at D = 0.5, enough to
+       decide a point near the bound.
+     - low
+     - 1 nF on each IF node. The IF ripple falls to 0.3 to 1.2 mV peak to
+       peak, and nothing else changes.
+     - The short form and the study run with 1 nF.
+     - closed
 
 Repairs
 -------

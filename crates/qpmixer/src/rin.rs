@@ -29,13 +29,13 @@ pub const IF_CM_TOLERANCE: f64 = 5e-3; // V, that a point's measured IF common m
 /// The quad's current at IF_CM is the mean over LO periods SETTLE_PERIODS.0 to SETTLE_PERIODS.1 of
 /// a run with the IF nodes held, and the load's drop at that current takes DROP_STEPS fixed-point
 /// steps
+pub const SETTLE_PERIODS: (u32, u32) = (11, 16);
 pub const DROP_STEPS: u32 = 6;
-/// Each IF node's capacitor: it holds the node steady over the LO period, as equations 4.4 and 4.5
-/// take it (design review, findings from the input-resistance study)
-pub const IF_FARADS: f64 = 1e-9;
 pub const HOLD_OHMS: f64 = 1e-3; // from each IF node to IF_CM while the nodes are held
 pub const FREE_OHMS: f64 = 1e12; // the same once they are let go
-pub const SETTLE_PERIODS: (u32, u32) = (11, 16);
+/// Each IF node's capacitor: it holds the node steady over the LO period, as equations 4.4 and 4.5
+/// take it (design review, findings from the input-resistance study, row 1)
+pub const IF_FARADS: f64 = 1e-9;
 /// A device conducts from IF to LO throughout the period while its least channel current, taken
 /// from IF to LO, is above minus this share of its peak
 pub const REVERSE_SHARE: f64 = 0.01;
@@ -299,11 +299,11 @@ pub struct Setting {
     pub if_farads: f64, // on each IF node
 }
 
-/// The deck of one point. With a block, a fixed count of secant steps on short runs sets the
-/// supply of the loads so that the IF common mode sits at IF_CM; then two runs with the tone of
-/// either sign write their waveforms; then an operating point gives gm and r_o of one quad device
-/// at the peak (gate at VG, source at -A, body at VSS, drain at the measured IF voltage) and the
-/// load side's resistance at the point's drop.
+/// The deck of one point. With a block, a run with the IF nodes held and fixed-point operating
+/// points of the load set the supply so that the IF common mode sits at IF_CM; then two runs
+/// with the tone of either sign write their waveforms; then an operating point gives gm, gmb and
+/// r_o of one quad device at the peak (gate at VG, source at -A, body at VSS, drain at the
+/// measured IF voltage) and the load side's resistance at the point's drop.
 pub fn deck(corner: &Corner, dut: &Dut, netlist_path: &Path, setting: &Setting, candidate: &Candidate, models: &str) -> Result<String> {
     let period = 1.0 / LO_FREQUENCY;
     let (t0, t1) = window();
@@ -354,7 +354,7 @@ pub fn deck(corner: &Corner, dut: &Dut, netlist_path: &Path, setting: &Setting, 
     // the run ends a few steps past the window, so that rounding cannot cut it short
     let tran = format!("tran {STEP:e} {:e} 0 {STEP:e}", t1 + 4.0 * STEP);
     let mut c = String::from("\n.control\nset wr_singlescale\nset wr_vecnames\n");
-    for name in ["i_quad", "if_held", "drop", "k", "vsup_set", "if_settle", "if_plus", "if_minus", "vif", "vd", "vtop", "i_low", "i_high"] {
+    for name in ["i_quad", "if_held", "drop", "k", "vsup_set", "if_plus", "if_minus", "vif", "vd", "vtop", "i_low", "i_high"] {
         writeln!(c, "let {name} = 0").unwrap();
     }
     writeln!(c, "save {saves}").unwrap();

@@ -42,13 +42,15 @@ Three checks of our own judge the drawn block where signoff does not reach. Each
 - `make check-geometry` runs checks/geometry.py on the block's GDS and merged extraction. It traces LOP, LON, RFP and RFN from their pins with KLayout and solves a resistor network of each net's drawn shapes on a grid of 0.5 um cells, with the sheet and per-cut resistances of the kit's Magic tech file. The LO figure is the series resistance from the pin to every source contact of the quad and the replica, with each source strip's current in proportion to the gate width beside it, and it must stay at or under 1 ohm a side. The RF figure is the resistance from the pin to the gate area of every finger, and with the gate capacitance of the two quad devices on the net, averaged over an LO period in ngspice at each corner's bias, it gives the loss at 2.4 GHz, which must stay at or under 0.5 dB. The check also sums the merged extraction's capacitors on each net of the RF, LO and IF pairs and holds the two sides of each pair within 5%. The diffusion's own resistance is left out. A figure past its bound is printed as a miss line and the script exits 3; `make check-geometry` runs it through `rxbuild listed geometry`. Its cases are in tests/cases/geometry.
 - `rxbuild check-card` holds the extreme corners at the card's resistor values. ngspice 45 applies the xhigh_po heads' temperature coefficients but not the body's, so the check writes a copy of the merged extraction for ss_cold and for ff_hot under build/card in which every xhigh_po body length is scaled by the body's factor (1.1234 at -20 C and the high section, 0.8705 at 85 C and the low section). One scaled 5.73/25 um unit must read the card's value, worked by hand, within 1%. The gain bench then runs at both corners and at 0.35, 0.40 and 0.45 V of LO, and every point must hold the gain and supply limits and the IF common-mode and VG goals. The change of gain from the unscaled to the scaled bench at ff_hot and 0.35 V must lie within 25% of the sizing code's change between its two load values. A point past a bound, or a gain change outside 25%, is a miss held to its row of signoff/pending.
 
+The input-resistance study repeats the thesis's comparison of equations 4.4 and 4.5 with a simulation over the LO duty cycle D (Section 4.3.3, Figure 4.7) on our quad. Its bench holds the block's netlist with the replica taken out, an ideal VG, the block's loads returned to an ideal supply set at each point for 0.13 V of IF common mode, 1 nF on each IF node and an ideal LO. D comes from the fitted body-bias law. Equation 4.4 is evaluated with gm + gmb, the transconductance seen from a source whose body is held, and with gm alone as the thesis writes it. The simulated Rin is 1/Re of the LOP admittance at a small tone 40 MHz above the LO, from two runs with the tone of either sign. `rxbuild check-rin` in `make test` holds the method to a resistor and to an .ac run within 1%, and then needs at least three points of D of 0.4 or more on each of the schematic and the merged extraction at tt and 0.40 V of LO whose devices conduct from IF to LO throughout. Each such point must agree within 20% in both readings, and a miss is held to its row of signoff/pending. `make study` runs six LO amplitudes and nine duty cycles on both columns at tt, ss_cold and ff_hot and writes doc/rin_duty.md with its plot. doc/sizing.md describes the bench and its reasons.
+
 The project needs the sign-off command `signoff` on the PATH, with the sky130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout and ngspice 45, and its tests need OpenROAD. Only a last line of `SIGNOFF PASS` is signed off.
 
 ### The list of what is not met
 
 `signoff/pending` is the one list of what is not met, and CI prints it whole at the end of its run. It is a copy of the locked list in the shared plan, narrowed as rows are met. Each row is a key and its reason. Rows named `qpmixer:CHECK` are items of signoff's own checks that fail; signoff reads them, runs and prints those items anyway, and fails a row under which nothing fails. Rows named `brief:`, `ifchain:` and `lobuffer:` are parts of the specification not built yet: a study, a stretch row without its bench (a stretch row leaves once its bench measures it, met or not), the second release's blocks. A row `check:miss:CHECK.ITEM` is a figure of one of our own checks past its bound, and its reason opens with the figure and the bound, as in `0.5596 mV, at most 0.1 mV: words`. Only rows whose reason starts with `tool:`, where signoff itself is wrong or cannot serve the design, are added beyond these.
 
-The own checks that can end in a miss (`check-fit`, `check-gain`, `check-card` and `check-offset` of rxbuild, the geometry check and the flat-against-merged transient) read the list through one helper, rxcells::pending; the two that are not written in Rust print a line for each miss and run under `rxbuild listed CHECK -- COMMAND`. A miss without its row fails, and so does a row whose miss is gone (the message says to remove it), a figure more than the check's stated margin from the row's (worse, or better, when the row must be written again) and a row whose bound is not the check's. A missing, empty or garbled list fails and names the file. No release is cut while the list holds a row, other than one shown out of reach by analysis and three recorded attempts (design review, fifth review, row 27).
+The own checks that can end in a miss (`check-fit`, `check-gain`, `check-card`, `check-rin` and `check-offset` of rxbuild, the geometry check and the flat-against-merged transient) read the list through one helper, rxcells::pending; the two that are not written in Rust print a line for each miss and run under `rxbuild listed CHECK -- COMMAND`. A miss without its row fails, and so does a row whose miss is gone (the message says to remove it), a figure more than the check's stated margin from the row's (worse, or better, when the row must be written again) and a row whose bound is not the check's. A missing, empty or garbled list fails and names the file. No release is cut while the list holds a row, other than one shown out of reach by analysis and three recorded attempts (design review, fifth review, row 27).
 
 ```
 make        # every view into build/, the merged extraction, then signoff run signoff/qpmixer.toml
@@ -61,9 +63,11 @@ make test   # the library's tests, the merge and its check on hand-written netli
             # pairs against their hand values, the sizing code against ngspice 45,
             # the gain bench at tt against the sizing and the hand IF pole, the guard-ring
             # rule and the geometry check with their cases, the gain bench at ss_cold
-            # and ff_hot with every load at the card's value, and `rxbuild listed` with
-            # its cases; each own check's misses are held to signoff/pending
+            # and ff_hot with every load at the card's value, `rxbuild listed` with
+            # its cases, and the short form of the input-resistance study; each own
+            # check's misses are held to signoff/pending
 make check-rings    # the guard-ring rule on every built GDS
 make check-geometry # LO path resistance, gate network loss and pair capacitance of the block
 make check-offset   # after `make`: the offset samples against the sizing's estimates
+make study          # the input-resistance study at three corners: doc/rin_duty.md
 ```

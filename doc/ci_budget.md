@@ -225,3 +225,9 @@ The same command at b406d89, after the geometry check's change, took 3,040 s (50
 ## The list of what is not met
 
 The own checks now hold their misses to signoff/pending (`rxbuild listed` and rxcells::pending), and `make test` gained tests/test_listed.sh, 18 short shell commands of about 1 s in all. `.ci/run` with the same command at 12adecf took 2,625 s (43.8 min) with 4,708 s of user CPU: extracted 114 s, test 491 s, signoff 1,973 s (spec 1,730 s, faults 240 s) and check-offset 47 s. It ended SIGNOFF PASS with exit status 0 and printed the list, which ends with brief:stretch:nf_dsb and the five check:miss rows.
+
+## The input-resistance study
+
+`make test` gained `rxbuild check-rin`, the short form of the study: the method check (a resistor and a held bias with its .ac run) and twelve points at tt, each a run with the IF nodes held, six operating points of the load and two 30 ns transients with the tone of either sign. On two cores (`RXCELLS_JOBS=2 taskset -c 2,3 bash -c 'time target/release/rxbuild check-rin'`, on the tree after e5ed829, whose decks differ from it only by one unused variable) it took 85 s of wall time and 159 s of user CPU, which puts about 1.5 minutes on the 43.8 of the last timed run.
+
+The full study is not part of CI. `make study` at e5ed829 ran its 324 points and the method check on six workers in 750 s of wall time with 73 min of user CPU (`time make study` with RXCELLS_JOBS=6), about 14 s of CPU a point.

@@ -256,3 +256,112 @@ IC = 10 the lvt device sits at VGS near 0.83 V and its gm/ID is 30% under equati
 and the native's is 12% under. The equation has no term for velocity saturation, mobility
 degradation or series resistance. The block sizing does not use these relations, since it
 runs the kit's device directly.
+
+Input resistance against duty cycle
+-----------------------------------
+
+The thesis computes the quad's input resistance from a pulse approximation of its source
+conductance (Section 4.3.3, equations 4.4 and 4.5) and compares it with a periodic
+steady-state simulation over the duty cycle D (Figure 4.7). Rin is the resistance that one
+LO side sees into the quad's sources, so the VCO tank sees 2 Rin. `make study`
+(`rxbuild study-rin`) repeats the comparison on our quad at six LO amplitudes (0.20 to
+0.45 V a side) and nine duty cycles (0.20 to 0.60) on the schematic and on the merged
+extraction, at tt, ss_cold and ff_hot, and writes doc/rin_duty.md with its plot.
+`rxbuild check-rin` in `make test` is its short form.
+
+The study bench:
+
+* The block's netlist with the replica taken out, so that the LO port sees the quad, its
+  dummies and its wiring alone: the Xreplica line of the schematic, and the two devices of
+  the extraction whose gate and drain or source are on VG. The decoupling pair stays, on
+  the ideal VG.
+* An ideal VG on RFP, RFN and VG, which may exceed VDD. VG is set for each LO amplitude
+  from the body-bias law so that D is at least its aimed value, rounded up to the next mV.
+* An ideal LO on each side, with no port resistance.
+* The block's xhigh_po loads returned to an ideal supply. A first run holds the IF nodes at
+  0.13 V through 1 mohm, with the supply there too, and gives the current that the quad
+  draws at that voltage. The supply is then 0.13 V plus the drop at which one load side
+  carries half that current, from six fixed-point steps on operating points of a copy of
+  the load side. It reaches 46 V at D = 0.6 and 0.40 V of LO, where a quad device carries
+  47 mA at its peak.
+* 1 nF on each IF node, starting at 0.13 V. Without it the IF nodes swing by about 1 V in
+  every LO period at D of 0.4 and above, and the devices conduct both ways (design review,
+  findings from the input-resistance study, row 1).
+
+D is the share of the LO period in which VG - V_LO(t) exceeds VTH, with VTH taken at the
+forward body bias -V_LO(t) of that moment from the fitted law of the committed fit table.
+With s = sin(wt) the device conducts while VG - A s - VTH(-A s) > 0, which falls as s rises,
+so D = 1/2 + arcsin(s*)/pi at the root s*. A point that never reaches VTH has D = 0 and no
+computed resistance.
+
+The computed resistance is equation 4.5, R_src,max / (2 D sin(pi D)/(pi D)), with
+equation 4.4 read as R_src = ((1/gm) || R_L + r_o) / (1 + gm r_o). gm and r_o are those of
+one quad device at an operating point at the peak of its conduction: gate at VG, source at
+-A, body at VSS and drain at the point's mean IF voltage. R_L is the small-signal resistance
+of one load side at the point's drop. The quad's body sits at VSS while its source swings,
+so the transconductance seen from the source is gm + gmb, as in a common-gate stage whose
+body is held. Equation 4.4 is therefore evaluated twice, with gm + gmb and with gm alone as
+the thesis writes it, and both readings are held to the simulation (design review, review
+of the study bench).
+
+The simulated resistance is the small-signal quantity that equation 4.5 computes (design
+review, fifth review, row 24). A 1 mV tone at 2.44 GHz, one window cycle above the LO, is
+added to LOP, and the window holds 60 LO periods after 12 of lead-in. Two runs with the tone
+of either sign are taken, and the admittance is the difference of their current bins over
+the difference of their voltage bins, from rxmeas's coherent DFT on the simulator's own time
+points, so that what the LO puts in the tone's bin cancels. Rin is 1/Re of that admittance.
+The imaginary part is printed as a port capacitance, and the ratio of the LO fundamentals,
+a large-signal describing function, is printed beside it for information.
+
+A point counts when D is at least 0.4, its mean IF voltage in the window is within 5 mV of
+0.13 V, and every quad device conducts from IF to LO throughout: its least IF-to-LO current
+over the window stays above minus 1% of its peak. BSIM4 gives the channel current positive
+in either mode, so the direction is taken from the sign of V_IF - V_LO. Equation 4.5 must
+then agree with the simulation within 20% in each reading. Fewer than three counted points
+in a column fails the study, and a counted point past 20% is a miss held to its row of
+signoff/pending. Points under D = 0.4 are reported as they come.
+
+The method is held to a second computation in every short-form run, each within 1%: a
+50 ohm resistor with 1 pF in place of the quad must read 50 ohm, a describing function of
+50 ohm and 1 pF, and the quad with LOP held at -0.20 V, LON at +0.20 V and VG at 0.40 V must
+give the conductance and susceptance of an .ac run of the same circuit. `rxbuild check-rin`
+gave:
+
+| case | figure | study's method | reference | difference |
+|---|---|---|---|---|
+| resistor | Rin (ohm) | 50.00000 | 50.00000 | -0.000% |
+| resistor | describing function (ohm) | 50.00000 | 50.00000 | +0.000% |
+| resistor | port C (pF) | 1.00031 | 1.00000 | +0.031% |
+| held bias | conductance (mS), against .ac | 55.39406 | 55.39341 | +0.001% |
+| held bias | susceptance (mS), against .ac | 12.44927 | 12.44363 | +0.045% |
+
+The short form runs the method check and then 0.40 V of LO at D of 0.30, 0.40, 0.45, 0.50,
+0.55 and 0.60 on both columns, in 31 s on eight cores (3.1 min of CPU). `rxbuild check-rin`
+gave, for the schematic (the extraction is within 0.6% of it at every point):
+
+| D | VG (V) | IF (V) | Rin simulated (ohm) | Rin, gm + gmb (ohm) | difference | Rin, gm alone (ohm) | difference | reverse share |
+|---|---|---|---|---|---|---|---|---|
+| 0.300 | 0.282 | 0.1301 | 32.92 | 24.93 | -24.3% | 30.44 | -7.5% | 0.0000 |
+| 0.400 | 0.419 | 0.1301 | 17.16 | 15.35 | -10.5% | 18.69 | +8.9% | 0.0000 |
+| 0.450 | 0.493 | 0.1302 | 13.71 | 13.56 | -1.1% | 16.46 | +20.0% | 0.0001 |
+| 0.501 | 0.569 | 0.1302 | 11.40 | 12.58 | +10.3% | 15.23 | +33.6% | 0.0003 |
+| 0.550 | 0.643 | 0.1301 | 9.80 | 12.19 | +24.4% | 14.72 | +50.1% | 0.0017 |
+| 0.600 | 0.716 | 0.1289 | 8.58 | 12.28 | +43.1% | 14.79 | +72.4% | 0.0080 |
+
+Every point from D = 0.4 counts. With gm + gmb the points from 0.40 to 0.50 hold 20% and
+those at 0.55 and 0.60 miss. With gm alone only D = 0.40 holds, and 0.45 misses by 0.04
+points. Each miss stands in signoff/pending, a row for each column. Equation 4.5's pulse
+factor pi / (2 sin(pi D)) is least at D = 0.5 and rises after it, while the simulated
+conductance keeps growing with VG, and gm alone leaves out gmb, a fifth of gm at the peak
+(design review, findings from the input-resistance study, row 2).
+
+The full study (doc/rin_duty.md, `make study`, 750 s on six workers and 73 min of CPU)
+counts 27 to 30 points in each column at each corner. With gm + gmb, 18 to 22 of them hold
+20%, and the worst is +42% to +44% at D = 0.6 at every corner. With gm alone, 8 to 14 hold,
+and the worst is +68% to +75%. The extraction's differences are within 2.8 points of the
+schematic's. Under D = 0.4, where the thesis found its pulse approximation poor, equation 4.5
+with gm + gmb reads up to 28% low at tt, and gm alone up to 22% away. Our quad's
+simulated Rin at D = 0.3 is 30 to 59 ohm at tt over the six amplitudes (24 to 44 ohm at
+ss_cold and 41 to 90 ohm at ff_hot), against the 350 ohm that the thesis quotes for its own
+quad at D = 30% (Section 4.3.4). Each of our quad devices is 294 um wide and carries about
+7 mA at its peak at D = 0.3 and 0.40 V of LO.
