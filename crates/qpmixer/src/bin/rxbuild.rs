@@ -40,7 +40,7 @@ fn usage() -> ExitCode {
     eprintln!("                              value, and hold the gain, supply, IF common mode and VG there; a miss");
     eprintln!("                              must have its row in signoff/pending");
     eprintln!("       rxbuild check-rin      the short form of the input-resistance study at tt: the method against a");
-    eprintln!("                              resistor and an .ac run, and the quad at 0.40 V of LO at four duty cycles on");
+    eprintln!("                              resistor and an .ac run, and the quad at 0.40 V of LO at six duty cycles on");
     eprintln!("                              the schematic and the merged extraction; a miss must have its row in signoff/pending");
     eprintln!("       rxbuild study-rin [--corners A,B] [--doc PATH] [--plot PATH]   the full input-resistance study over six");
     eprintln!("                              LO amplitudes and nine duty cycles on both columns at each corner (tt), written");
@@ -482,7 +482,7 @@ fn rin_inputs(candidate: &Candidate, corners: &[Corner], folder: &Path) -> rxcel
 }
 
 /// The short form of the input-resistance study: the method check, then the quad at tt and
-/// 0.40 V of LO at four duty cycles on both columns. Fewer than three counted points in a column,
+/// 0.40 V of LO at six duty cycles on both columns. Fewer than three counted points in a column,
 /// or a method check past its bound, fails; a counted point past 20% is a miss held to the list.
 fn check_rin(candidate: &Candidate) -> rxcells::Result<()> {
     let list = pending_list()?;
