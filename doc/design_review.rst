@@ -1439,7 +1439,8 @@ Cases found while the duty-cycle study was built and run at tt (doc/sizing.md, s
        0.137 V after ten, so the supply is now found from one run with the
        IF nodes held at 0.13 V and the load's drop at the current it gives.
        The reverse share is then 0.0080 or less at every point of the short
-       form and the IF voltage within 1.1 mV of 0.13 V. The block and its
+       form and the IF voltage within 1.1 mV of 0.13 V (``rxbuild check-rin``
+       at e5ed829). The block and its
        signed-off benches are unchanged. The capacitor also holds the IF
        nodes at the tone's offset of 40 MHz, so the simulated Rin leaves out
        the load's feedback through the IF nodes.
@@ -1451,7 +1452,8 @@ Cases found while the duty-cycle study was built and run at tt (doc/sizing.md, s
      - closed
    * - 2
      - Equation 4.5 misses the simulation by more than 20% at the top of the
-       range. At 0.40 V of LO on the schematic, with gm + gmb in equation
+       range. At 0.40 V of LO on the schematic (``rxbuild check-rin`` at
+       e5ed829), with gm + gmb in equation
        4.4, the computed Rin is 12.19 and 12.28 ohm at D of 0.55 and 0.60
        against 9.80 and 8.58 ohm simulated (+24.4%, +43.1%), while D of
        0.40 to 0.50 hold (-10.5% to +10.3%). With gm alone, as the thesis

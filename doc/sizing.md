@@ -325,7 +325,7 @@ The method is held to a second computation in every short-form run, each within 
 50 ohm resistor with 1 pF in place of the quad must read 50 ohm, a describing function of
 50 ohm and 1 pF, and the quad with LOP held at -0.20 V, LON at +0.20 V and VG at 0.40 V must
 give the conductance and susceptance of an .ac run of the same circuit. `rxbuild check-rin`
-gave:
+gave at e5ed829, and again in CI at c0ba499:
 
 | case | figure | study's method | reference | difference |
 |---|---|---|---|---|
@@ -337,7 +337,7 @@ gave:
 
 The short form runs the method check and then 0.40 V of LO at D of 0.30, 0.40, 0.45, 0.50,
 0.55 and 0.60 on both columns, in 31 s on eight cores (3.1 min of CPU). `rxbuild check-rin`
-gave, for the schematic (the extraction is within 0.6% of it at every point):
+gave at e5ed829, for the schematic (the extraction is within 0.6% of it at every point):
 
 | D | VG (V) | IF (V) | Rin simulated (ohm) | Rin, gm + gmb (ohm) | difference | Rin, gm alone (ohm) | difference | reverse share |
 |---|---|---|---|---|---|---|---|---|
@@ -355,7 +355,8 @@ factor pi / (2 sin(pi D)) is least at D = 0.5 and rises after it, while the simu
 conductance keeps growing with VG, and gm alone leaves out gmb, a fifth of gm at the peak
 (design review, findings from the input-resistance study, row 2).
 
-The full study (doc/rin_duty.md, `make study`, 750 s on six workers and 73 min of CPU)
+The full study (doc/rin_duty.md, `make study` at e5ed829, 750 s on six workers and 73 min
+of CPU)
 counts 27 to 30 points in each column at each corner. With gm + gmb, 18 to 22 of them hold
 20%, and the worst is +42% to +44% at D = 0.6 at every corner. With gm alone, 8 to 14 hold,
 and the worst is +68% to +75%. The extraction's differences are within 2.8 points of the
