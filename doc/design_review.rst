@@ -1264,8 +1264,8 @@ duty-cycle study. Row 26 comes with the noise bench and row 25 with the IF chain
      - The duty-cycle study's points at D of 0.4 and above pull the IF nodes
        under VSS. At tt and 0.40 V of LO, D of 0.39 to 0.49 needs VG of 0.40
        to 0.55 V, where each quad device draws several milliamperes, and with
-       the block's 2.2 kohm loads on VDD the IF nodes sat at -0.19 to
-       -0.12 V in a 20 ns run. The devices then conduct both ways as passive
+       the block's 2.2 kohm loads on VDD the plan's review found the IF
+       nodes at -0.19 to -0.12 V in a 20 ns run. The devices then conduct both ways as passive
        switches, which neither D nor equation 4.4 describes.
      - high
      - The loads return to an ideal supply that is set at each point so that
@@ -1285,8 +1285,9 @@ duty-cycle study. Row 26 comes with the noise bench and row 25 with the IF chain
        conductance, while the ratio of the LO port's fundamental voltage and
        current is a large-signal describing function, 1.5 times higher for a
        square-law device at D = 0.5. The port's admittance also holds a large
-       susceptance (0.74 + j7.03 mS at the block's bias), so the magnitude
-       of V1/I1 would read 141 ohm where 1/Re is 1,351 ohm.
+       susceptance (0.74 + j7.03 mS at the block's bias in the plan's review),
+       so the magnitude of V1/I1 would read 141 ohm where 1/Re is
+       1,351 ohm.
      - high
      - A 1 mV tone at f_LO (1 + 1/60) is added to LOP, the window holds 60
        LO periods, and Rin is 1/Re of the admittance at the tone from the
@@ -1423,7 +1424,8 @@ Cases found while the duty-cycle study was built and run at tt (doc/sizing.md, s
        capacitor on the IF nodes, every point at D of 0.4 and above has its
        devices conducting both ways. Each IF node carries 5 to 20 mA of load
        current that only the quad can sink, and the quad conducts for part
-       of the period, so at 0.40 V of LO and D = 0.5 the nodes swung from
+       of the period. In the short form's first runs, before this fix, at
+       0.40 V of LO and D = 0.5 the nodes swung from
        -0.21 to +0.81 V within each period about a mean of 0.13 V, and the
        LOP devices carried up to 47% of their peak from LO to IF. Copies of
        that bench's decks run by hand with a capacitor on each IF node gave a
