@@ -232,4 +232,4 @@ The own checks now hold their misses to signoff/pending (`rxbuild listed` and rx
 
 The full study is not part of CI. `make study` at e5ed829 ran its 324 points and the method check on six workers in 750 s of wall time with 73 min of user CPU (`time make study` with RXCELLS_JOBS=6), about 14 s of CPU a point.
 
-`.ci/run` on a clean clone with an empty HOME and two cores (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash -c 'time bash .ci/run'`) at eda4725 took 2,913 s (48.6 min) with 5,252 s of user CPU: extracted 107 s, test 514 s, signoff 2,228 s (spec 1,940 s, faults 286 s, lvs and pex 74 and 73 s) and check-offset 64 s. It ended SIGNOFF PASS with exit status 0. The sign-off part took 255 s more than at 12adecf with no change to what it runs, so the machine was slower than at that run, and the short form's share is the 85 s measured alone. The margin to the 60 minutes is about 11 minutes.
+`.ci/run` on a clean clone with an empty HOME and two cores (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash -c 'time bash .ci/run'`) at eda4725 took 2,913 s (48.6 min) with 5,252 s of user CPU: extracted 107 s, test 514 s, signoff 2,228 s (spec 1,940 s, faults 286 s, lvs and pex 74 and 73 s) and check-offset 64 s. It ended SIGNOFF PASS with exit status 0. The sign-off part took 255 s more than at 12adecf with no change to what it runs, so the machine was slower than at that run, and the short form's share is the 85 s measured alone. The run is past the 45 minutes that we budget, and 11 minutes inside the 60 that CI allows.
