@@ -343,6 +343,20 @@ impl Netlist {
         Ok(Netlist { source: source.to_string(), lines })
     }
 
+    /// The transistors of one subcircuit
+    pub fn transistors_in<'a>(&'a self, subckt: &'a str) -> impl Iterator<Item = &'a Mos> + 'a {
+        self.devices().filter(move |(line, _)| line.subckt == subckt).map(|(_, mos)| mos)
+    }
+
+    /// The netlist as written, less the transistors of `subckt` named in `dropped`
+    pub fn text_without(&self, subckt: &str, dropped: &[&str]) -> String {
+        let kept = self.lines.iter().filter(|line| match &line.element {
+            Element::Mos(mos) => !(line.subckt == subckt && dropped.contains(&mos.name.as_str())),
+            _ => true,
+        });
+        kept.map(|line| line.text.as_str()).collect::<Vec<_>>().join("\n") + "\n"
+    }
+
     fn devices(&self) -> impl Iterator<Item = (&Line, &Mos)> {
         self.lines.iter().filter_map(|line| match &line.element {
             Element::Mos(mos) => Some((line, mos)),

@@ -10,6 +10,7 @@ use rxcells::{Error, Result};
 use rxmeas::dft;
 use rxmeas::wave::Wave;
 
+use crate::merge::Netlist;
 use crate::sizing::{Candidate, LO_FREQUENCY};
 
 /// LO amplitudes a side of the full study, V
@@ -238,34 +239,27 @@ impl StudyNetlist {
         StudyNetlist::finish(column, lines, devices)
     }
 
-    /// The block's merged extraction: the replica's two devices, whose gate is VG and whose drain
-    /// or source is VG, are taken out of `.subckt qpmixer`, and the quad's devices are those whose
-    /// gate is RFP or RFN
+    /// The block's merged extraction, read by the merge's own parser: the replica's two
+    /// devices, whose gate is VG and whose drain or source is VG, are taken out of
+    /// `.subckt qpmixer`, and the quad's devices are those whose gate is RFP or RFN
     pub fn extracted(text: &str) -> Result<StudyNetlist> {
         let column = "extracted";
-        let mut lines = logical_lines(text);
-        let (start, end) = subckt_span(&lines, "qpmixer").ok_or_else(|| netlist_error(column, "no .subckt qpmixer".into()))?;
+        let netlist = Netlist::parse(text, column)?;
         let mut replicas = Vec::new();
         let mut devices = Vec::new();
-        for index in start + 1..end {
-            let words: Vec<&str> = lines[index].split_whitespace().collect();
-            if words.len() < 6 || words[5] != QUAD_MODEL {
-                continue;
-            }
-            if words[2] == "VG" && (words[1] == "VG" || words[3] == "VG") {
-                replicas.push(index);
-            } else if ["RFP", "RFN"].contains(&words[2]) {
-                let (if_node, lo_node) = ends(column, &words)?;
-                devices.push(QuadDevice { path: format!("xdut.{}", words[0].to_ascii_lowercase()), if_node, lo_node });
+        for mos in netlist.transistors_in("qpmixer").filter(|mos| mos.model == QUAD_MODEL) {
+            if mos.gate == "VG" && (mos.drain == "VG" || mos.source == "VG") {
+                replicas.push(mos.name.as_str());
+            } else if ["RFP", "RFN"].contains(&mos.gate.as_str()) {
+                let (if_node, lo_node) = ends(column, &[&mos.name, &mos.drain, &mos.gate, &mos.source])?;
+                devices.push(QuadDevice { path: format!("xdut.{}", mos.name.to_ascii_lowercase()), if_node, lo_node });
             }
         }
         if replicas.len() != 2 {
             return Err(netlist_error(column, format!("{} replica devices (gate and drain or source on VG), not 2", replicas.len())));
         }
-        for index in replicas.into_iter().rev() {
-            lines.remove(index);
-        }
-        StudyNetlist::finish(column, lines, devices)
+        let text = netlist.text_without("qpmixer", &replicas);
+        StudyNetlist::finish(column, text.lines().map(str::to_string).collect(), devices)
     }
 
     fn finish(column: &str, lines: Vec<String>, devices: Vec<QuadDevice>) -> Result<StudyNetlist> {
@@ -1402,13 +1396,13 @@ mod tests {
         .ends qpmixer\n";
 
     const EXTRACTED: &str = ".subckt qpmixer RFP RFN VG LOP LON IFP IFN VDD VSS\n\
-        X0 IFN RFN LOP VSS sky130_fd_pr__nfet_01v8_lvt w=7.35 l=0.25 m=40\n\
-        X1 LON RFN IFP VSS sky130_fd_pr__nfet_01v8_lvt w=7.35 l=0.25 m=40\n\
-        X2 LOP RFP IFP VSS sky130_fd_pr__nfet_01v8_lvt w=7.35 l=0.25 m=40\n\
-        X3 VG VG LON VSS sky130_fd_pr__nfet_01v8_lvt w=6.125 l=0.25 m=8\n\
-        X4 LON RFP IFN VSS sky130_fd_pr__nfet_01v8_lvt\n+ w=7.35 l=0.25 m=40\n\
-        X73 LOP VG VG VSS sky130_fd_pr__nfet_01v8_lvt w=6.125 l=0.25 m=8\n\
-        X18 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6.125 l=0.25 m=8\n\
+        X0 IFN RFN LOP VSS sky130_fd_pr__nfet_01v8_lvt ad=1 pd=7 as=1 ps=7 w=7.35 l=0.25 m=40\n\
+        X1 LON RFN IFP VSS sky130_fd_pr__nfet_01v8_lvt ad=1 pd=7 as=1 ps=7 w=7.35 l=0.25 m=40\n\
+        X2 LOP RFP IFP VSS sky130_fd_pr__nfet_01v8_lvt ad=1 pd=7 as=1 ps=7 w=7.35 l=0.25 m=40\n\
+        X3 VG VG LON VSS sky130_fd_pr__nfet_01v8_lvt ad=1 pd=6 as=1 ps=6 w=6.125 l=0.25 m=8\n\
+        X4 LON RFP IFN VSS sky130_fd_pr__nfet_01v8_lvt\n+ ad=1 pd=7 as=1 ps=7 w=7.35 l=0.25 m=40\n\
+        X73 LOP VG VG VSS sky130_fd_pr__nfet_01v8_lvt ad=1 pd=6 as=1 ps=6 w=6.125 l=0.25 m=8\n\
+        X18 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=1 pd=6 as=1 ps=6 w=6.125 l=0.25 m=8\n\
         C1 LOP VSS 1f\n\
         .ends qpmixer\n";
 
@@ -1427,12 +1421,13 @@ mod tests {
     fn the_extraction_loses_its_two_replica_devices_whichever_way_they_are_written() {
         let netlist = StudyNetlist::extracted(EXTRACTED).unwrap();
         assert!(!netlist.text.contains("X3 ") && !netlist.text.contains("X73 "));
-        assert!(netlist.text.contains("X18 ") && netlist.text.contains("C1 "));
+        assert!(netlist.text.contains("X18 ") && netlist.text.contains("C1 ") && netlist.text.contains("\n+ ad=1"));
         let ends: Vec<(&str, &str)> = netlist.devices.iter().map(|d| (d.if_node.as_str(), d.lo_node.as_str())).collect();
         assert_eq!(ends, vec![("ifn", "lop"), ("ifp", "lon"), ("ifp", "lop"), ("ifn", "lon")]);
         assert_eq!(netlist.devices[3].path, "xdut.x4");
         assert!(StudyNetlist::extracted(&EXTRACTED.replace("X73 LOP VG VG", "X73 LOP VG LON")).is_err());
         assert!(StudyNetlist::extracted(&EXTRACTED.replace("X2 LOP RFP IFP", "X2 LOP RFP VSS")).is_err());
         assert!(StudyNetlist::extracted(".subckt other A\n.ends\n").is_err());
+        assert!(StudyNetlist::extracted(&EXTRACTED.replace("ad=1 pd=6 as=1 ps=6 w=6.125 l=0.25 m=8\nX4", "ad=1 pd=6\nX4")).is_err());
     }
 }
