@@ -1622,3 +1622,10 @@ Defects found in the library's own output after it was signed off.
        start-up file that sets a marker and two threads, and holds the
        marker kept and one thread used.
      - closed
+   * - 4
+     - The layout's Wiring section called the LO and IF pins mirrored; the
+       pin table did not say the LO is a sine.
+     - low
+     - Both now state the LEF's heights and the sine.
+     - Read against views/qpmixer.lef and the benches' LO sources.
+     - closed

@@ -14,10 +14,12 @@ signoff judges the block on Magic's extraction with the parallel fingers of each
 |---|---|---|
 | RFP, RFN | in | RF gates of the quad, 2.4 GHz, biased at VG through the balun's centre tap |
 | VG | in | gate bias: IBIAS (20 uA) is sourced into it, and the replica pair sets its voltage |
-| LOP, LON | in | quad sources, 0.35 to 0.45 V a side about VSS at 2.400 GHz, behind 10 ohm a side |
+| LOP, LON | in | quad sources, a sine of 0.35 to 0.45 V a side about VSS at 2.400 GHz, behind 10 ohm a side |
 | IFP, IFN | out | differential IF |
 | VDD | supply | 0.40 V |
 | VSS | supply | ground and substrate |
+
+A square LO of the same amplitude lowers the gain and fails the 8 dB row at ff_hot.
 
 benches/gain.sp measures the conversion gain at 2 MHz IF, the supply current, the IF bandwidth from tones at 2, 10 and 16 MHz, the IF common mode and VG with their drift. signoff runs it through benches/run.sh, which starts VG and the IF nodes from the sizing code's values in benches/vg_start.tsv for the corner and LO amplitude. run.sh writes the run folder's .spiceinit from the lines of signoff's own start-up file (the kit's HSPICE behaviour among them) and one more line for a single ngspice thread, so that a run outside signoff is single-threaded as well. ngspice 45 starts two OpenMP threads otherwise. The locked if_bandwidth row reads the bandwidth that the gain bench prints. `rxbuild bench CORNER LO` runs the bench outside signoff.
 

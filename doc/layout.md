@@ -37,7 +37,9 @@ The tubs' body, n-well and substrate rings are strapped on met2 along their bott
 a row of via1 on each, and those straps run out to the VSS and VDD spines. The two VG spines
 are joined below the decoupling pair, where the VG pin sits on the bottom edge. The VDD pins
 are at the top of the VDD spines and the VSS pins at the bottom of the VSS spines. RFP, LOP and
-IFP leave on the left edge, and RFN, LON and IFN on the right, at mirrored heights.
+IFP leave on the left edge, and RFN, LON and IFN on the right. RFP and RFN leave at the same
+height. The LO and IF pins are not mirrored, because each LO plate grows away from the channel
+(section LO feed), so IFP lies below LOP and IFN above LON, at the heights that the LEF gives.
 
 LO feed
 -------

@@ -51,8 +51,8 @@ meets the mean current of a quad device, each by 30 bisections on one-period tra
 The final period of each solve is written out, and the code takes the quad's mean current,
 the fundamental of gm(t) and the mean gds from it.
 
-* One LO node is drawn as the block has it: the LO source behind the port's 10 ohm, one
-  replica device, the node's two quad devices and the quad's two dummies, with the
+* One LO node is drawn as the block has it: the sine LO source behind the port's 10 ohm,
+  one replica device, the node's two quad devices and the quad's two dummies, with the
   primitives' own junction areas. The quad's gate follows VG while VG is solved. The
   10 ohm and the quad's source capacitance lower the LO at the node by about 4%, and VG
   rises by about 1.2 V for each volt of lost amplitude, so an ideal LO put VG 21 mV low
@@ -277,7 +277,7 @@ The study bench:
   the ideal VG.
 * An ideal VG on RFP, RFN and VG, which may exceed VDD. VG is set for each LO amplitude
   from the body-bias law so that D is at least its aimed value, rounded up to the next mV.
-* An ideal LO on each side, with no port resistance.
+* An ideal sine LO on each side, with no port resistance.
 * The block's xhigh_po loads returned to an ideal supply. A first run holds the IF nodes at
   0.13 V through 1 mohm, with the supply there too, and gives the current that the quad
   draws at that voltage. The supply is then 0.13 V plus the drop at which one load side
